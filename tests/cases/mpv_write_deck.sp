@@ -1,0 +1,49 @@
+one-cell write under the write bench protocol
+* ------------------------------------------------------------------------------
+* mpv_write_deck.sp  one-cell write following the write bench protocol
+* ------------------------------------------------------------------------------
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_sf
+.include mpv_array_one.spice
+.include ../../cells/gwarm_bitcell.spice
+
+.csparam supply={vdd}
+
+* ---------------------------------------------------------------- supply and drive
+vsupply  vcc   0     {vdd}
+vwl      wl_s  0     pwl(0 0 100p 0 150p {vdd} 300p {vdd} 350p 0)
+rwl      wl_s  wl    1k
+vbl      bl_s  0     pwl(0 {vdd} 50p {vdd} 100p 0)
+rbl      bl_s  bl    1k
+vblb     blb_s 0     {vdd}
+rblb     blb_s blb   1k
+
+xarray wl bl blb vcc 0 gwarm_array
+
+* Q starts high, so the write of 0 makes QB the rising node
+.ic v(xarray.xcell_15_15.q)={vdd} v(xarray.xcell_15_15.qb)=0
+
+.control
+tran 1p 1000p
+
+let v_half = 0.5*supply
+let v_70 = 0.7*supply
+meas tran t_wl_rise when v(wl)=$&v_half rise=1
+meas tran t_wl_fall when v(wl)=$&v_half fall=1
+let t_end = time[length(time)-1]
+let qb_end = v(xarray.xcell_15_15.qb)[length(time)-1]
+let pulse = (t_wl_fall - t_wl_rise)*1e12
+
+if qb_end > v_70
+  meas tran t_qb_rise when v(xarray.xcell_15_15.qb)=$&v_70 rise=1
+  let margin = (t_wl_fall - t_qb_rise)*1e12
+  let flip = 1
+else
+  let margin = (t_wl_fall - t_end)*1e12
+  let flip = 0
+end
+
+echo "wm_ps = $&margin"
+echo "flipped = $&flip"
+echo "wl_pulse_ps = $&pulse"
+.endc
+.end
