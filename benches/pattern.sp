@@ -2,11 +2,11 @@ GWARM pattern bench, checkerboard, inverse and unique words at 100 MHz
 * ------------------------------------------------------------------------------
 * pattern.sp  whole-macro write and read-back of three patterns
 * ------------------------------------------------------------------------------
-.include cells/gwarm_bitcell.spice
-.include cells/gwarm_rowdec.spice
-.include cells/gwarm_pulsegen.spice
-.include cells/gwarm_colio.spice
-.include cells/gwarm_sense.spice
+.include build/xschem/gwarm_bitcell.spice
+.include build/xschem/gwarm_rowdec.spice
+.include build/xschem/gwarm_pulsegen.spice
+.include build/xschem/gwarm_colio.spice
+.include build/xschem/gwarm_sense.spice
 .include macro/gwarm_array.spice
 .include build/rtl/gwarm_ctrl.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -191,6 +191,7 @@ while n < 96
   let n = n + 1
 end
 
+echo "checkerboard_correct = $&correct"
 echo "unique_correct = $&unique"
 if unique eq 256
   echo "bits_correct = $&correct"

@@ -6,9 +6,9 @@ GWARM sense amplifier offset
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../cells/gwarm_bitcell.spice
-.include ../cells/gwarm_colio.spice
-.include ../cells/gwarm_sense.spice
+.include build/xschem/gwarm_bitcell.spice
+.include build/xschem/gwarm_colio.spice
+.include build/xschem/gwarm_sense.spice
 
 .csparam supply = {vdd}
 

@@ -5,7 +5,7 @@ GWARM read static noise margin
 * The corner models, .temp and .param vdd come from the sign-off header, and
 * a .param vdd in this deck would override the header's value.
 
-.include cells/gwarm_bitcell.spice
+.include build/xschem/gwarm_bitcell.spice
 
 * ------------------------------------------------------------------ read bias
 Vdd   vdd 0 {vdd}

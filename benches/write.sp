@@ -2,11 +2,11 @@ GWARM write bench, critical cell flipped from 0 to 1
 * ------------------------------------------------------------------------------
 * write.sp  dynamic write margin of the critical cell
 * ------------------------------------------------------------------------------
-.include cells/gwarm_bitcell.spice
-.include cells/gwarm_rowdec.spice
-.include cells/gwarm_pulsegen.spice
-.include cells/gwarm_colio.spice
-.include cells/gwarm_sense.spice
+.include build/xschem/gwarm_bitcell.spice
+.include build/xschem/gwarm_rowdec.spice
+.include build/xschem/gwarm_pulsegen.spice
+.include build/xschem/gwarm_colio.spice
+.include build/xschem/gwarm_sense.spice
 .include macro/gwarm_array.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -92,15 +92,15 @@ xcw_sae   SAE   VSS cparasitic C=16f
 xcw_clk   CLK   VSS cparasitic C=16f
 xcw_wlen  WLEN  VSS cparasitic C=16f
 
-* critical cell starts at 0
-.ic v(xarray.xcell_15_15.q)=0 v(xarray.xcell_15_15.qb)={vdd}
+* every cell starts at 0, which the write flips in the critical one
+.include macro/gwarm_array_ic.spice
 
 .option method=gear
 .save v(WL15) v(xarray.xcell_15_15.q) v(xarray.xcell_15_15.qb)
 
 * ------------------------------------------------------------------ measures
 .control
-tran 50p $&tstop
+tran 50p $&tstop 0 1n uic
 let vhalf = 0.5*vref
 let vrise = 0.7*vref
 let twlr = -1

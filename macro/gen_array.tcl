@@ -12,6 +12,9 @@ set wordline_wire_ff  16
 set control_wire_ff   16
 
 set here [file dirname [file normalize [info script]]]
+if {[llength $argv] > 0} {
+    set here [lindex $argv 0]
+}
 
 proc range {name count} {
     set names {}

@@ -479,19 +479,31 @@ proc mpv::collect {channel log_file folder} {
     close $log_file
     fconfigure $channel -blocking 1
     if {[catch {close $channel} message]} {
-        lappend failures "ngspice failed in $folder ([file join $folder run.log]): $message"
+        set cause [fatal_line [dict get $logs $folder]]
+        if {$cause eq ""} {
+            set cause $message
+        }
+        lappend failures "ngspice failed in $folder: $cause"
     }
     incr running -1
+}
+
+proc mpv::fatal_line {log} {
+    variable fatal_patterns
+    foreach pattern $fatal_patterns {
+        if {[regexp -line "^.*$pattern.*\$" $log line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
 }
 
 # Checks the log for errors that ngspice reports without failing, and for
 # the read-back of every alter.
 proc mpv::check_log {log alters folder} {
-    variable fatal_patterns
-    foreach pattern $fatal_patterns {
-        if {[regexp -line "^.*$pattern.*\$" $log line]} {
-            fail "ngspice error in $folder: [string trim $line]"
-        }
+    set line [fatal_line $log]
+    if {$line ne ""} {
+        fail "ngspice error in $folder: $line"
     }
     set reported [dict create]
     foreach {-> name value} [regexp -all -line -inline {^\s*(@\S+)\s*=\s*(\S+)\s*$} $log] {

@@ -156,8 +156,19 @@ test mpv-sigma-2 {a mismatch library without the constants fails} -body {
     mpv::mismatch_constants [spill [file join $scratch mismatch.lib] ".param sg13g2_lv_nmos_delvto_mm = 0.0039\n"]
 } -returnCodes error -match glob -result {no sg13g2_lv_pmos_delvto_mm*}
 
+set sized_cell {
+.subckt gwarm_bitcell WL BL BLB VDD VSS
+XPGL BL  WL Q   VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XPGR BLB WL QB  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XPDL Q   QB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XPDR QB  Q  VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XPUL Q   QB VDD VDD sg13_lv_pmos w=0.15u l=0.20u ng=1 m=1
+XPUR QB  Q  VDD VDD sg13_lv_pmos w=0.15u l=0.20u ng=1 m=1
+.ends gwarm_bitcell
+}
+
 test mpv-sigma-3 {sigma is the constant over sqrt(W L) in um} -body {
-    set cell [mpv::critical_cell "[slurp $cases/mpv_array_one.spice]\n[slurp $bitcell]" $kit_sigma]
+    set cell [mpv::critical_cell "[slurp $cases/mpv_array_one.spice]\n$sized_cell" $kit_sigma]
     set result {}
     foreach device [dict get $cell devices] {
         lappend result [dict get $device name] [format %.3f [expr {1e3 * [dict get $device sigma]}]]

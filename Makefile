@@ -1,0 +1,68 @@
+# ------------------------------------------------------------------------------
+# Makefile  GWARM build, tests and sign-off
+# ------------------------------------------------------------------------------
+
+SHELL   := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+TESTS   := $(wildcard tests/*.test)
+
+export TMPDIR ?= /tmp
+
+.PHONY: all build rtl schematics array test typical check signoff pending clean
+
+all: build
+
+# ------------------------------------------------------------------ build
+build: rtl schematics array
+
+rtl: build/rtl/gwarm_ctrl.spice
+
+build/rtl/gwarm_ctrl.spice: rtl/gwarm_ctrl.sv rtl/synth.tcl rtl/netlist_spice.tcl
+	yosys -q -c rtl/synth.tcl
+
+schematics:
+	sh cells/netlist.sh
+
+# The array netlist, its initial state and the macro wiring are committed.
+# The build types them out again and fails if they differ.
+array:
+	@mkdir -p build/array
+	tclsh macro/gen_array.tcl build/array
+	@for file in gwarm_array.spice gwarm_array_ic.spice gwarm_wiring.spice; do \
+	    cmp -s build/array/$$file macro/$$file || \
+	        { echo "macro/$$file differs from what gen_array.tcl types out"; exit 1; }; \
+	done
+
+# ------------------------------------------------------------------ tests
+test:
+	@status=0; \
+	for suite in $(TESTS); do \
+	    echo "== $$suite"; \
+	    tclsh $$suite || status=1; \
+	done; \
+	exit $$status
+
+# ------------------------------------------------------------------ benches
+typical: build
+	signoff sim signoff/gwarm.toml pattern --corner tt
+	signoff sim signoff/gwarm.toml read --corner tt
+
+# ------------------------------------------------------------------ sign-off
+check: build test signoff pending
+
+signoff: build
+	@mkdir -p build/logs
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config 2>&1 | tee build/logs/$$(basename $$config .toml).signoff.txt || status=1; \
+	done; \
+	exit $$status
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,142 @@
+..  ----------------------------------------------------------------------------
+..  design_review.rst  faults found in the GWARM plan
+..  ----------------------------------------------------------------------------
+
+=============================
+GWARM design review findings
+=============================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who had only the
+requirements and the plan, and who worked concrete cases through it. Every
+finding below held for the plan. The table gives the failing case, its
+severity, the fix and the test or run that covers it. A row whose cover
+belongs to a later delivery says so, and its part stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Standard-cell data registers and a near-minimum cell put standby
+       leakage near 5 uA at ff, 1.32 V, 125 C.
+     - serious
+     - Six sequencer flip-flops with no port buffers, long-channel
+       data-in latches in gwarm_colio, a long cell pull-up, and a budget
+       split per block.
+     - Row standby_leakage (leakage bench) and the per-block leakage
+       table in the README.
+   * - R2
+     - With the isolation open on writes, Q follows the written data and
+       the sense latch holds the floating bit line high.
+     - serious
+     - Isolation open only while SAE and WDE are both low. The output
+       latch is set or reset only while SAE is high. Each measured read
+       follows a write of the other value.
+     - The read bench, which prints t_access_ns only when Q held through
+       the write before each read. Rows function and function_typical.
+   * - R3
+     - A write that does not flip at 4.5 sigma makes the MPV tool exit
+       with an error, and wm_mpv4_ps is lost with it.
+     - serious
+     - A non-flip at k = 4 or 4.5 is a bounded negative margin with exit
+       0, wm_mpv4_ps is printed first, and a non-flip at nominal or one
+       sigma is an error.
+     - The MPV tool's tcltest case on a non-flip log. Row
+       write_margin_mpv45.
+   * - R4
+     - A command that runs the write deck's text finds no node in an
+       extracted cell, or silently simulates the schematic array.
+     - serious
+     - The MPV tool composes header, supplied netlist and deck itself,
+       drops the deck's cell includes, renames the probes and fails when
+       the critical cell's devices or nets are missing.
+     - The MPV tool's tcltest case on an extracted-style netlist. Row
+       write_margin_mpv once the array is drawn (later delivery).
+   * - R5
+     - Reset leaves AQ, the WE register and Q unknown, and leaves the
+       output latches metastable in the leakage bench.
+     - serious
+     - RST_N clears every flip-flop of gwarm_ctrl and sets Q to 0. Every
+       whole-macro bench starts with RST_N low.
+     - The leakage bench from reset. Row logic_reset (later delivery).
+   * - R6
+     - Rows meant for the extracted array pass on the schematic.
+     - serious
+     - Those figures are labelled schematic, and signoff/pending carries
+       the row gwarm_array until the array is drawn.
+     - The pending list that CI prints, and the README results table.
+   * - R7
+     - The CI run-time budget was short, and the pattern run was near the
+       30-minute default.
+     - serious
+     - The write and MPV decks drive the control lines from standard-cell
+       buffers, the pattern bench sets minutes = 45, and the run time of
+       every bench is recorded.
+     - The run-time table in the README, from a CI run.
+   * - R8
+     - Step 1 of the access budget undercounted the standard-cell clock
+       path.
+     - minor
+     - Step 1 is 0.75 ns and the address set-up delay is timed from the
+       later of AQ and PCH_N.
+     - The read bench and the pattern bench at ff.
+   * - R9
+     - The bit-line differential was taken where the latch already
+       regenerates.
+     - minor
+     - BL minus BLB on the array side of the isolation when SAE crosses
+       half supply.
+     - Row bitline_differential.
+   * - R10
+     - Read SNM needs a higher mean than the plan's cell ratio gives.
+     - minor
+     - The pull-down is 0.50 um against a 0.15 um pass gate (cell ratio
+       3.3), because a ratio of 2 gave 134 mV nominal at ff, 1.08 V, 125 C.
+     - Row read_snm at every corner.
+   * - R11
+     - The drawn array needs locked limits of its own.
+     - minor
+     - The analog configuration and its limits come with the drawing.
+     - signoff lock and the analog configuration's lvs check (later
+       delivery).
+
+2. Second review
+================
+
+A second reading of the plan gave the cases in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A sense-offset search that changes the input with alterparam and
+       reset may draw new mismatch at each trial, which thins the tails
+       and understates the offset spread.
+     - serious
+     - The sense bench alters the differential source with alter and
+       reruns the transient, never with alterparam or reset. It runs the
+       search twice in one run and prints offset_mv only when both agree.
+     - Row sense_offset. A repeat of one seed gave the same offset three
+       times, and two seeds gave different offsets.
+   * - S2
+     - A checkerboard holds two words chosen by row parity, so a row
+       decoder that opens rows 0 and 8 together reads back all 512 bits.
+     - serious
+     - The pattern bench ends with a pass that writes a different word to
+       every address before reading any, and prints bits_correct only
+       when that pass reads back correctly.
+     - Rows function and function_typical, through unique_correct.
