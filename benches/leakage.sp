@@ -27,18 +27,20 @@ vio  VDDIO 0 {vdd}
 
 * ------------------------------------------------------------------ sequence
 * Cycles 0-3 write a checkerboard to words 0-3. CLK and CE are then held low
-* (standby), and the current is averaged over the last two cycle times.
+* (standby) and every input stops, and the current is averaged over the last
+* two cycle times. The data pins must stop too, because the data-in latches
+* are transparent while CLK is low.
 vclk  clk_s 0 pulse(0 {vdd} {tfirst} {edge} {edge} {tcyc/2-edge} {tcyc} 4)
 vrst  rst_s 0 pwl(0 0 {tfirst-1n} 0 {tfirst-1n+edge} {vdd})
 vce   ce_s  0 pwl(0 {vdd} {tfirst+4*tcyc-tsetup} {vdd} {tfirst+4*tcyc-tsetup+edge} 0)
 vwe   we_s  0 {vdd}
-va0   a0_s  0 pulse(0 {vdd} {tfirst+1*tcyc-tsetup} {edge} {edge} {1*tcyc-edge} {2*tcyc})
-va1   a1_s  0 pulse(0 {vdd} {tfirst+2*tcyc-tsetup} {edge} {edge} {2*tcyc-edge} {4*tcyc})
+va0   a0_s  0 pulse(0 {vdd} {tfirst+1*tcyc-tsetup} {edge} {edge} {1*tcyc-edge} {2*tcyc} 2)
+va1   a1_s  0 pulse(0 {vdd} {tfirst+2*tcyc-tsetup} {edge} {edge} {2*tcyc-edge} {4*tcyc} 1)
 va2   a2_s  0 0
 va3   a3_s  0 0
 vtrim trim_s 0 0
-vdev  dev_s  0 pulse(0 {vdd} {tfirst+1*tcyc-tsetup} {edge} {edge} {1*tcyc-edge} {2*tcyc})
-vdodd dodd_s 0 pulse({vdd} 0 {tfirst+1*tcyc-tsetup} {edge} {edge} {1*tcyc-edge} {2*tcyc})
+vdev  dev_s  0 pulse(0 {vdd} {tfirst+1*tcyc-tsetup} {edge} {edge} {1*tcyc-edge} {2*tcyc} 2)
+vdodd dodd_s 0 pulse({vdd} 0 {tfirst+1*tcyc-tsetup} {edge} {edge} {1*tcyc-edge} {2*tcyc} 2)
 
 * pin drivers on their own supply
 xbclk CLK   clk_s  VDDIO VSS sg13g2_buf_8

@@ -100,7 +100,7 @@ xcw_wlen  WLEN  VSS cparasitic C=16f
 
 * ------------------------------------------------------------------ measures
 .control
-tran 50p $&tstop 0 1n uic
+tran 20p $&tstop 0 20p uic
 let vhalf = 0.5*vref
 let vrise = 0.7*vref
 let twlr = -1

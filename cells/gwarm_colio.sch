@@ -56,8 +56,9 @@ C {devices/lab_pin.sym} 580 780 0 1 {name=l_NB2_S sig_type=std_logic lab=VSS}
 N 580 720 670 720 {lab=VSS}
 C {devices/lab_pin.sym} 670 720 0 1 {name=l_NB2_B sig_type=std_logic lab=VSS}
 T {three precharge gates} 500 794 0 0 0.25 0.25 {layer=11}
+T {long, off in standby} 500 964 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 920 0 0 {name=PB2
-l=0.13u
+l=0.18u
 w=0.80u
 ng=1
 m=1
@@ -174,7 +175,7 @@ C {devices/lab_pin.sym} 1480 580 0 1 {name=l_PT1_D sig_type=std_logic lab=D}
 N 1480 520 1570 520 {lab=VDD}
 C {devices/lab_pin.sym} 1570 520 0 1 {name=l_PT1_B sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 720 0 0 {name=NL1
-l=0.50u
+l=0.13u
 w=0.15u
 ng=1
 m=1
@@ -187,7 +188,7 @@ N 1480 750 1480 780 {lab=VSS}
 C {devices/lab_pin.sym} 1480 780 0 1 {name=l_NL1_S sig_type=std_logic lab=VSS}
 N 1480 720 1570 720 {lab=VSS}
 C {devices/lab_pin.sym} 1570 720 0 1 {name=l_NL1_B sig_type=std_logic lab=VSS}
-T {long channel for standby leakage} 1400 794 0 0 0.25 0.25 {layer=11}
+T {long PMOS for standby leakage, minimum NMOS because a long one leaks more here} 1400 794 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 920 0 0 {name=PL1
 l=0.50u
 w=0.15u
@@ -203,7 +204,7 @@ C {devices/lab_pin.sym} 1480 980 0 1 {name=l_PL1_D sig_type=std_logic lab=DLB}
 N 1480 920 1570 920 {lab=VDD}
 C {devices/lab_pin.sym} 1570 920 0 1 {name=l_PL1_B sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1120 0 0 {name=NL2
-l=0.50u
+l=0.13u
 w=0.15u
 ng=1
 m=1
@@ -259,7 +260,7 @@ C {devices/lab_pin.sym} 1780 780 0 1 {name=l_PT2_D sig_type=std_logic lab=DF}
 N 1780 720 1870 720 {lab=VDD}
 C {devices/lab_pin.sym} 1870 720 0 1 {name=l_PT2_B sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1760 920 0 0 {name=NL3
-l=0.50u
+l=0.13u
 w=0.15u
 ng=1
 m=1

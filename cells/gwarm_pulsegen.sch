@@ -73,35 +73,25 @@ C {devices/lab_pin.sym} 670 920 0 1 {name=l_PS1_B sig_type=std_logic lab=VDD}
 T {start buffer} 480 130 0 0 0.4 0.4 {}
 C {gwarm_pulsegen_delay.sym} 860 330 0 0 {name=XSU1}
 C {devices/lab_pin.sym} 780 310 0 0 {name=l_XSU1_IN sig_type=std_logic lab=ST}
-C {devices/lab_pin.sym} 940 310 0 1 {name=l_XSU1_OUT sig_type=std_logic lab=SU1}
+C {devices/lab_pin.sym} 940 310 0 1 {name=l_XSU1_OUT sig_type=std_logic lab=SU2}
 C {devices/lab_pin.sym} 780 330 0 0 {name=l_XSU1_VDD sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 780 350 0 0 {name=l_XSU1_VSS sig_type=std_logic lab=VSS}
-C {gwarm_pulsegen_delay.sym} 860 520 0 0 {name=XSU2}
-C {devices/lab_pin.sym} 780 500 0 0 {name=l_XSU2_IN sig_type=std_logic lab=SU1}
-C {devices/lab_pin.sym} 940 500 0 1 {name=l_XSU2_OUT sig_type=std_logic lab=SU2}
-C {devices/lab_pin.sym} 780 520 0 0 {name=l_XSU2_VDD sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 780 540 0 0 {name=l_XSU2_VSS sig_type=std_logic lab=VSS}
 T {address set-up delay} 780 130 0 0 0.4 0.4 {}
 C {gwarm_pulsegen_delay.sym} 1240 330 0 0 {name=XPW1}
 C {devices/lab_pin.sym} 1160 310 0 0 {name=l_XPW1_IN sig_type=std_logic lab=SU2}
 C {devices/lab_pin.sym} 1320 310 0 1 {name=l_XPW1_OUT sig_type=std_logic lab=PW1}
 C {devices/lab_pin.sym} 1160 330 0 0 {name=l_XPW1_VDD sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1160 350 0 0 {name=l_XPW1_VSS sig_type=std_logic lab=VSS}
-C {gwarm_pulsegen_delay.sym} 1240 520 0 0 {name=XPW2}
-C {devices/lab_pin.sym} 1160 500 0 0 {name=l_XPW2_IN sig_type=std_logic lab=PW1}
-C {devices/lab_pin.sym} 1320 500 0 1 {name=l_XPW2_OUT sig_type=std_logic lab=PW2}
-C {devices/lab_pin.sym} 1160 520 0 0 {name=l_XPW2_VDD sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1160 540 0 0 {name=l_XPW2_VSS sig_type=std_logic lab=VSS}
 T {pulse delay} 1160 130 0 0 0.4 0.4 {}
 C {gwarm_pulsegen_delay.sym} 1620 330 0 0 {name=XTA1}
-C {devices/lab_pin.sym} 1540 310 0 0 {name=l_XTA1_IN sig_type=std_logic lab=PW2}
+C {devices/lab_pin.sym} 1540 310 0 0 {name=l_XTA1_IN sig_type=std_logic lab=PW1}
 C {devices/lab_pin.sym} 1700 310 0 1 {name=l_XTA1_OUT sig_type=std_logic lab=TA1}
 C {devices/lab_pin.sym} 1540 330 0 0 {name=l_XTA1_VDD sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1540 350 0 0 {name=l_XTA1_VSS sig_type=std_logic lab=VSS}
 C {gwarm_pulsegen_mux.sym} 1620 540 0 0 {name=XMXA}
 C {devices/lab_pin.sym} 1700 500 0 1 {name=l_XMXA_Y sig_type=std_logic lab=TA}
 C {devices/lab_pin.sym} 1540 500 0 0 {name=l_XMXA_SEL sig_type=std_logic lab=TRIM0}
-C {devices/lab_pin.sym} 1540 520 0 0 {name=l_XMXA_A sig_type=std_logic lab=PW2}
+C {devices/lab_pin.sym} 1540 520 0 0 {name=l_XMXA_A sig_type=std_logic lab=PW1}
 C {devices/lab_pin.sym} 1540 540 0 0 {name=l_XMXA_B sig_type=std_logic lab=TA1}
 C {devices/lab_pin.sym} 1540 560 0 0 {name=l_XMXA_VDD sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1540 580 0 0 {name=l_XMXA_VSS sig_type=std_logic lab=VSS}
@@ -252,7 +242,7 @@ N 2320 920 2410 920 {lab=VSS}
 C {devices/lab_pin.sym} 2410 920 0 1 {name=l_NW4_B sig_type=std_logic lab=VSS}
 T {rowdec input and wire} 2240 994 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1120 0 0 {name=PW0
-l=0.13u
+l=0.18u
 w=1.20u
 ng=1
 m=1
@@ -337,7 +327,7 @@ C {devices/lab_pin.sym} 2620 1180 0 1 {name=l_NE3_S sig_type=std_logic lab=VSS}
 N 2620 1120 2710 1120 {lab=VSS}
 C {devices/lab_pin.sym} 2710 1120 0 1 {name=l_NE3_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 320 0 0 {name=PE3
-l=0.13u
+l=0.18u
 w=1.20u
 ng=1
 m=1
@@ -365,7 +355,7 @@ C {devices/lab_pin.sym} 2920 580 0 1 {name=l_NE4_S sig_type=std_logic lab=VSS}
 N 2920 520 3010 520 {lab=VSS}
 C {devices/lab_pin.sym} 3010 520 0 1 {name=l_NE4_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 720 0 0 {name=PE4
-l=0.13u
+l=0.18u
 w=2.40u
 ng=1
 m=1
@@ -393,8 +383,9 @@ C {devices/lab_pin.sym} 2920 980 0 1 {name=l_NE5_S sig_type=std_logic lab=VSS}
 N 2920 920 3010 920 {lab=VSS}
 C {devices/lab_pin.sym} 3010 920 0 1 {name=l_NE5_B sig_type=std_logic lab=VSS}
 T {sixteen latch tails and the wire} 2840 994 0 0 0.25 0.25 {layer=11}
+T {long, off in standby} 2840 1164 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 1120 0 0 {name=PE5
-l=0.13u
+l=0.18u
 w=4.80u
 ng=1
 m=1

@@ -141,8 +141,9 @@ C {devices/lab_pin.sym} 1180 780 0 1 {name=l_N5_S sig_type=std_logic lab=VSS}
 N 1180 720 1270 720 {lab=VSS}
 C {devices/lab_pin.sym} 1270 720 0 1 {name=l_N5_B sig_type=std_logic lab=VSS}
 T {32 pass gates and 16 fF of wire} 1100 794 0 0 0.25 0.25 {layer=11}
+T {long, off in standby} 1100 964 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 920 0 0 {name=P5
-l=0.13u
+l=0.18u
 w=1.60u
 ng=1
 m=1

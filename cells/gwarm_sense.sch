@@ -84,7 +84,7 @@ C {devices/lab_pin.sym} 580 1180 0 1 {name=l_NI3_S sig_type=std_logic lab=VSS}
 N 580 1120 670 1120 {lab=VSS}
 C {devices/lab_pin.sym} 670 1120 0 1 {name=l_NI3_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 860 320 0 0 {name=PI3
-l=0.13u
+l=0.18u
 w=0.60u
 ng=1
 m=1
@@ -187,7 +187,7 @@ N 1480 920 1570 920 {lab=VDD}
 C {devices/lab_pin.sym} 1570 920 0 1 {name=l_PL2_B sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1120 0 0 {name=NT
 l=0.13u
-w=1.00u
+w=0.50u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -217,7 +217,7 @@ C {devices/lab_pin.sym} 1870 320 0 1 {name=l_NK1_B sig_type=std_logic lab=VSS}
 T {low threshold, so a common dip
 never trips both} 1700 394 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 520 0 0 {name=PK1
-l=0.13u
+l=0.18u
 w=0.15u
 ng=1
 m=1
@@ -245,7 +245,7 @@ C {devices/lab_pin.sym} 1780 780 0 1 {name=l_NK2_S sig_type=std_logic lab=VSS}
 N 1780 720 1870 720 {lab=VSS}
 C {devices/lab_pin.sym} 1870 720 0 1 {name=l_NK2_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 920 0 0 {name=PK2
-l=0.13u
+l=0.18u
 w=0.15u
 ng=1
 m=1
@@ -401,7 +401,7 @@ C {devices/lab_pin.sym} 2680 580 0 1 {name=l_NO2_S sig_type=std_logic lab=VSS}
 N 2680 520 2770 520 {lab=VSS}
 C {devices/lab_pin.sym} 2770 520 0 1 {name=l_NO2_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2660 720 0 0 {name=PO1
-l=0.13u
+l=0.18u
 w=0.30u
 ng=1
 m=1
@@ -415,7 +415,7 @@ C {devices/lab_pin.sym} 2680 780 0 1 {name=l_PO1_D sig_type=std_logic lab=QI}
 N 2680 720 2770 720 {lab=VDD}
 C {devices/lab_pin.sym} 2770 720 0 1 {name=l_PO1_B sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2660 920 0 0 {name=PO2
-l=0.13u
+l=0.18u
 w=0.30u
 ng=1
 m=1
@@ -557,8 +557,9 @@ C {devices/lab_pin.sym} 3280 780 0 1 {name=l_NQ2_S sig_type=std_logic lab=VSS}
 N 3280 720 3370 720 {lab=VSS}
 C {devices/lab_pin.sym} 3370 720 0 1 {name=l_NQ2_B sig_type=std_logic lab=VSS}
 T {a gate input and 20 fF of wire} 3200 794 0 0 0.25 0.25 {layer=11}
+T {long, off in standby} 3200 964 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3260 920 0 0 {name=PQ2
-l=0.13u
+l=0.18u
 w=1.20u
 ng=1
 m=1

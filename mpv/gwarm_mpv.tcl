@@ -89,7 +89,8 @@ proc main {arguments} {
     # critical cell
     set cell [mpv::critical_cell $netlist $constants]
     set devices [dict get $cell devices]
-    set deck [mpv::prepare_deck $deck_text [expr {[dict get $cell mode] eq "extracted"}]]
+    set extracted [expr {[dict get $cell mode] eq "extracted"}]
+    set deck [mpv::prepare_deck $deck_text $extracted [list $start [file dirname [lindex $arguments 0]]]]
     mpv::note "critical cell from the [dict get $cell mode] netlist"
     foreach device $devices {
         mpv::note [format "  %-32s %-9s %s w %.3f um  l %.3f um  sigma %.3f mV" \

@@ -308,15 +308,29 @@ proc mpv::critical_cell {netlist constants {row 15} {column 15}} {
 # Deck composition
 # ------------------------------------------------------------------------------
 
-# Drops the deck's model and cell includes, renames probes into an extracted
-# array if asked, and checks that there is exactly one control section.
-proc mpv::prepare_deck {text extracted} {
+# Drops the deck's model and cell includes, since the header and the netlist
+# supply them, and inlines any other include (initial conditions, wiring) so
+# that its probes can be renamed too. Checks for one control section.
+proc mpv::prepare_deck {text extracted {folders .}} {
     set lines [split [string trimright $text] \n]
     set title [lindex $lines 0]
     set body {}
     set controls 0
     foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^\s*\.(include|inc|lib)(\s|$)} $line]} {
+        if {[regexp -nocase {^\s*\.lib(\s|$)} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*\.inc(?:lude)?\s+["']?([^\s"']+)} $line -> path]} {
+            foreach folder $folders {
+                if {[file isfile [file join $folder $path]]} {
+                    set path [file join $folder $path]
+                    break
+                }
+            }
+            set included [read_text $path "included"]
+            if {![regexp -nocase -line {^\s*\.(subckt|model|lib)\s} $included]} {
+                lappend body "* $line" [string trimright $included]
+            }
             continue
         }
         if {[regexp -nocase {^\s*\.control\s*$} $line]} {
@@ -545,6 +559,11 @@ proc mpv::read_result {log {stage vector} {source log}} {
     set flipped [dict get $result flipped]
     if {$flipped ne "0" && $flipped ne "1"} {
         fail "'flipped = $flipped' in $source is neither 0 nor 1"
+    }
+    # A margin as long as the pulse means the node crossed 70% before the
+    # word line rose, so the cell never held its starting state.
+    if {$flipped == 1 && [dict get $result wm_ps] >= [dict get $result wl_pulse_ps]} {
+        fail "the cell flipped before the word line rose at $stage ($source): margin [dict get $result wm_ps] ps, pulse [dict get $result wl_pulse_ps] ps"
     }
     if {$flipped == 0} {
         if {$stage ne "vector"} {

@@ -9,7 +9,7 @@ namespace import ::tcltest::*
 set root    [file dirname [file dirname [file normalize [info script]]]]
 set tool    [file join $root mpv gwarm_mpv.tcl]
 set cases   [file join $root tests cases]
-set bitcell [file join $root cells gwarm_bitcell.spice]
+set bitcell [file join $root tests cases mpv_bitcell.spice]
 source [file join $root mpv mpv.tcl]
 
 set temporary /tmp
@@ -156,19 +156,8 @@ test mpv-sigma-2 {a mismatch library without the constants fails} -body {
     mpv::mismatch_constants [spill [file join $scratch mismatch.lib] ".param sg13g2_lv_nmos_delvto_mm = 0.0039\n"]
 } -returnCodes error -match glob -result {no sg13g2_lv_pmos_delvto_mm*}
 
-set sized_cell {
-.subckt gwarm_bitcell WL BL BLB VDD VSS
-XPGL BL  WL Q   VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XPGR BLB WL QB  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XPDL Q   QB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XPDR QB  Q  VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XPUL Q   QB VDD VDD sg13_lv_pmos w=0.15u l=0.20u ng=1 m=1
-XPUR QB  Q  VDD VDD sg13_lv_pmos w=0.15u l=0.20u ng=1 m=1
-.ends gwarm_bitcell
-}
-
 test mpv-sigma-3 {sigma is the constant over sqrt(W L) in um} -body {
-    set cell [mpv::critical_cell "[slurp $cases/mpv_array_one.spice]\n$sized_cell" $kit_sigma]
+    set cell [mpv::critical_cell "[slurp $cases/mpv_array_one.spice]\n[slurp $bitcell]" $kit_sigma]
     set result {}
     foreach device [dict get $cell devices] {
         lappend result [dict get $device name] [format %.3f [expr {1e3 * [dict get $device sigma]}]]
@@ -303,6 +292,12 @@ test mpv-noflip-4 {a non-flip with a positive margin is garbled} -body {
     mpv::read_result [string map {{wm_ps = -674.595} {wm_ps = 674.595}} [slurp $cases/mpv_noflip.log]] vector
 } -returnCodes error -match glob -result {*did not flip*674.595*}
 
+test mpv-noflip-5 {a flip before the word line rose is an error} -body {
+    set log [string map {{wm_ps = -674.595} {wm_ps = 3037.45} {flipped = 0} {flipped = 1} {wl_pulse_ps = 200} {wl_pulse_ps = 1022.48}} \
+        [slurp $cases/mpv_noflip.log]]
+    mpv::read_result $log vector
+} -returnCodes error -match glob -result {the cell flipped before the word line rose*3037.45*1022.48*}
+
 foreach {name change pattern} {
     no_margin   {{wm_ps = -674.595} {}}                 {no 'wm_ps = ' line*}
     empty_value {{wm_ps = -674.595} {wm_ps = }}         {*'wm_ps = ' *not a number*}
@@ -369,16 +364,23 @@ test mpv-netlist-no-array {a netlist without gwarm_array fails} -body {
 
 test mpv-deck-rename {probes are renamed into the extracted array only} -body {
     set text [slurp $cases/mpv_write_deck.sp]
-    set flat [dict get [mpv::prepare_deck $text 1] body]
-    set kept [dict get [mpv::prepare_deck $text 0] body]
+    set flat [dict get [mpv::prepare_deck $text 1 [list $cases]] body]
+    set kept [dict get [mpv::prepare_deck $text 0 [list $cases]] body]
     list [regexp {xarray\.xcell_15_15\.q} $flat] [regexp {v\(xarray\.xcell_15_15_qb\)} $flat] \
-        [regexp {v\(xarray\.xcell_15_15\.qb\)} $kept] [regexp -nocase -line {^\s*\.(include|lib)} $flat]
-} -result {0 1 1 0}
+        [regexp {\.ic v\(xarray\.xcell_15_15_q\)} $flat] [regexp {v\(xarray\.xcell_15_15\.qb\)} $kept] \
+        [regexp -nocase -line {^\s*\.(include|lib|subckt)} $flat]
+} -result {0 1 1 1 0}
 
 test mpv-deck-compose {header, netlist, then the deck with the alters after .control} -body {
-    set deck [mpv::prepare_deck "title line\n.lib models.lib mos_sf\n.include cells.spice\nv1 a 0 1\n.control\ntran 1p 1n\n.endc\n.end\n" 0]
+    spill [file join $scratch deck cells.spice] ".subckt cell a\n.ends cell\n"
+    spill [file join $scratch deck start.spice] ".ic v(a)=1\n"
+    set deck [mpv::prepare_deck "title line\n.lib models.lib mos_sf\n.include cells.spice\n.include start.spice\nv1 a 0 1\n.control\ntran 1p 1n\n.endc\n.end\n" 0 [list $scratch/deck]]
     mpv::compose ".lib kit.lib mos_sf\n.temp -40\n.end\n" ".subckt cell a\n.ends cell\n" $deck {{alter @n.x1[delvto]=1}}
-} -result "title line\n.lib kit.lib mos_sf\n.temp -40\n.subckt cell a\n.ends cell\nv1 a 0 1\n.control\nalter @n.x1\[delvto\]=1\ntran 1p 1n\n.endc\n.end\n"
+} -result "title line\n.lib kit.lib mos_sf\n.temp -40\n.subckt cell a\n.ends cell\n* .include start.spice\n.ic v(a)=1\nv1 a 0 1\n.control\nalter @n.x1\[delvto\]=1\ntran 1p 1n\n.endc\n.end\n"
+
+test mpv-deck-include {a missing include of the deck fails} -body {
+    mpv::prepare_deck "title\n.include none.spice\n.control\n.endc\n" 0 [list $scratch]
+} -returnCodes error -match glob -result {included file none.spice is missing*}
 
 test mpv-deck-paths {relative includes of the header become absolute} -body {
     mpv::absolute_includes ".lib models/corner.lib mos_sf\n.include /abs/cells.spice\n.INCLUDE \"cells/a.spice\"\n.temp 27" /project
@@ -439,7 +441,7 @@ proc one_run {folder shifts} {
     set inputs [signoff_inputs $folder $cases/mpv_array_one.spice]
     set netlist [slurp [dict get $inputs SIGNOFF_NETLIST]]
     set cell [mpv::critical_cell $netlist [mpv::mismatch_constants [mpv::kit_mismatch_library]]]
-    set deck [mpv::prepare_deck [slurp $cases/mpv_write_deck.sp] 0]
+    set deck [mpv::prepare_deck [slurp $cases/mpv_write_deck.sp] 0 [list $cases]]
     set alters [mpv::alter_lines [dict get $cell devices] $shifts]
     set text [mpv::compose [slurp [dict get $inputs SIGNOFF_HEADER]] $netlist $deck $alters]
     set log [dict get [mpv::simulate [list [list $folder/run $text]]] $folder/run]
@@ -493,7 +495,9 @@ test mpv-run-extracted {the whole tool on an extracted-style array through ngspi
 test mpv-run-nominal-noflip {a write too short to flip at nominal stops the tool} -body {
     set folder [file join $scratch short]
     set inputs [signoff_inputs $folder $cases/mpv_array_one.spice]
-    set deck [spill $folder/short.sp [string map {{300p {vdd} 350p 0} {160p {vdd} 210p 0}} [slurp $cases/mpv_write_deck.sp]]]
+    set short [string map [list {300p {vdd} 350p 0} {160p {vdd} 210p 0} {.include mpv_} ".include $cases/mpv_"] \
+        [slurp $cases/mpv_write_deck.sp]]
+    set deck [spill $folder/short.sp $short]
     lassign [run_tool [list $deck] $inputs] status output errors
     list [expr {$status != 0}] [string match {*did not flip*nominal*} $errors] [string match {*wm_mpv4_ps*} $output]
 } -result {1 1 0}

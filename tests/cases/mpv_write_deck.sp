@@ -4,7 +4,7 @@ one-cell write under the write bench protocol
 * ------------------------------------------------------------------------------
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_sf
 .include mpv_array_one.spice
-.include ../../cells/gwarm_bitcell.spice
+.include mpv_bitcell.spice
 
 .csparam supply={vdd}
 
@@ -19,8 +19,7 @@ rblb     blb_s blb   1k
 
 xarray wl bl blb vcc 0 gwarm_array
 
-* Q starts high, so the write of 0 makes QB the rising node
-.ic v(xarray.xcell_15_15.q)={vdd} v(xarray.xcell_15_15.qb)=0
+.include mpv_write_ic.spice
 
 .control
 tran 1p 1000p
