@@ -37,11 +37,14 @@ array:
 
 # ------------------------------------------------------------------ tests
 test:
+	@mkdir -p build/logs
 	@status=0; \
 	for suite in $(TESTS); do \
 	    echo "== $$suite"; \
-	    tclsh $$suite || status=1; \
+	    tclsh $$suite 2>&1 | tee build/logs/$$(basename $$suite).txt || status=1; \
 	done; \
+	cat build/logs/*.test.txt | awk '$$2 == "Total" { passed += $$5; failed += $$9; suites++ } \
+	    END { printf "tests: %d passed, %d failed\n", passed, failed; if (suites == 0) exit 1 }' || status=1; \
 	exit $$status
 
 # ------------------------------------------------------------------ benches

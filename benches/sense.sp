@@ -90,7 +90,7 @@ XCELL15 wl bl blb vdd 0 gwarm_bitcell
 * again and may draw a new amplifier. Two full searches must agree.
 .control
 set noaskquit
-save q
+save q xsa.sl xsa.slb
 let tstop    = 2.5e-9
 let lowest   = -0.160
 let highest  = 0.160
@@ -135,24 +135,35 @@ while pass lt passes
         tran 10p $&tstop
         let run_end = time[length(time) - 1]
         let q_end   = v(q)[length(time) - 1]
+        let split   = v(xsa.sl)[length(time) - 1] - v(xsa.slb)[length(time) - 1]
         set run_end_s = "$&run_end"
         set q_end_s   = "$&q_end"
+        set split_s   = "$&split"
         destroy $curplot
         setplot const
         let run_end = $run_end_s
         let q_end   = $q_end_s
+        let split   = $split_s
 
         if run_end lt (tstop * 0.999)
             echo "ERROR: sense transient stopped at $&run_end s"
             let failed = 1
             break
         end
-        if (q_end gt (0.2 * supply)) and (q_end lt (0.8 * supply))
+        * Within a step of the offset the latch can still be deciding when
+        * the run ends. Its own nodes then give the decision, which is the
+        * offset to within the step.
+        let unresolved = (q_end gt (0.2 * supply)) and (q_end lt (0.8 * supply))
+        if unresolved and (probe lt 2)
             echo "ERROR: Q unresolved at $&q_end V for dV = $&dv V"
             let failed = 1
             break
         end
         let q_high = q_end gt (0.5 * supply)
+        if unresolved
+            let q_high = split gt 0
+            echo "note: Q at $&q_end V for dV = $&dv V, latch split $&split V"
+        end
 
         if (probe eq 0) and (q_high ne 0)
             echo "ERROR: Q is 1 at the low end of the search, dV = $&dv V"

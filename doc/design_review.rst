@@ -111,7 +111,14 @@ belongs to a later delivery says so, and its part stands in signoff/pending.
 2. Second review
 ================
 
-A second reading of the plan gave the cases in the following table.
+A second reading of the plan gave two cases. The first held that alterparam
+and reset in ngspice draw the kit's mismatch again, so that an offset search
+would test a different amplifier at each step. It did not hold here: a
+mismatch sample of one sg13_lv_nmos (0.15/0.13 um, seed 7, tt) drew
+7.176 uA before and after alterparam and reset, against 6.675 uA without
+mismatch (ngspice 45, run by hand). The sense bench searches with alter and
+no reset in any case, and runs its search twice. The second case held and is
+given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -123,20 +130,10 @@ A second reading of the plan gave the cases in the following table.
      - Fix
      - Covered by
    * - S1
-     - A sense-offset search that changes the input with alterparam and
-       reset may draw new mismatch at each trial, which thins the tails
-       and understates the offset spread.
-     - serious
-     - The sense bench alters the differential source with alter and
-       reruns the transient, never with alterparam or reset. It runs the
-       search twice in one run and prints offset_mv only when both agree.
-     - Row sense_offset. A repeat of one seed gave the same offset three
-       times, and two seeds gave different offsets.
-   * - S2
      - A checkerboard holds two words chosen by row parity, so a row
        decoder that opens rows 0 and 8 together reads back all 512 bits.
      - serious
-     - The pattern bench ends with a pass that writes a different word to
-       every address before reading any, and prints bits_correct only
-       when that pass reads back correctly.
-     - Rows function and function_typical, through unique_correct.
+     - A bench of its own (pattern_unique) writes a different word to
+       every address before reading any, and the configuration holds it
+       to a row of its own (function_unique, 256 of 256 bits at tt).
+     - Row function_unique.

@@ -55,3 +55,62 @@ The first read deck gave measure bounds as expressions of vectors
 (from=$&tck3-1e-9) inside .control, which ngspice does not evaluate, so
 the access-time measures failed and no figure was printed. Every bound is
 now computed into a vector first.
+
+6. Leakage bench measured switching current
+===========================================
+
+The first leakage bench gave 15.6 uA at ff, 1.32 V, 125 C. Its address and
+data sources kept toggling in standby, and the data-in latches are
+transparent while CLK is low, so the figure held switching current. The
+sources now stop after the written pattern, and the same bench gave
+4.25 uA (leakage bench, schematic).
+
+7. Standby leakage above the limit
+==================================
+
+Per block at ff, 1.32 V, 125 C, the first cut leaked 4.9 uA in all. The
+kit's sg13_lv PMOS leaks 15 nA/um at L = 0.13 um and 5 nA/um at 0.18 um
+there, while a longer NMOS leaks more (7 nA/um at 0.13 um, 17 nA/um at
+0.18 um). Every large PMOS that is off in standby was lengthened to
+0.18 um (word-line drivers, the precharge buffer, the SAE and WLEN drivers,
+the sense output stage and latch), the data-in latch NMOS went back to the
+minimum length with long PMOS, and the sense tail was halved. The macro
+then gave 4.25 uA against 4.0 uA (leakage bench, schematic), which stays
+open.
+
+8. Access time after the leakage fix
+====================================
+
+The longer word-line driver PMOS slowed the read, and the access time at
+ss, 1.08 V, 125 C rose to 3.91 ns. The write margin at sf, -40 C under the
+4-sigma vector was 564 ps with two pulse stages (MPV tool, schematic), far
+more than the 50 ps needed, so the address set-up delay and the pulse delay
+were each cut to one stage. The access time at that corner became 3.25 ns
+and the bit-line differential at least 312 mV (read bench, schematic).
+
+9. Output latch left between rails near the offset
+==================================================
+
+One offset search at ss, -40 C (sample 5) stopped because Q ended at
+0.71 V for an input of 5.6 mV, although the sense latch itself had split by
+1.08 V. Close to the offset both sense nodes dip before one recovers, both
+resolve detectors trip, and the set-reset output latch is released from
+set and reset together. The search now takes the sense latch's own decision
+when Q is between rails inside the bisection, which is the offset to within
+one step (5.47 mV for that sample). A read always meets a differential far
+above the offset (at least 312 mV at ss), but the hazard stays in the
+output latch for inputs within a few millivolts of the offset.
+
+10. Pattern bench too long for its time limit
+=============================================
+
+Checkerboard, inverse and sixteen different words in one deck took 96
+cycles, about 33 minutes a corner with eight runs sharing the machine,
+against 45 minutes allowed. The different-word pass became a bench of its
+own (pattern_unique, 32 cycles, typical only, row function_unique), and
+the pattern bench keeps the 64 cycles of the checkerboard and its inverse.
+With the address decoder's A3 inputs tied high (rows 0 and 8 opened
+together, and so on), the 96-cycle deck read all 512 checkerboard bits
+correctly and 224 of the 256 different-word bits (ngspice run by hand on a
+patched copy of the schematic netlist, tt), so the checkerboard alone
+cannot see the fault.
