@@ -10,7 +10,7 @@ TESTS   := $(wildcard tests/*.test)
 
 export TMPDIR ?= /tmp
 
-.PHONY: all build rtl schematics array test typical check signoff pending clean
+.PHONY: all build rtl schematics array test typical leakage-blocks check signoff pending clean
 
 all: build
 
@@ -51,6 +51,10 @@ test:
 typical: build
 	signoff sim signoff/gwarm.toml pattern --corner tt
 	signoff sim signoff/gwarm.toml read --corner tt
+
+# Per-block standby current for the datasheet, at ff, 1.32 V and 125 C
+leakage-blocks: build
+	signoff sim signoff/gwarm.toml leakage_blocks --corner ff --at temp=125
 
 # ------------------------------------------------------------------ sign-off
 check: build test signoff pending

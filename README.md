@@ -81,7 +81,10 @@ synthesises the sequencer (rtl/gwarm_ctrl.sv) with Yosys to the kit's
 standard cells and writes it as SPICE into build/rtl/, and checks that the
 committed array netlist, its initial state and the macro wiring equal what
 macro/gen_array.tcl types out. CI runs `bash .ci/run`, which installs what
-is missing and runs `make check`.
+is missing and runs `make check`. The schematics were typed out once from
+the first SPICE subcircuits of the cells by a conversion script, matched to
+them with netgen, and have been edited as schematics since, so the script
+is not kept.
 
 The project needs these tools, as installed on the design machines: the IHP
 SG13G2 kit under PDK_ROOT, ngspice 45 with the kit's OSDI models, Yosys,
@@ -90,7 +93,94 @@ that holds every figure to the specification's limits. Only a run whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed stands in signoff/pending, which CI prints.
 
-## 6. MPV tool
+## 4. Results
+
+The figures below come from one run of `bash .ci/run` on a clean clone of
+commit c6ccec7 (2026-12-25, 34 minutes on 8 cores), whose sign-off of
+signoff/gwarm.toml ended SIGNOFF OPEN. Every figure is from the schematic:
+the leaf cells are simulated from their xschem netlists and the array from
+its generated netlist with estimated wire loads, because no layout is drawn
+yet. The rows that the specification sets on the extracted array
+(write_margin_mpv, access_time, bitline_differential) therefore stand as
+schematic figures, and signoff/pending says so. All margins and the sense
+differential are at trim code 0.
+
+| Row                   | Figure                          | Limit          | Result                  | Corner |
+|-----------------------|---------------------------------|----------------|-------------------------|--------|
+| function              | pattern.bits_correct            | 512 of 512     | 512 at every corner     | tt ss ff sf fs |
+| function_typical      | pattern.bits_correct            | 512 of 512     | 512                     | tt |
+| function_unique       | pattern_unique.unique_correct   | 256 of 256     | 256                     | tt |
+| active_power          | power.p_active_mw               | at most 0.5 mW | 0.209 mW                | tt |
+| write_margin_mpv      | write_mpv.wm_mpv4_ps            | at least 50 ps | 206.4 ps                | sf, -40 C, 1.08 V |
+| write_margin_mpv45    | write_mpv.wm_mpv45_ps           | stretch, above 0 | 198.0 ps              | sf |
+| write_margin_mc_mean  | write.wm_ps, 50 samples         | printed        | 262.8 ps                | sf |
+| write_margin_mc_sigma | write.wm_ps, 50 samples         | printed        | 22.8 ps                 | sf |
+| access_time           | read.t_access_ns                | at most 4.0 ns | 3.25 ns (125 C), 3.09 ns (-40 C) | ss, 1.08 V |
+| access_time_stretch   | read.t_access_ns                | stretch, 3.0 ns | 3.25 ns, missed        | ss |
+| bitline_differential  | read.dv_bl_mv                   | at least 80 mV | 312 mV (-40 C), 508 mV (125 C) | ss, 1.08 V |
+| sense_offset          | sense.offset_mv, 3 sigma of 30  | within 80 mV   | 34.9 mV                 | tt ss ff |
+| read_snm              | snm.rsnm_mv, mean - 3 sigma of 200 | at least 100 mV | 123.2 mV (worst, ff) | every corner, 1.08 V, 125 C |
+| standby_leakage       | leakage.i_leak_ua               | at most 4.0 uA | 4.22 uA, missed         | ff, 1.32 V, 125 C |
+
+The MPV tool gave a nominal write margin of 259 ps and a word-line pulse of
+465 ps at sf, -40 C, 1.08 V, and reports that a pulse of 309 ps would still
+give 50 ps under the 4-sigma vector. The Monte Carlo rows draw every device
+of the write bench from the kit's mismatch models (threshold, mobility,
+width and length), while the MPV vector moves only the thresholds of the
+critical cell. The rows model_access_error, logic_bench, logic_reset,
+logic_slack_slow, logic_slack_fast and logic_route have no bench yet, and
+array_area needs the drawn array. They stand in signoff/pending with the
+leakage miss.
+
+## 5. Standby leakage by block
+
+The following table gives each block's standby current at ff, 1.32 V and
+125 C, from the leakage_blocks bench (`make leakage-blocks`, schematic, run
+on 2026-12-25 with the cells of commit c6ccec7). Each block has a supply of
+its own, and the array's figure includes the pass-gate leakage that the
+precharge supplies in the macro. The sum is 0.18 uA above the whole macro's
+4.22 uA, because the blocks are held in slightly different states when apart.
+
+| Block                  | Current (uA) |
+|------------------------|--------------|
+| gwarm_array            | 1.85         |
+| gwarm_rowdec           | 0.33         |
+| gwarm_pulsegen         | 0.25         |
+| 16 x gwarm_colio       | 0.73         |
+| 16 x gwarm_sense       | 0.59         |
+| gwarm_ctrl (kit cells) | 0.66         |
+| Sum                    | 4.41         |
+
+The plan's split was 1.6 uA for the array, 0.8 uA for the sequencer, 0.2 uA
+for the data-in latches and 0.9 uA for the rest of the periphery, with
+0.5 uA of margin. The array is over its share because the 0.50 um pull-down
+that the read SNM needs leaks 3.5 nA in each cell, and the periphery is
+over because its sixteen column cells and sense amplifiers hold many
+devices that are off in standby.
+
+## 6. Run time
+
+The following table gives the run time of every bench in the same CI run,
+with eight runs at a time on 8 cores. The pattern bench at five corners sets
+the length of the run, and the unique-word bench runs last because its row
+is the configuration's own and follows the locked rows.
+
+| Bench          | Runs | Longest run (min) | Core time (min) | Span in the run (min) |
+|----------------|------|-------------------|-----------------|-----------------------|
+| pattern        |    5 |   22.4 |   108.3 |   0.0 to  22.4 |
+| sense          |   90 |    0.5 |    39.0 |  12.5 to  23.8 |
+| write          |   50 |    0.7 |    26.2 |   0.0 to  12.5 |
+| pattern_unique |    1 |    9.4 |     9.4 |  24.4 to  33.8 |
+| write_mpv      |    1 |    5.8 |     5.8 |   0.0 to   5.8 |
+| power          |    1 |    5.1 |     5.1 |   0.0 to   5.1 |
+| snm            | 1000 |    0.0 |     4.7 |  23.3 to  24.4 |
+| read           |    2 |    2.2 |     4.3 |  12.3 to  14.5 |
+| leakage        |    1 |    1.4 |     1.4 |  24.4 to  25.8 |
+
+The build and the tcltest suites take under a minute. The whole run used
+197 core-minutes, against the plan's budget of 180.
+
+## 7. MPV tool
 
 The dynamic write margin is the time from the rising cell node reaching 70%
 of VDD to the word line falling to 50% of VDD, as defined in "Evaluating the
@@ -114,7 +204,7 @@ six devices by their nets and renames the probes itself. Its tests are in
 tests/mpv.test, and `tclsh mpv/gwarm_mpv.tcl --vector FILE K` prints the
 vector of a sensitivity file.
 
-## 7. Repository
+## 8. Repository
 
 The folders follow the blocks and views, as the following table shows.
 
