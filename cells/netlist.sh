@@ -35,7 +35,7 @@ mkdir -p "$HOME/.xschem" "$out" || exit 1
 # ==============================================================================
 
 # The cells folder is appended to the library path because xschem does not
-# look for the helper symbols beside the schematic. The schematic is given by
+# look for the sub-block symbols beside the schematic. The schematic is given by
 # its absolute path, since a bare name is looked up in the library path too.
 status=0
 for cell in $cells; do

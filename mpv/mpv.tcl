@@ -27,7 +27,7 @@ namespace eval mpv {
 }
 
 # ------------------------------------------------------------------------------
-# Messages and small helpers
+# Messages and small utilities
 # ------------------------------------------------------------------------------
 
 proc mpv::note {message} {

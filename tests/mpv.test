@@ -21,7 +21,7 @@ file delete -force $scratch
 file mkdir $scratch
 
 # ------------------------------------------------------------------------------
-# Helpers
+# Utilities
 # ------------------------------------------------------------------------------
 
 proc slurp {path} {

@@ -16,7 +16,7 @@ if {[info exists env(TMPDIR)] && [file isdirectory $env(TMPDIR)]} {
 file delete -force $scratch
 file mkdir $scratch
 
-# ------------------------------------------------------------------ helpers
+# ------------------------------------------------------------------ utilities
 # Piecewise-linear inverter on a 5 mV grid (millivolts in, volts out), flat at
 # high up to threshold - 10 mV and flat at low from threshold + 10 mV. The
 # forced node follows the sweep exactly.
