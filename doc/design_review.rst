@@ -99,7 +99,8 @@ belongs to a later delivery says so, and its part stands in signoff/pending.
      - Read SNM needs a higher mean than the plan's cell ratio gives.
      - minor
      - The pull-down is 0.50 um against a 0.15 um pass gate (cell ratio
-       3.3), because a ratio of 2 gave 134 mV nominal at ff, 1.08 V, 125 C.
+       3.3), because a ratio of 2 gave 134 mV nominal at ff, 1.08 V, 125 C
+       (snm deck run by hand, schematic).
      - Row read_snm at every corner.
    * - R11
      - The drawn array needs locked limits of its own.

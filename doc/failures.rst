@@ -7,7 +7,11 @@ GWARM design failures
 =======================
 
 Each failure met while building the macro is kept here with its cause and
-its fix, in the order it was met.
+its fix, in the order it was met. Every figure here is from the schematic,
+from runs made by hand on 2026-12-25 while the design was built: a
+`signoff sim` run of the named bench at the named corner, or, where a note
+says so, ngspice on a deck in a scratch folder. The figures of the finished
+first cut are those of the README, from the CI run.
 
 1. Word-line enable of inverted polarity
 ========================================
