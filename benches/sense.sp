@@ -86,8 +86,9 @@ XCELL15 wl bl blb vdd 0 gwarm_bitcell
 
 * ---------------------------------------------------------------- offset search
 * The offset is BL minus BLB where Q turns from 0 to 1. Only the step sources
-* are altered between runs, because alterparam and reset parse the netlist
-* again and may draw a new amplifier. Two full searches must agree.
+* are altered between runs, with alter and no reset, so the netlist is never
+* parsed again and one mismatch draw serves the whole search. Two full
+* searches must agree.
 .control
 set noaskquit
 save q xsa.sl xsa.slb
