@@ -9,7 +9,6 @@ GWARM block leakage bench, every block in standby on its own supply
 .include build/xschem/gwarm_sense.spice
 .include macro/gwarm_array.spice
 .include build/rtl/gwarm_ctrl.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * ------------------------------------------------------------------ supplies
 vio       VDDIO 0 {vdd}

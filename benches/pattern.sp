@@ -9,7 +9,6 @@ GWARM pattern bench, checkerboard and inverse at 100 MHz
 .include build/xschem/gwarm_sense.spice
 .include macro/gwarm_array.spice
 .include build/rtl/gwarm_ctrl.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param tcyc   = 10n
 .param tfirst = 3n

@@ -3,9 +3,6 @@ GWARM sense amplifier offset
 * sense.sp  sense amplifier offset search on one column
 * ------------------------------------------------------------------------------
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include build/xschem/gwarm_bitcell.spice
 .include build/xschem/gwarm_colio.spice
 .include build/xschem/gwarm_sense.spice

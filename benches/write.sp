@@ -8,7 +8,6 @@ GWARM write bench, critical cell flipped from 0 to 1
 .include build/xschem/gwarm_colio.spice
 .include build/xschem/gwarm_sense.spice
 .include macro/gwarm_array.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param tclk  = 1.5n
 .param tend  = 6.0n

@@ -2,7 +2,6 @@ one-cell write under the write bench protocol
 * ------------------------------------------------------------------------------
 * mpv_write_deck.sp  one-cell write following the write bench protocol
 * ------------------------------------------------------------------------------
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_sf
 .include mpv_array_one.spice
 .include mpv_bitcell.spice
 
