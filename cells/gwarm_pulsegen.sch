@@ -71,17 +71,121 @@ C {devices/lab_pin.sym} 580 980 0 1 {name=l_PS1_D sig_type=std_logic lab=ST}
 N 580 920 670 920 {lab=VDD}
 C {devices/lab_pin.sym} 670 920 0 1 {name=l_PS1_B sig_type=std_logic lab=VDD}
 T {start buffer} 480 130 0 0 0.4 0.4 {}
-C {gwarm_pulsegen_delay.sym} 860 330 0 0 {name=XSU1}
-C {devices/lab_pin.sym} 780 310 0 0 {name=l_XSU1_IN sig_type=std_logic lab=ST}
-C {devices/lab_pin.sym} 940 310 0 1 {name=l_XSU1_OUT sig_type=std_logic lab=SU2}
-C {devices/lab_pin.sym} 780 330 0 0 {name=l_XSU1_VDD sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 780 350 0 0 {name=l_XSU1_VSS sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 320 0 0 {name=NS2
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 760 320 0 0 {name=l_NS2_G sig_type=std_logic lab=ST}
+N 800 290 800 260 {lab=SUM}
+C {devices/lab_pin.sym} 800 260 0 1 {name=l_NS2_D sig_type=std_logic lab=SUM}
+N 800 350 800 380 {lab=VSS}
+C {devices/lab_pin.sym} 800 380 0 1 {name=l_NS2_S sig_type=std_logic lab=VSS}
+N 800 320 890 320 {lab=VSS}
+C {devices/lab_pin.sym} 890 320 0 1 {name=l_NS2_B sig_type=std_logic lab=VSS}
+T {AQ and PCL settle 0.6 ns before WLEN at ss} 720 394 0 0 0.25 0.25 {layer=11}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 520 0 0 {name=PS2
+l=0.13u
+w=0.30u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 760 520 0 0 {name=l_PS2_G sig_type=std_logic lab=ST}
+N 800 490 800 460 {lab=VDD}
+C {devices/lab_pin.sym} 800 460 0 1 {name=l_PS2_S sig_type=std_logic lab=VDD}
+N 800 550 800 580 {lab=SUM}
+C {devices/lab_pin.sym} 800 580 0 1 {name=l_PS2_D sig_type=std_logic lab=SUM}
+N 800 520 890 520 {lab=VDD}
+C {devices/lab_pin.sym} 890 520 0 1 {name=l_PS2_B sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 720 0 0 {name=NS3
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 760 720 0 0 {name=l_NS3_G sig_type=std_logic lab=SUM}
+N 800 690 800 660 {lab=SU2}
+C {devices/lab_pin.sym} 800 660 0 1 {name=l_NS3_D sig_type=std_logic lab=SU2}
+N 800 750 800 780 {lab=VSS}
+C {devices/lab_pin.sym} 800 780 0 1 {name=l_NS3_S sig_type=std_logic lab=VSS}
+N 800 720 890 720 {lab=VSS}
+C {devices/lab_pin.sym} 890 720 0 1 {name=l_NS3_B sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 920 0 0 {name=PS3
+l=0.13u
+w=0.30u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 760 920 0 0 {name=l_PS3_G sig_type=std_logic lab=SUM}
+N 800 890 800 860 {lab=VDD}
+C {devices/lab_pin.sym} 800 860 0 1 {name=l_PS3_S sig_type=std_logic lab=VDD}
+N 800 950 800 980 {lab=SU2}
+C {devices/lab_pin.sym} 800 980 0 1 {name=l_PS3_D sig_type=std_logic lab=SU2}
+N 800 920 890 920 {lab=VDD}
+C {devices/lab_pin.sym} 890 920 0 1 {name=l_PS3_B sig_type=std_logic lab=VDD}
 T {address set-up delay} 780 130 0 0 0.4 0.4 {}
-C {gwarm_pulsegen_delay.sym} 1240 330 0 0 {name=XPW1}
-C {devices/lab_pin.sym} 1160 310 0 0 {name=l_XPW1_IN sig_type=std_logic lab=SU2}
-C {devices/lab_pin.sym} 1320 310 0 1 {name=l_XPW1_OUT sig_type=std_logic lab=PW1}
-C {devices/lab_pin.sym} 1160 330 0 0 {name=l_XPW1_VDD sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1160 350 0 0 {name=l_XPW1_VSS sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 320 0 0 {name=NP1
+l=0.18u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1140 320 0 0 {name=l_NP1_G sig_type=std_logic lab=SU2}
+N 1180 290 1180 260 {lab=PWM}
+C {devices/lab_pin.sym} 1180 260 0 1 {name=l_NP1_D sig_type=std_logic lab=PWM}
+N 1180 350 1180 380 {lab=VSS}
+C {devices/lab_pin.sym} 1180 380 0 1 {name=l_NP1_S sig_type=std_logic lab=VSS}
+N 1180 320 1270 320 {lab=VSS}
+C {devices/lab_pin.sym} 1270 320 0 1 {name=l_NP1_B sig_type=std_logic lab=VSS}
+T {length sets the code-0 pulse} 1100 394 0 0 0.25 0.25 {layer=11}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 520 0 0 {name=PP1
+l=0.18u
+w=0.30u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1140 520 0 0 {name=l_PP1_G sig_type=std_logic lab=SU2}
+N 1180 490 1180 460 {lab=VDD}
+C {devices/lab_pin.sym} 1180 460 0 1 {name=l_PP1_S sig_type=std_logic lab=VDD}
+N 1180 550 1180 580 {lab=PWM}
+C {devices/lab_pin.sym} 1180 580 0 1 {name=l_PP1_D sig_type=std_logic lab=PWM}
+N 1180 520 1270 520 {lab=VDD}
+C {devices/lab_pin.sym} 1270 520 0 1 {name=l_PP1_B sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 720 0 0 {name=NP2
+l=0.18u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1140 720 0 0 {name=l_NP2_G sig_type=std_logic lab=PWM}
+N 1180 690 1180 660 {lab=PW1}
+C {devices/lab_pin.sym} 1180 660 0 1 {name=l_NP2_D sig_type=std_logic lab=PW1}
+N 1180 750 1180 780 {lab=VSS}
+C {devices/lab_pin.sym} 1180 780 0 1 {name=l_NP2_S sig_type=std_logic lab=VSS}
+N 1180 720 1270 720 {lab=VSS}
+C {devices/lab_pin.sym} 1270 720 0 1 {name=l_NP2_B sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 920 0 0 {name=PP2
+l=0.18u
+w=0.30u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1140 920 0 0 {name=l_PP2_G sig_type=std_logic lab=PWM}
+N 1180 890 1180 860 {lab=VDD}
+C {devices/lab_pin.sym} 1180 860 0 1 {name=l_PP2_S sig_type=std_logic lab=VDD}
+N 1180 950 1180 980 {lab=PW1}
+C {devices/lab_pin.sym} 1180 980 0 1 {name=l_PP2_D sig_type=std_logic lab=PW1}
+N 1180 920 1270 920 {lab=VDD}
+C {devices/lab_pin.sym} 1270 920 0 1 {name=l_PP2_B sig_type=std_logic lab=VDD}
 T {pulse delay} 1160 130 0 0 0.4 0.4 {}
 C {gwarm_pulsegen_delay.sym} 1620 330 0 0 {name=XTA1}
 C {devices/lab_pin.sym} 1540 310 0 0 {name=l_XTA1_IN sig_type=std_logic lab=PW1}
@@ -200,7 +304,7 @@ N 2320 320 2410 320 {lab=VDD}
 C {devices/lab_pin.sym} 2410 320 0 1 {name=l_PW9_B sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 520 0 0 {name=NW5
 l=0.13u
-w=0.30u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -214,7 +318,7 @@ N 2320 520 2410 520 {lab=VSS}
 C {devices/lab_pin.sym} 2410 520 0 1 {name=l_NW5_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 720 0 0 {name=PW5
 l=0.13u
-w=0.60u
+w=1.20u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -228,7 +332,7 @@ N 2320 720 2410 720 {lab=VDD}
 C {devices/lab_pin.sym} 2410 720 0 1 {name=l_PW5_B sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 920 0 0 {name=NW4
 l=0.13u
-w=0.60u
+w=1.60u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -240,10 +344,10 @@ N 2320 950 2320 980 {lab=VSS}
 C {devices/lab_pin.sym} 2320 980 0 1 {name=l_NW4_S sig_type=std_logic lab=VSS}
 N 2320 920 2410 920 {lab=VSS}
 C {devices/lab_pin.sym} 2410 920 0 1 {name=l_NW4_B sig_type=std_logic lab=VSS}
-T {rowdec input and wire} 2240 994 0 0 0.25 0.25 {layer=11}
+T {sixteen row gates and the wire} 2240 994 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1120 0 0 {name=PW0
 l=0.18u
-w=1.20u
+w=3.20u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -142,79 +142,49 @@ C {devices/lab_pin.sym} 880 980 0 1 {name=l_PA3_D sig_type=std_logic lab=A3B}
 N 880 920 970 920 {lab=VDD}
 C {devices/lab_pin.sym} 970 920 0 1 {name=l_PA3_B sig_type=std_logic lab=VDD}
 T {address complements} 480 130 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 320 0 0 {name=NEN
-l=0.13u
-w=1.00u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1140 320 0 0 {name=l_NEN_G sig_type=std_logic lab=WLEN}
-N 1180 290 1180 260 {lab=WLENB}
-C {devices/lab_pin.sym} 1180 260 0 1 {name=l_NEN_D sig_type=std_logic lab=WLENB}
-N 1180 350 1180 380 {lab=VSS}
-C {devices/lab_pin.sym} 1180 380 0 1 {name=l_NEN_S sig_type=std_logic lab=VSS}
-N 1180 320 1270 320 {lab=VSS}
-C {devices/lab_pin.sym} 1270 320 0 1 {name=l_NEN_B sig_type=std_logic lab=VSS}
-T {sixteen NOR inputs and the wire} 1100 394 0 0 0.25 0.25 {layer=11}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 520 0 0 {name=PEN
-l=0.13u
-w=2.00u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1140 520 0 0 {name=l_PEN_G sig_type=std_logic lab=WLEN}
-N 1180 490 1180 460 {lab=VDD}
-C {devices/lab_pin.sym} 1180 460 0 1 {name=l_PEN_S sig_type=std_logic lab=VDD}
-N 1180 550 1180 580 {lab=WLENB}
-C {devices/lab_pin.sym} 1180 580 0 1 {name=l_PEN_D sig_type=std_logic lab=WLENB}
-N 1180 520 1270 520 {lab=VDD}
-C {devices/lab_pin.sym} 1270 520 0 1 {name=l_PEN_B sig_type=std_logic lab=VDD}
-T {enable complement} 1080 130 0 0 0.4 0.4 {}
-C {gwarm_rowdec_nand2.sym} 1460 340 0 0 {name=XPDA0}
+C {gwarm_rowdec_and2.sym} 1460 340 0 0 {name=XPDA0}
 C {devices/lab_pin.sym} 1540 310 0 1 {name=l_XPDA0_Y sig_type=std_logic lab=PA0}
 C {devices/lab_pin.sym} 1380 310 0 0 {name=l_XPDA0_A sig_type=std_logic lab=A0B}
 C {devices/lab_pin.sym} 1380 330 0 0 {name=l_XPDA0_B sig_type=std_logic lab=A1B}
 C {devices/lab_pin.sym} 1380 350 0 0 {name=l_XPDA0_VDD sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1380 370 0 0 {name=l_XPDA0_VSS sig_type=std_logic lab=VSS}
-C {gwarm_rowdec_nand2.sym} 1460 550 0 0 {name=XPDA1}
+C {gwarm_rowdec_and2.sym} 1460 550 0 0 {name=XPDA1}
 C {devices/lab_pin.sym} 1540 520 0 1 {name=l_XPDA1_Y sig_type=std_logic lab=PA1}
 C {devices/lab_pin.sym} 1380 520 0 0 {name=l_XPDA1_A sig_type=std_logic lab=A0}
 C {devices/lab_pin.sym} 1380 540 0 0 {name=l_XPDA1_B sig_type=std_logic lab=A1B}
 C {devices/lab_pin.sym} 1380 560 0 0 {name=l_XPDA1_VDD sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1380 580 0 0 {name=l_XPDA1_VSS sig_type=std_logic lab=VSS}
-C {gwarm_rowdec_nand2.sym} 1460 760 0 0 {name=XPDA2}
+C {gwarm_rowdec_and2.sym} 1460 760 0 0 {name=XPDA2}
 C {devices/lab_pin.sym} 1540 730 0 1 {name=l_XPDA2_Y sig_type=std_logic lab=PA2}
 C {devices/lab_pin.sym} 1380 730 0 0 {name=l_XPDA2_A sig_type=std_logic lab=A0B}
 C {devices/lab_pin.sym} 1380 750 0 0 {name=l_XPDA2_B sig_type=std_logic lab=A1}
 C {devices/lab_pin.sym} 1380 770 0 0 {name=l_XPDA2_VDD sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1380 790 0 0 {name=l_XPDA2_VSS sig_type=std_logic lab=VSS}
-C {gwarm_rowdec_nand2.sym} 1460 970 0 0 {name=XPDA3}
+C {gwarm_rowdec_and2.sym} 1460 970 0 0 {name=XPDA3}
 C {devices/lab_pin.sym} 1540 940 0 1 {name=l_XPDA3_Y sig_type=std_logic lab=PA3}
 C {devices/lab_pin.sym} 1380 940 0 0 {name=l_XPDA3_A sig_type=std_logic lab=A0}
 C {devices/lab_pin.sym} 1380 960 0 0 {name=l_XPDA3_B sig_type=std_logic lab=A1}
 C {devices/lab_pin.sym} 1380 980 0 0 {name=l_XPDA3_VDD sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1380 1000 0 0 {name=l_XPDA3_VSS sig_type=std_logic lab=VSS}
-C {gwarm_rowdec_nand2.sym} 1840 340 0 0 {name=XPDB0}
+C {gwarm_rowdec_and2.sym} 1840 340 0 0 {name=XPDB0}
 C {devices/lab_pin.sym} 1920 310 0 1 {name=l_XPDB0_Y sig_type=std_logic lab=PB0}
 C {devices/lab_pin.sym} 1760 310 0 0 {name=l_XPDB0_A sig_type=std_logic lab=A2B}
 C {devices/lab_pin.sym} 1760 330 0 0 {name=l_XPDB0_B sig_type=std_logic lab=A3B}
 C {devices/lab_pin.sym} 1760 350 0 0 {name=l_XPDB0_VDD sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1760 370 0 0 {name=l_XPDB0_VSS sig_type=std_logic lab=VSS}
-C {gwarm_rowdec_nand2.sym} 1840 550 0 0 {name=XPDB1}
+C {gwarm_rowdec_and2.sym} 1840 550 0 0 {name=XPDB1}
 C {devices/lab_pin.sym} 1920 520 0 1 {name=l_XPDB1_Y sig_type=std_logic lab=PB1}
 C {devices/lab_pin.sym} 1760 520 0 0 {name=l_XPDB1_A sig_type=std_logic lab=A2}
 C {devices/lab_pin.sym} 1760 540 0 0 {name=l_XPDB1_B sig_type=std_logic lab=A3B}
 C {devices/lab_pin.sym} 1760 560 0 0 {name=l_XPDB1_VDD sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1760 580 0 0 {name=l_XPDB1_VSS sig_type=std_logic lab=VSS}
-C {gwarm_rowdec_nand2.sym} 1840 760 0 0 {name=XPDB2}
+C {gwarm_rowdec_and2.sym} 1840 760 0 0 {name=XPDB2}
 C {devices/lab_pin.sym} 1920 730 0 1 {name=l_XPDB2_Y sig_type=std_logic lab=PB2}
 C {devices/lab_pin.sym} 1760 730 0 0 {name=l_XPDB2_A sig_type=std_logic lab=A2B}
 C {devices/lab_pin.sym} 1760 750 0 0 {name=l_XPDB2_B sig_type=std_logic lab=A3}
 C {devices/lab_pin.sym} 1760 770 0 0 {name=l_XPDB2_VDD sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1760 790 0 0 {name=l_XPDB2_VSS sig_type=std_logic lab=VSS}
-C {gwarm_rowdec_nand2.sym} 1840 970 0 0 {name=XPDB3}
+C {gwarm_rowdec_and2.sym} 1840 970 0 0 {name=XPDB3}
 C {devices/lab_pin.sym} 1920 940 0 1 {name=l_XPDB3_Y sig_type=std_logic lab=PB3}
 C {devices/lab_pin.sym} 1760 940 0 0 {name=l_XPDB3_A sig_type=std_logic lab=A2}
 C {devices/lab_pin.sym} 1760 960 0 0 {name=l_XPDB3_B sig_type=std_logic lab=A3}
@@ -225,115 +195,115 @@ C {gwarm_rowdec_row.sym} 2220 350 0 0 {name=XROW0}
 C {devices/lab_pin.sym} 2300 310 0 1 {name=l_XROW0_WL sig_type=std_logic lab=WL0}
 C {devices/lab_pin.sym} 2140 310 0 0 {name=l_XROW0_PA sig_type=std_logic lab=PA0}
 C {devices/lab_pin.sym} 2140 330 0 0 {name=l_XROW0_PB sig_type=std_logic lab=PB0}
-C {devices/lab_pin.sym} 2140 350 0 0 {name=l_XROW0_ENB sig_type=std_logic lab=WLENB}
+C {devices/lab_pin.sym} 2140 350 0 0 {name=l_XROW0_EN sig_type=std_logic lab=WLEN}
 C {devices/lab_pin.sym} 2140 370 0 0 {name=l_XROW0_VDD sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2140 390 0 0 {name=l_XROW0_VSS sig_type=std_logic lab=VSS}
 C {gwarm_rowdec_row.sym} 2220 580 0 0 {name=XROW1}
 C {devices/lab_pin.sym} 2300 540 0 1 {name=l_XROW1_WL sig_type=std_logic lab=WL1}
 C {devices/lab_pin.sym} 2140 540 0 0 {name=l_XROW1_PA sig_type=std_logic lab=PA1}
 C {devices/lab_pin.sym} 2140 560 0 0 {name=l_XROW1_PB sig_type=std_logic lab=PB0}
-C {devices/lab_pin.sym} 2140 580 0 0 {name=l_XROW1_ENB sig_type=std_logic lab=WLENB}
+C {devices/lab_pin.sym} 2140 580 0 0 {name=l_XROW1_EN sig_type=std_logic lab=WLEN}
 C {devices/lab_pin.sym} 2140 600 0 0 {name=l_XROW1_VDD sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2140 620 0 0 {name=l_XROW1_VSS sig_type=std_logic lab=VSS}
 C {gwarm_rowdec_row.sym} 2220 810 0 0 {name=XROW2}
 C {devices/lab_pin.sym} 2300 770 0 1 {name=l_XROW2_WL sig_type=std_logic lab=WL2}
 C {devices/lab_pin.sym} 2140 770 0 0 {name=l_XROW2_PA sig_type=std_logic lab=PA2}
 C {devices/lab_pin.sym} 2140 790 0 0 {name=l_XROW2_PB sig_type=std_logic lab=PB0}
-C {devices/lab_pin.sym} 2140 810 0 0 {name=l_XROW2_ENB sig_type=std_logic lab=WLENB}
+C {devices/lab_pin.sym} 2140 810 0 0 {name=l_XROW2_EN sig_type=std_logic lab=WLEN}
 C {devices/lab_pin.sym} 2140 830 0 0 {name=l_XROW2_VDD sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2140 850 0 0 {name=l_XROW2_VSS sig_type=std_logic lab=VSS}
 C {gwarm_rowdec_row.sym} 2220 1040 0 0 {name=XROW3}
 C {devices/lab_pin.sym} 2300 1000 0 1 {name=l_XROW3_WL sig_type=std_logic lab=WL3}
 C {devices/lab_pin.sym} 2140 1000 0 0 {name=l_XROW3_PA sig_type=std_logic lab=PA3}
 C {devices/lab_pin.sym} 2140 1020 0 0 {name=l_XROW3_PB sig_type=std_logic lab=PB0}
-C {devices/lab_pin.sym} 2140 1040 0 0 {name=l_XROW3_ENB sig_type=std_logic lab=WLENB}
+C {devices/lab_pin.sym} 2140 1040 0 0 {name=l_XROW3_EN sig_type=std_logic lab=WLEN}
 C {devices/lab_pin.sym} 2140 1060 0 0 {name=l_XROW3_VDD sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2140 1080 0 0 {name=l_XROW3_VSS sig_type=std_logic lab=VSS}
 C {gwarm_rowdec_row.sym} 2600 350 0 0 {name=XROW4}
 C {devices/lab_pin.sym} 2680 310 0 1 {name=l_XROW4_WL sig_type=std_logic lab=WL4}
 C {devices/lab_pin.sym} 2520 310 0 0 {name=l_XROW4_PA sig_type=std_logic lab=PA0}
 C {devices/lab_pin.sym} 2520 330 0 0 {name=l_XROW4_PB sig_type=std_logic lab=PB1}
-C {devices/lab_pin.sym} 2520 350 0 0 {name=l_XROW4_ENB sig_type=std_logic lab=WLENB}
+C {devices/lab_pin.sym} 2520 350 0 0 {name=l_XROW4_EN sig_type=std_logic lab=WLEN}
 C {devices/lab_pin.sym} 2520 370 0 0 {name=l_XROW4_VDD sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2520 390 0 0 {name=l_XROW4_VSS sig_type=std_logic lab=VSS}
 C {gwarm_rowdec_row.sym} 2600 580 0 0 {name=XROW5}
 C {devices/lab_pin.sym} 2680 540 0 1 {name=l_XROW5_WL sig_type=std_logic lab=WL5}
 C {devices/lab_pin.sym} 2520 540 0 0 {name=l_XROW5_PA sig_type=std_logic lab=PA1}
 C {devices/lab_pin.sym} 2520 560 0 0 {name=l_XROW5_PB sig_type=std_logic lab=PB1}
-C {devices/lab_pin.sym} 2520 580 0 0 {name=l_XROW5_ENB sig_type=std_logic lab=WLENB}
+C {devices/lab_pin.sym} 2520 580 0 0 {name=l_XROW5_EN sig_type=std_logic lab=WLEN}
 C {devices/lab_pin.sym} 2520 600 0 0 {name=l_XROW5_VDD sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2520 620 0 0 {name=l_XROW5_VSS sig_type=std_logic lab=VSS}
 C {gwarm_rowdec_row.sym} 2600 810 0 0 {name=XROW6}
 C {devices/lab_pin.sym} 2680 770 0 1 {name=l_XROW6_WL sig_type=std_logic lab=WL6}
 C {devices/lab_pin.sym} 2520 770 0 0 {name=l_XROW6_PA sig_type=std_logic lab=PA2}
 C {devices/lab_pin.sym} 2520 790 0 0 {name=l_XROW6_PB sig_type=std_logic lab=PB1}
-C {devices/lab_pin.sym} 2520 810 0 0 {name=l_XROW6_ENB sig_type=std_logic lab=WLENB}
+C {devices/lab_pin.sym} 2520 810 0 0 {name=l_XROW6_EN sig_type=std_logic lab=WLEN}
 C {devices/lab_pin.sym} 2520 830 0 0 {name=l_XROW6_VDD sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2520 850 0 0 {name=l_XROW6_VSS sig_type=std_logic lab=VSS}
 C {gwarm_rowdec_row.sym} 2600 1040 0 0 {name=XROW7}
 C {devices/lab_pin.sym} 2680 1000 0 1 {name=l_XROW7_WL sig_type=std_logic lab=WL7}
 C {devices/lab_pin.sym} 2520 1000 0 0 {name=l_XROW7_PA sig_type=std_logic lab=PA3}
 C {devices/lab_pin.sym} 2520 1020 0 0 {name=l_XROW7_PB sig_type=std_logic lab=PB1}
-C {devices/lab_pin.sym} 2520 1040 0 0 {name=l_XROW7_ENB sig_type=std_logic lab=WLENB}
+C {devices/lab_pin.sym} 2520 1040 0 0 {name=l_XROW7_EN sig_type=std_logic lab=WLEN}
 C {devices/lab_pin.sym} 2520 1060 0 0 {name=l_XROW7_VDD sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2520 1080 0 0 {name=l_XROW7_VSS sig_type=std_logic lab=VSS}
 C {gwarm_rowdec_row.sym} 2980 350 0 0 {name=XROW8}
 C {devices/lab_pin.sym} 3060 310 0 1 {name=l_XROW8_WL sig_type=std_logic lab=WL8}
 C {devices/lab_pin.sym} 2900 310 0 0 {name=l_XROW8_PA sig_type=std_logic lab=PA0}
 C {devices/lab_pin.sym} 2900 330 0 0 {name=l_XROW8_PB sig_type=std_logic lab=PB2}
-C {devices/lab_pin.sym} 2900 350 0 0 {name=l_XROW8_ENB sig_type=std_logic lab=WLENB}
+C {devices/lab_pin.sym} 2900 350 0 0 {name=l_XROW8_EN sig_type=std_logic lab=WLEN}
 C {devices/lab_pin.sym} 2900 370 0 0 {name=l_XROW8_VDD sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2900 390 0 0 {name=l_XROW8_VSS sig_type=std_logic lab=VSS}
 C {gwarm_rowdec_row.sym} 2980 580 0 0 {name=XROW9}
 C {devices/lab_pin.sym} 3060 540 0 1 {name=l_XROW9_WL sig_type=std_logic lab=WL9}
 C {devices/lab_pin.sym} 2900 540 0 0 {name=l_XROW9_PA sig_type=std_logic lab=PA1}
 C {devices/lab_pin.sym} 2900 560 0 0 {name=l_XROW9_PB sig_type=std_logic lab=PB2}
-C {devices/lab_pin.sym} 2900 580 0 0 {name=l_XROW9_ENB sig_type=std_logic lab=WLENB}
+C {devices/lab_pin.sym} 2900 580 0 0 {name=l_XROW9_EN sig_type=std_logic lab=WLEN}
 C {devices/lab_pin.sym} 2900 600 0 0 {name=l_XROW9_VDD sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2900 620 0 0 {name=l_XROW9_VSS sig_type=std_logic lab=VSS}
 C {gwarm_rowdec_row.sym} 2980 810 0 0 {name=XROW10}
 C {devices/lab_pin.sym} 3060 770 0 1 {name=l_XROW10_WL sig_type=std_logic lab=WL10}
 C {devices/lab_pin.sym} 2900 770 0 0 {name=l_XROW10_PA sig_type=std_logic lab=PA2}
 C {devices/lab_pin.sym} 2900 790 0 0 {name=l_XROW10_PB sig_type=std_logic lab=PB2}
-C {devices/lab_pin.sym} 2900 810 0 0 {name=l_XROW10_ENB sig_type=std_logic lab=WLENB}
+C {devices/lab_pin.sym} 2900 810 0 0 {name=l_XROW10_EN sig_type=std_logic lab=WLEN}
 C {devices/lab_pin.sym} 2900 830 0 0 {name=l_XROW10_VDD sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2900 850 0 0 {name=l_XROW10_VSS sig_type=std_logic lab=VSS}
 C {gwarm_rowdec_row.sym} 2980 1040 0 0 {name=XROW11}
 C {devices/lab_pin.sym} 3060 1000 0 1 {name=l_XROW11_WL sig_type=std_logic lab=WL11}
 C {devices/lab_pin.sym} 2900 1000 0 0 {name=l_XROW11_PA sig_type=std_logic lab=PA3}
 C {devices/lab_pin.sym} 2900 1020 0 0 {name=l_XROW11_PB sig_type=std_logic lab=PB2}
-C {devices/lab_pin.sym} 2900 1040 0 0 {name=l_XROW11_ENB sig_type=std_logic lab=WLENB}
+C {devices/lab_pin.sym} 2900 1040 0 0 {name=l_XROW11_EN sig_type=std_logic lab=WLEN}
 C {devices/lab_pin.sym} 2900 1060 0 0 {name=l_XROW11_VDD sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2900 1080 0 0 {name=l_XROW11_VSS sig_type=std_logic lab=VSS}
 C {gwarm_rowdec_row.sym} 3360 350 0 0 {name=XROW12}
 C {devices/lab_pin.sym} 3440 310 0 1 {name=l_XROW12_WL sig_type=std_logic lab=WL12}
 C {devices/lab_pin.sym} 3280 310 0 0 {name=l_XROW12_PA sig_type=std_logic lab=PA0}
 C {devices/lab_pin.sym} 3280 330 0 0 {name=l_XROW12_PB sig_type=std_logic lab=PB3}
-C {devices/lab_pin.sym} 3280 350 0 0 {name=l_XROW12_ENB sig_type=std_logic lab=WLENB}
+C {devices/lab_pin.sym} 3280 350 0 0 {name=l_XROW12_EN sig_type=std_logic lab=WLEN}
 C {devices/lab_pin.sym} 3280 370 0 0 {name=l_XROW12_VDD sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3280 390 0 0 {name=l_XROW12_VSS sig_type=std_logic lab=VSS}
 C {gwarm_rowdec_row.sym} 3360 580 0 0 {name=XROW13}
 C {devices/lab_pin.sym} 3440 540 0 1 {name=l_XROW13_WL sig_type=std_logic lab=WL13}
 C {devices/lab_pin.sym} 3280 540 0 0 {name=l_XROW13_PA sig_type=std_logic lab=PA1}
 C {devices/lab_pin.sym} 3280 560 0 0 {name=l_XROW13_PB sig_type=std_logic lab=PB3}
-C {devices/lab_pin.sym} 3280 580 0 0 {name=l_XROW13_ENB sig_type=std_logic lab=WLENB}
+C {devices/lab_pin.sym} 3280 580 0 0 {name=l_XROW13_EN sig_type=std_logic lab=WLEN}
 C {devices/lab_pin.sym} 3280 600 0 0 {name=l_XROW13_VDD sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3280 620 0 0 {name=l_XROW13_VSS sig_type=std_logic lab=VSS}
 C {gwarm_rowdec_row.sym} 3360 810 0 0 {name=XROW14}
 C {devices/lab_pin.sym} 3440 770 0 1 {name=l_XROW14_WL sig_type=std_logic lab=WL14}
 C {devices/lab_pin.sym} 3280 770 0 0 {name=l_XROW14_PA sig_type=std_logic lab=PA2}
 C {devices/lab_pin.sym} 3280 790 0 0 {name=l_XROW14_PB sig_type=std_logic lab=PB3}
-C {devices/lab_pin.sym} 3280 810 0 0 {name=l_XROW14_ENB sig_type=std_logic lab=WLENB}
+C {devices/lab_pin.sym} 3280 810 0 0 {name=l_XROW14_EN sig_type=std_logic lab=WLEN}
 C {devices/lab_pin.sym} 3280 830 0 0 {name=l_XROW14_VDD sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3280 850 0 0 {name=l_XROW14_VSS sig_type=std_logic lab=VSS}
 C {gwarm_rowdec_row.sym} 3360 1040 0 0 {name=XROW15}
 C {devices/lab_pin.sym} 3440 1000 0 1 {name=l_XROW15_WL sig_type=std_logic lab=WL15}
 C {devices/lab_pin.sym} 3280 1000 0 0 {name=l_XROW15_PA sig_type=std_logic lab=PA3}
 C {devices/lab_pin.sym} 3280 1020 0 0 {name=l_XROW15_PB sig_type=std_logic lab=PB3}
-C {devices/lab_pin.sym} 3280 1040 0 0 {name=l_XROW15_ENB sig_type=std_logic lab=WLENB}
+C {devices/lab_pin.sym} 3280 1040 0 0 {name=l_XROW15_EN sig_type=std_logic lab=WLEN}
 C {devices/lab_pin.sym} 3280 1060 0 0 {name=l_XROW15_VDD sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3280 1080 0 0 {name=l_XROW15_VSS sig_type=std_logic lab=VSS}
 T {row gates and drivers} 2140 130 0 0 0.4 0.4 {}
 L 4 0 0 3740 0 {}
 L 4 0 60 3740 60 {}
-T {gwarm_rowdec.sch  NAND predecode, NOR row gate, word-line driver} 20 12 0 0 0.6 0.6 {}
+T {gwarm_rowdec.sch  AND predecode, NAND row gate, word-line driver} 20 12 0 0 0.6 0.6 {}

@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ------------------------------------------------------------------------------
-* gwarm_rowdec_row.sym  NOR row gate and word-line driver
+* gwarm_rowdec_row.sym  NAND row gate and word-line driver
 * ------------------------------------------------------------------------------
 }
 G {}
@@ -24,9 +24,9 @@ T {PA} -55 -46 0 0 0.25 0.25 {}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=PB dir=in}
 L 4 -80 -20 -60 -20 {}
 T {PB} -55 -26 0 0 0.25 0.25 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=ENB dir=in}
+B 5 -82.5 -2.5 -77.5 2.5 {name=EN dir=in}
 L 4 -80 0 -60 0 {}
-T {ENB} -55 -6 0 0 0.25 0.25 {}
+T {EN} -55 -6 0 0 0.25 0.25 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=VDD dir=inout}
 L 4 -80 20 -60 20 {}
 T {VDD} -55 14 0 0 0.25 0.25 {}

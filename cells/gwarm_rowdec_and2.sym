@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ------------------------------------------------------------------------------
-* gwarm_rowdec_nand2.sym  two-input NAND predecode gate
+* gwarm_rowdec_and2.sym  two-input AND predecode gate
 * ------------------------------------------------------------------------------
 }
 G {}
