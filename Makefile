@@ -10,12 +10,12 @@ TESTS   := $(wildcard tests/*.test)
 
 export TMPDIR ?= /tmp
 
-.PHONY: all build rtl schematics array test typical leakage-blocks check signoff pending clean
+.PHONY: all build rtl schematics array layout layout-plot test typical leakage-blocks check signoff pending clean
 
 all: build
 
 # ------------------------------------------------------------------ build
-build: rtl schematics array
+build: rtl schematics array layout
 
 rtl: build/rtl/gwarm_ctrl.spice
 
@@ -34,6 +34,22 @@ array:
 	    cmp -s build/array/$$file macro/$$file || \
 	        { echo "macro/$$file differs from what gen_array.tcl types out"; exit 1; }; \
 	done
+
+# The array layout is drawn by a Magic script into build/layout/. The script
+# removes the old views first, so a run that stops early leaves no GDS.
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	@command -v magic >/dev/null || { echo "layout: magic is not installed"; exit 1; }
+	@test -n "$(PDK_ROOT)" || { echo "layout: PDK_ROOT is not set"; exit 1; }
+	@test -f $(MAGICRC) || { echo "layout: $(MAGICRC) is missing; PDK_ROOT must hold ihp-sg13g2"; exit 1; }
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gwarm_array.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s build/layout/gwarm_array.gds || { echo "layout: Magic wrote no GDS; see build/layout/magic.log"; exit 1; }
+	@grep "^gwarm_array:" build/layout/magic.log
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_array.py build/layout/gwarm_array.gds doc/gwarm_array.png
 
 # ------------------------------------------------------------------ tests
 test:

@@ -41,7 +41,7 @@ proc wrap {words} {
 # ------------------------------------------------------------------ array
 set out [open [file join $here gwarm_array.spice] w]
 puts $out "* ------------------------------------------------------------------------------"
-puts $out "* gwarm_array.spice  16 by 16 bitcells with wire loads"
+puts $out "* gwarm_array.spice  16 by 16 bitcells"
 puts $out "* ------------------------------------------------------------------------------"
 puts $out "* Typed out by macro/gen_array.tcl. Do not edit by hand."
 set ports [concat [range WL $rows] [range BL $columns] [range BLB $columns] VDD VSS]
@@ -52,17 +52,6 @@ for {set r 0} {$r < $rows} {incr r} {
     for {set c 0} {$c < $columns} {incr c} {
         puts $out "xcell_${r}_${c} WL$r BL$c BLB$c VDD VSS gwarm_bitcell"
     }
-}
-puts $out ""
-puts $out "* word-line wire"
-for {set r 0} {$r < $rows} {incr r} {
-    puts $out "xcwl_$r WL$r VSS cparasitic C=${wordline_wire_ff}f"
-}
-puts $out ""
-puts $out "* bit-line wire"
-for {set c 0} {$c < $columns} {incr c} {
-    puts $out "xcbl_$c BL$c VSS cparasitic C=${bitline_wire_ff}f"
-    puts $out "xcblb_$c BLB$c VSS cparasitic C=${bitline_wire_ff}f"
 }
 puts $out ".ends gwarm_array"
 close $out

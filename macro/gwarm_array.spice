@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* gwarm_array.spice  16 by 16 bitcells with wire loads
+* gwarm_array.spice  16 by 16 bitcells
 * ------------------------------------------------------------------------------
 * Typed out by macro/gen_array.tcl. Do not edit by hand.
 .subckt gwarm_array WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12
@@ -264,56 +264,4 @@ xcell_15_12 WL15 BL12 BLB12 VDD VSS gwarm_bitcell
 xcell_15_13 WL15 BL13 BLB13 VDD VSS gwarm_bitcell
 xcell_15_14 WL15 BL14 BLB14 VDD VSS gwarm_bitcell
 xcell_15_15 WL15 BL15 BLB15 VDD VSS gwarm_bitcell
-
-* word-line wire
-xcwl_0 WL0 VSS cparasitic C=16f
-xcwl_1 WL1 VSS cparasitic C=16f
-xcwl_2 WL2 VSS cparasitic C=16f
-xcwl_3 WL3 VSS cparasitic C=16f
-xcwl_4 WL4 VSS cparasitic C=16f
-xcwl_5 WL5 VSS cparasitic C=16f
-xcwl_6 WL6 VSS cparasitic C=16f
-xcwl_7 WL7 VSS cparasitic C=16f
-xcwl_8 WL8 VSS cparasitic C=16f
-xcwl_9 WL9 VSS cparasitic C=16f
-xcwl_10 WL10 VSS cparasitic C=16f
-xcwl_11 WL11 VSS cparasitic C=16f
-xcwl_12 WL12 VSS cparasitic C=16f
-xcwl_13 WL13 VSS cparasitic C=16f
-xcwl_14 WL14 VSS cparasitic C=16f
-xcwl_15 WL15 VSS cparasitic C=16f
-
-* bit-line wire
-xcbl_0 BL0 VSS cparasitic C=8f
-xcblb_0 BLB0 VSS cparasitic C=8f
-xcbl_1 BL1 VSS cparasitic C=8f
-xcblb_1 BLB1 VSS cparasitic C=8f
-xcbl_2 BL2 VSS cparasitic C=8f
-xcblb_2 BLB2 VSS cparasitic C=8f
-xcbl_3 BL3 VSS cparasitic C=8f
-xcblb_3 BLB3 VSS cparasitic C=8f
-xcbl_4 BL4 VSS cparasitic C=8f
-xcblb_4 BLB4 VSS cparasitic C=8f
-xcbl_5 BL5 VSS cparasitic C=8f
-xcblb_5 BLB5 VSS cparasitic C=8f
-xcbl_6 BL6 VSS cparasitic C=8f
-xcblb_6 BLB6 VSS cparasitic C=8f
-xcbl_7 BL7 VSS cparasitic C=8f
-xcblb_7 BLB7 VSS cparasitic C=8f
-xcbl_8 BL8 VSS cparasitic C=8f
-xcblb_8 BLB8 VSS cparasitic C=8f
-xcbl_9 BL9 VSS cparasitic C=8f
-xcblb_9 BLB9 VSS cparasitic C=8f
-xcbl_10 BL10 VSS cparasitic C=8f
-xcblb_10 BLB10 VSS cparasitic C=8f
-xcbl_11 BL11 VSS cparasitic C=8f
-xcblb_11 BLB11 VSS cparasitic C=8f
-xcbl_12 BL12 VSS cparasitic C=8f
-xcblb_12 BLB12 VSS cparasitic C=8f
-xcbl_13 BL13 VSS cparasitic C=8f
-xcblb_13 BLB13 VSS cparasitic C=8f
-xcbl_14 BL14 VSS cparasitic C=8f
-xcblb_14 BLB14 VSS cparasitic C=8f
-xcbl_15 BL15 VSS cparasitic C=8f
-xcblb_15 BLB15 VSS cparasitic C=8f
 .ends gwarm_array

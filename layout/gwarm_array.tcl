@@ -1,0 +1,219 @@
+# ------------------------------------------------------------------------------
+# gwarm_array.tcl  Magic layout of the 16 x 16 bitcell array
+# ------------------------------------------------------------------------------
+#
+# Run by Magic on the IHP SG13G2 technology, from the repository root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+#         layout/gwarm_array.tcl
+# It writes gwarm_array.gds and the .mag cells into build/layout/.
+#
+# Orientation: row 0 is at the bottom and column 0 at the left. The row
+# decoder stands beside the left edge, where the word lines are labelled, and
+# the column circuits stand below row 0, where the bit lines are labelled.
+# xcell_15_15 (top right) is therefore the cell farthest from both.
+
+set out [file normalize build/layout]
+file mkdir $out
+cd $out
+file delete {*}[glob -nocomplain *.mag *.gds]
+
+set rows    16
+set columns 16
+
+# ------------------------------------------------------------------ pitch, um
+set width      1.74
+set height     2.745
+set tie_width  2.40
+
+# ------------------------------------------------------------------ drawing
+proc um {value} {
+    return [format "%.3fum" $value]
+}
+
+# A rectangle, mirrored about the cell's vertical centre line when asked.
+proc rect {layer x0 y0 x1 y1 {mirror 0}} {
+    global width
+    if {$mirror} {
+        lassign [list [expr {$width - $x1}] [expr {$width - $x0}]] x0 x1
+    }
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+proc mark {text layer x0 y0 x1 y1} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+    label $text c $layer
+}
+
+# ------------------------------------------------------------------ bitcell
+# Left half: pass gate PGL on a vertical stub, pull-down PDL and pull-up PUL
+# on horizontal bands, and node Q. The right half is its mirror image with
+# node QB. Each half's storage node runs in Metal1 to the contact on the
+# far inverter's gate, the two tracks at different heights.
+proc half {mirror} {
+    global width height
+    set m $mirror
+
+    # bit-line contact, shared with the cell below or above
+    rect ndiff     0.135 -0.150 0.435 0.150 $m
+    rect ndiffc    0.205 -0.080 0.365 0.080 $m
+    rect m1        0.135 -0.150 0.435 0.150 $m
+    rect m2contact 0.185 -0.100 0.385 0.100 $m
+    rect m2        0.185 -0.150 0.385 $height $m
+
+    # pass-gate stub and pull-down band
+    rect ndiff     0.210  0.150 0.360 0.720 $m
+    rect ndiff     0.210  0.720 0.870 1.220 $m
+    rect ndiffc    0.280  0.890 0.440 1.050 $m
+    rect ndiffc    0.790  0.890 0.950 1.050 $m
+
+    # word line, pull-down and pull-up gate
+    rect poly      0.000  0.230 0.870 0.360 $m
+    rect poly      0.550  0.540 0.680 1.700 $m
+    rect poly      0.480  1.700 0.680 2.525 $m
+
+    # pull-up band and the supply stem to the shared contact
+    rect nwell     0.000  1.810 0.870 $height $m
+    rect pdiff     0.110  2.195 0.870 2.345 $m
+    rect pdiff     0.110  2.120 0.410 2.420 $m
+    rect pdiffc    0.180  2.190 0.340 2.350 $m
+    rect pdiff     0.795  2.345 0.870 2.595 $m
+    rect pdiff     0.720  2.595 0.870 2.895 $m
+    rect pdiffc    0.790  2.665 0.950 2.825 $m
+
+    # rails
+    rect m1        0.000  0.330 0.870 0.490 $m
+    rect m1        0.790  0.330 0.950 1.100 $m
+    rect m1        0.000  2.615 0.870 2.875 $m
+
+    # storage node, and its track to the far gate
+    if {$mirror} {
+        set own 1.440
+        set far 1.920
+    } else {
+        set own 1.920
+        set far 1.440
+    }
+    rect m1        0.180  0.840 0.440 2.400 $m
+    rect m1        0.180  [expr {$far - 0.080}] 1.120 [expr {$far + 0.080}] $m
+    rect poly      0.550  [expr {$own - 0.150}] 0.850 [expr {$own + 0.150}] $m
+    rect pcontact  0.620  [expr {$own - 0.080}] 0.780 [expr {$own + 0.080}] $m
+    rect m1        0.620  [expr {$own - 0.130}] 0.780 [expr {$own + 0.130}] $m
+}
+
+load gwarm_bitcell -silent
+half 0
+half 1
+foreach {text x} {q 0.310 qb 1.430} {
+    mark $text m1 $x 1.600 $x 1.600
+}
+save gwarm_bitcell
+
+# ------------------------------------------------------------------ tie cell
+# One row of the edge column: substrate tie, NWell tie, the supply straps in
+# Metal2, the word-line contact and a dummy gate where a mirrored bitcell
+# would have its pull-down and pull-up gate. The array lies to its right.
+load gwarm_tie -silent
+set t $tie_width
+
+# word line and its contact
+rect poly      0.100  0.230 $t    0.360
+rect poly      0.100  0.145 0.400 0.445
+rect pcontact  0.170  0.215 0.330 0.375
+rect m1        0.120  0.145 0.420 0.445
+
+# dummy gate
+rect poly      [expr {$t - 0.680}] 0.540 [expr {$t - 0.550}] 1.700
+rect poly      [expr {$t - 0.680}] 1.700 [expr {$t - 0.480}] 2.525
+
+# substrate tie on the ground rail
+rect m1        0.620  0.330 $t    0.490
+rect psubdiff  0.600  0.750 1.100 1.250
+rect psubdiffcont 0.770 0.920 0.930 1.080
+rect m1        0.700  0.305 1.000 1.130
+rect m2contact 0.750  0.310 0.950 0.510
+rect m2        0.700  -0.150 1.000 $height
+
+# NWell tie on the supply rail
+rect nwell     0.000  1.810 $t    $height
+rect nsubdiff  1.250  2.050 1.650 2.400
+rect nsubdiffcont 1.370 2.120 1.530 2.280
+rect m1        1.300  2.070 1.600 2.875
+rect m1        1.200  2.615 $t    2.875
+rect m2contact 1.350  2.645 1.550 2.845
+rect m2        1.300  -0.150 1.600 $height
+save gwarm_tie
+
+# ------------------------------------------------------------------ array
+# Odd rows are flipped upside down, so that each pair of rows shares its
+# bit-line contacts and every other pair its supply contact. Odd columns are
+# flipped sideways, so that every cell sees the same neighbours.
+load gwarm_array -silent
+
+proc place {cell name x y flip_x flip_y} {
+    set orientation [lindex {0 v h 180} [expr {$flip_x * 2 + $flip_y}]]
+    if {$flip_x} {
+        set x [expr {$x + [set ::width]}]
+    }
+    if {$flip_y} {
+        set y [expr {$y + $::height}]
+    }
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell $orientation child 0 0 parent [um $x] [um $y]
+    identify $name
+}
+
+set left   $tie_width
+set right  [expr {$tie_width + $columns * $width}]
+set top    [expr {$rows * $height}]
+
+for {set r 0} {$r < $rows} {incr r} {
+    set y [expr {$r * $height}]
+    set flip [expr {$r % 2}]
+    for {set c 0} {$c < $columns} {incr c} {
+        place gwarm_bitcell xcell_${r}_${c} [expr {$left + $c * $width}] $y [expr {$c % 2}] $flip
+    }
+
+    # edge columns, the right one the mirror image of the left
+    set y_tie [expr {$flip ? $y + $height : $y}]
+    box [um 0] [um $y_tie] [um 0] [um $y_tie]
+    getcell gwarm_tie [lindex {0 v} $flip] child 0 0 parent [um 0] [um $y_tie]
+    identify xtie_left_$r
+    set x_tie [expr {$right + $tie_width}]
+    box [um $x_tie] [um $y_tie] [um $x_tie] [um $y_tie]
+    getcell gwarm_tie [lindex {h 180} $flip] child 0 0 parent [um $x_tie] [um $y_tie]
+    identify xtie_right_$r
+}
+
+# dummy word lines beyond the first and last rows
+box [um $left] [um -0.360] [um $right] [um -0.230]
+paint poly
+box [um $left] [um [expr {$top + 0.230}]] [um $right] [um [expr {$top + 0.360}]]
+paint poly
+
+# ------------------------------------------------------------------ ports
+for {set r 0} {$r < $rows} {incr r} {
+    set y [expr {$r % 2 ? ($r + 1) * $height - 0.295 : $r * $height + 0.295}]
+    mark WL$r m1 0.220 [expr {$y - 0.050}] 0.320 [expr {$y + 0.050}]
+}
+for {set c 0} {$c < $columns} {incr c} {
+    set x0 [expr {$left + $c * $width}]
+    if {$c % 2} {
+        set bl  [expr {$x0 + $width - 0.285}]
+        set blb [expr {$x0 + 0.285}]
+    } else {
+        set bl  [expr {$x0 + 0.285}]
+        set blb [expr {$x0 + $width - 0.285}]
+    }
+    mark BL$c  m2 [expr {$bl - 0.050}]  0.200 [expr {$bl + 0.050}]  0.300
+    mark BLB$c m2 [expr {$blb - 0.050}] 0.200 [expr {$blb + 0.050}] 0.300
+}
+mark VSS m2 0.800 1.500 0.900 1.600
+mark VDD m2 1.400 1.500 1.500 1.600
+
+save gwarm_array
+select top cell
+gds write gwarm_array.gds
+puts "gwarm_array: [format %.3f [expr {$right + $tie_width}]] um by [format %.3f $top] um"
+quit -noprompt
