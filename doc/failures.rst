@@ -118,3 +118,39 @@ together, and so on), the 96-cycle deck read all 512 checkerboard bits
 correctly and 224 of the 256 different-word bits (ngspice run by hand on a
 patched copy of the schematic netlist, tt), so the checkerboard alone
 cannot see the fault.
+
+11. Array layout, first cut
+===========================
+
+The bitcell is drawn 1.74 um wide and 2.745 um tall (4.78 um2) under the
+kit's logic rules. With an edge column of 2.40 um on each side, which holds
+the substrate and NWell ties and the word-line contacts, the array's pitch
+is 32.64 um by 43.92 um (1,434 um2). The dummy word lines beyond the first
+and last rows and the shared bit-line contacts of the outer rows bring the
+drawn extent to 32.64 um by 44.64 um, which is the 1,457 um2 that
+`signoff run signoff/gwarm_array.toml` reports as gwarm_array.area_um2.
+Figures in this note are from the drawn layout, from runs made by hand.
+
+The following failures were met on the way to a clean DRC and LVS.
+
+* The pull-up gate was first widened from 0.13 um to 0.20 um at the edge of
+  the PMOS band. Magic's own DRC found the gate end narrower than the
+  channel (Gat.c), the drain extension short (Act.c) and a 0.125 um notch
+  between the widened gate and its contact pad (Gat.b). The gate is now
+  widened on its outer side only, 0.5 um below the band, and the cell grew
+  from 1.68 um to 1.74 um to keep the drain contact clear of the gate.
+* A second run of the script loaded the views that the first had left in
+  build/layout/ and drew over them, which gave 16,591 Magic DRC errors in
+  the array. The script now deletes the old views before it draws.
+* The kit's KLayout deck found 32 violations of pSD.k (pSD area at least
+  0.25 um2) at the substrate ties, whose 0.40 um square tap gave a pSD of
+  0.21 um2. The tap is now 0.50 um square. The N+ NWell tie was enlarged
+  to 0.40 um by 0.35 um for Act.d (Activ area at least 0.122 um2).
+
+LVS matched on its first run (1,536 devices and 50 ports). Two slips that
+were considered for the planted layout fault cannot be seen by LVS: a
+bit-line contact left out of one cell is still drawn by its mirrored
+neighbour, which shares it, and BL crossed with BLB in one column only
+swaps the names of Q and QB, since the cell is symmetric. The planted fault
+is therefore a bit-line via drawn without its mirror flag, which leaves
+every BLB contact off its bit line.
