@@ -1,11 +1,8 @@
 # ------------------------------------------------------------------------------
 # gwarm_array.tcl  Magic layout of the 16 x 16 bitcell array
 # ------------------------------------------------------------------------------
-#
-# Run by Magic on the IHP SG13G2 technology, from the repository root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-#         layout/gwarm_array.tcl
-# It writes gwarm_array.gds and the .mag cells into build/layout/.
+# Run by make layout from the repository root. It writes gwarm_array.gds and
+# the .mag views into build/layout/.
 #
 # Orientation: row 0 is at the bottom and column 0 at the left. The row
 # decoder stands beside the left edge, where the word lines are labelled, and
@@ -114,6 +111,8 @@ save gwarm_bitcell
 # One row of the edge column: substrate tie, NWell tie, the supply straps in
 # Metal2, the word-line contact and a dummy gate where a mirrored bitcell
 # would have its pull-down and pull-up gate. The array lies to its right.
+# Ties in the two edge columns alone are enough for LU.b and LU.a: no
+# diffusion of the array lies more than 15.3 um from one, against 20 um.
 load gwarm_tie -silent
 set t $tie_width
 
@@ -151,14 +150,12 @@ save gwarm_tie
 # flipped sideways, so that every cell sees the same neighbours.
 load gwarm_array -silent
 
-proc place {cell name x y flip_x flip_y} {
+# Places a cell by its lower-left corner as drawn, whatever its flips.
+proc place {cell name x y flip_x flip_y cell_width} {
+    global height
     set orientation [lindex {0 v h 180} [expr {$flip_x * 2 + $flip_y}]]
-    if {$flip_x} {
-        set x [expr {$x + [set ::width]}]
-    }
-    if {$flip_y} {
-        set y [expr {$y + $::height}]
-    }
+    set x [expr {$x + $flip_x * $cell_width}]
+    set y [expr {$y + $flip_y * $height}]
     box [um $x] [um $y] [um $x] [um $y]
     getcell $cell $orientation child 0 0 parent [um $x] [um $y]
     identify $name
@@ -172,18 +169,12 @@ for {set r 0} {$r < $rows} {incr r} {
     set y [expr {$r * $height}]
     set flip [expr {$r % 2}]
     for {set c 0} {$c < $columns} {incr c} {
-        place gwarm_bitcell xcell_${r}_${c} [expr {$left + $c * $width}] $y [expr {$c % 2}] $flip
+        place gwarm_bitcell xcell_${r}_${c} [expr {$left + $c * $width}] $y [expr {$c % 2}] $flip $width
     }
 
     # edge columns, the right one the mirror image of the left
-    set y_tie [expr {$flip ? $y + $height : $y}]
-    box [um 0] [um $y_tie] [um 0] [um $y_tie]
-    getcell gwarm_tie [lindex {0 v} $flip] child 0 0 parent [um 0] [um $y_tie]
-    identify xtie_left_$r
-    set x_tie [expr {$right + $tie_width}]
-    box [um $x_tie] [um $y_tie] [um $x_tie] [um $y_tie]
-    getcell gwarm_tie [lindex {h 180} $flip] child 0 0 parent [um $x_tie] [um $y_tie]
-    identify xtie_right_$r
+    place gwarm_tie xtie_left_$r  0      $y 0 $flip $tie_width
+    place gwarm_tie xtie_right_$r $right $y 1 $flip $tie_width
 }
 
 # dummy word lines beyond the first and last rows
