@@ -80,7 +80,10 @@ The build netlists the xschem leaf cells (cells/*.sch) into build/xschem/,
 synthesises the sequencer (rtl/gwarm_ctrl.sv) with Yosys to the kit's
 standard cells and writes it as SPICE into build/rtl/, and checks that the
 committed array netlist, its initial state and the macro wiring equal what
-macro/gen_array.tcl types out. CI runs `bash .ci/run`, which installs what
+macro/gen_array.tcl types out. It also draws the bitcell array with Magic
+(layout/gwarm_array.tcl, `make layout`) into build/layout/, and from then
+on every bench simulates the array as extracted from that layout, with the
+other blocks from their schematics. CI runs `bash .ci/run`, which installs what
 is missing and runs `make check`. The schematics were typed out once from
 the first SPICE subcircuits of the cells by a conversion script, matched to
 them with netgen, and have been edited as schematics since, so the script
