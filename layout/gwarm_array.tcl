@@ -102,7 +102,7 @@ proc half {mirror} {
 load gwarm_bitcell -silent
 half 0
 half 1
-foreach {text x} {q 0.310 qb 1.430} {
+foreach {text x} {Q 0.310 QB 1.430} {
     mark $text m1 $x 1.600 $x 1.600
 }
 save gwarm_bitcell
