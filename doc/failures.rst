@@ -148,9 +148,11 @@ The following failures were met on the way to a clean DRC and LVS.
   to 0.40 um by 0.35 um for Act.d (Activ area at least 0.122 um2).
 
 LVS matched on its first run (1,536 devices and 50 ports). Two slips that
-were considered for the planted layout fault cannot be seen by LVS: a
+were considered for the planted layout fault cannot be seen by LVS. A
 bit-line contact left out of one cell is still drawn by its mirrored
-neighbour, which shares it, and BL crossed with BLB in one column only
-swaps the names of Q and QB, since the cell is symmetric. The planted fault
-is therefore a bit-line via drawn without its mirror flag, which leaves
-every BLB contact off its bit line.
+neighbour, which shares it. BL crossed with BLB in one column only swaps
+the names of Q and QB, since the cell is symmetric, and a scratch copy with
+the BL3 and BLB3 labels crossed still matched. Such a crossing would show
+only in simulation, as a column whose cells start from the opposite state.
+The planted fault is therefore a bit-line via drawn without its mirror
+flag, which leaves every BLB contact off its bit line.
