@@ -9,8 +9,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TESTS   := $(wildcard tests/*.test)
 
 export TMPDIR ?= /tmp
+PYTHON_EXE  ?= python3
 
-.PHONY: all build rtl schematics array test typical leakage-blocks check signoff pending clean
+.PHONY: all build rtl schematics array test typical leakage-blocks rules check signoff pending clean
 
 all: build
 
@@ -55,6 +56,18 @@ typical: build
 # Per-block standby current for the datasheet, at ff, 1.32 V and 125 C
 leakage-blocks: build
 	signoff sim signoff/gwarm.toml leakage_blocks --corner ff --at temp=125
+
+# ------------------------------------------------------------------ layout rules
+# LU.b and the wide-metal spacings on the drawn array, measured by the
+# project's own script beside the kit's DRC deck
+ARRAY_GDS := build/layout/gwarm_array.gds
+
+rules:
+	@mkdir -p build/logs
+	@test -f $(ARRAY_GDS) || { echo "rules: $(ARRAY_GDS) is missing"; exit 1; }
+	$(PYTHON_EXE) layout/rules.py $(ARRAY_GDS) gwarm_array | tee build/logs/rules.txt
+	@tail -n 1 build/logs/rules.txt | grep -q '^rules: LU.b 0, wide-metal 0 violations$$' || \
+	    { echo "rules: violations reported"; exit 1; }
 
 # ------------------------------------------------------------------ sign-off
 check: build test signoff pending
