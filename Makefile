@@ -11,7 +11,7 @@ TESTS   := $(wildcard tests/*.test)
 export TMPDIR ?= /tmp
 PYTHON_EXE  ?= python3
 
-.PHONY: all build rtl schematics array test typical leakage-blocks rules check signoff pending clean
+.PHONY: all build rtl schematics array test typical leakage-blocks crossings rules check signoff pending clean
 
 all: build
 
@@ -68,6 +68,29 @@ rules:
 	$(PYTHON_EXE) layout/rules.py $(ARRAY_GDS) gwarm_array | tee build/logs/rules.txt
 	@tail -n 1 build/logs/rules.txt | grep -q '^rules: LU.b 0, wide-metal 0 violations$$' || \
 	    { echo "rules: violations reported"; exit 1; }
+
+# ------------------------------------------------------------------ corner crossings
+# Shortest bench of each block once, nominal, at the crossings of the ranges.
+# The configuration sits in a subfolder, so the sign-off loop never runs it.
+# Each case carries its corner's temperature, because the read bench's rows
+# would otherwise sweep both ends of the range.
+CROSSINGS        := signoff/crossings/gwarm_crossings.toml
+CROSSING_CASES   := ss_cold/-40 ff_hot_low/125 ff_wcs/-40 ss_bcs/-40
+CROSSING_BENCHES := snm sense write read
+
+crossings: build
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@status=0; \
+	for entry in $(CROSSING_CASES); do \
+	    for bench in $(CROSSING_BENCHES); do echo "$${entry%/*} $$bench $${entry#*/}"; done; \
+	done | xargs -P 2 -L 1 sh -c \
+	    'signoff sim $(CROSSINGS) $$1 --corner $$0 --at temp=$$2 --samples 0 -j 1 \
+	        --out build/crossings/$$0/$$1 > build/crossings/$$0.$$1.log 2>&1; \
+	     echo $$? > build/crossings/$$0.$$1.rc'; \
+	tclsh signoff/crossings/summary.tcl build/crossings \
+	    "$(foreach entry,$(CROSSING_CASES),$(firstword $(subst /, ,$(entry))))" \
+	    "$(CROSSING_BENCHES)" || status=1; \
+	exit $$status
 
 # ------------------------------------------------------------------ sign-off
 check: build test signoff pending

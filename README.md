@@ -75,6 +75,8 @@ The macro is checked with two commands, run from the repository root.
 |----------------|--------------|
 | `make typical` | Builds everything and runs the pattern and read benches at the typical corner, printing their figures |
 | `make check`   | Builds everything, runs the tcltest suites, then `signoff run` on every configuration in signoff/, and prints the pending list |
+| `make rules`   | Measures LU.b and the wide-metal spacings on build/layout/gwarm_array.gds with layout/rules.py, and fails on any violation |
+| `make crossings` | Runs the shortest bench of each block once, without mismatch, at the crossings of the supply, temperature and passive corners, and writes build/crossings/summary.md |
 
 The build netlists the xschem leaf cells (cells/*.sch) into build/xschem/,
 synthesises the sequencer (rtl/gwarm_ctrl.sv) with Yosys to the kit's
