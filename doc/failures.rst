@@ -118,3 +118,19 @@ together, and so on), the 96-cycle deck read all 512 checkerboard bits
 correctly and 224 of the 256 different-word bits (ngspice run by hand on a
 patched copy of the schematic netlist, tt), so the checkerboard alone
 cannot see the fault.
+
+11. Gap between two wide lines hidden by shielding
+==================================================
+
+The first rule script checked each wide-metal rule as the separation
+between a metal layer and its own wide part, in the form that the kit's
+DRC deck uses, with KLayout's default shielding. The wide part lies on the
+line that it comes from, and their coincident edges shield the gap between
+two lines that are both wide. Two Metal3 lines 12 um wide and 0.5 um apart
+over 15 um (the test layout of M3.f) gave no violation, where the rule asks
+for 0.6 um. With shielding off the script reports the gap once, at 0.500 um
+(tests/rules.test, rules-metal3-1). The same two lines run through a
+two-rule KLayout DRC script in batch mode gave no error for the kit's form
+of the check and one for its transparent form, so the kit's deck misses
+such a gap on Metal1 to Metal5 and TopMetal2, and only the rule script
+reports it.
