@@ -50,7 +50,7 @@ WIDE_RULES += [
 
 # Tie reach polygon is circumscribed on a circle of the reach, with edges
 # tangent along the axes, so distances along x and y are exact and diagonal
-# ones are at most 2 nm generous.
+# ones are at most 6 nm generous.
 REACH_SIDES = 128
 
 
@@ -103,7 +103,7 @@ def latchup(layout, top):
     # Well and N+ as the kit's deck derives them (pwell, nactiv, ptap)
     extent = db.Region(top.bbox())
     digisub = region(layout, top, "DigiSub")
-    digisub_rim = digisub - digisub.sized(-1)
+    digisub_rim = digisub - digisub.sized(-max(1, round(0.001 / dbu)))
     pwell = extent - region(layout, top, "PWell.block") - nwell - digisub_rim
     nplus = (activ - (psd + region(layout, top, "nSD.block"))) & pwell
     pplus_ties = (activ & psd) & pwell

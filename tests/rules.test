@@ -104,6 +104,12 @@ test rules-topmetal2-1 {TopMetal2 4 um beside a 6 um line over 60 um} -body {
     report [layout topmetal2]
 } -result {0 {TM2.bR TopMetal2 (6.000, 0.000) (10.000, 60.000) space 4.000} {rules: LU.b 0, wide-metal 1 violations}}
 
+# One gap, 0.15 um over its lower half and 0.2 um over its upper half, and
+# the same gap upside down. Each reports its narrowest space.
+test rules-metal1-2 {narrowest space of a stepped gap, in both orders} -body {
+    report [layout metal1_step]
+} -result {0 {M1.e Metal1 (0.500, 0.000) (0.700, 4.000) space 0.150} {M1.e Metal1 (20.500, 0.000) (20.700, 4.000) space 0.150} {rules: LU.b 0, wide-metal 2 violations}}
+
 # ------------------------------------------------------------------ near misses
 # Tie 19.9 um away, spaces of exactly 0.22, 0.24, 0.6 and 5 um, lines of
 # exactly 0.3, 0.39, 10 and 5 um, runs of exactly 1, 10 and 50 um.
