@@ -9,8 +9,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TESTS   := $(wildcard tests/*.test)
 
 export TMPDIR ?= /tmp
+PYTHON_EXE  ?= python3
 
-.PHONY: all build rtl schematics array layout layout-plot test typical leakage-blocks check signoff pending clean
+.PHONY: all build rtl schematics array layout layout-plot test typical leakage-blocks crossings rules check signoff pending clean
 
 all: build
 
@@ -71,6 +72,41 @@ typical: build
 # Per-block standby current for the datasheet, at ff, 1.32 V and 125 C
 leakage-blocks: build
 	signoff sim signoff/gwarm.toml leakage_blocks --corner ff --at temp=125
+
+# ------------------------------------------------------------------ layout rules
+# LU.b and the wide-metal spacings on the drawn array, measured by the
+# project's own script beside the kit's DRC deck
+ARRAY_GDS := build/layout/gwarm_array.gds
+
+rules:
+	@mkdir -p build/logs
+	@test -f $(ARRAY_GDS) || { echo "rules: $(ARRAY_GDS) is missing"; exit 1; }
+	$(PYTHON_EXE) layout/rules.py $(ARRAY_GDS) gwarm_array | tee build/logs/rules.txt
+	@tail -n 1 build/logs/rules.txt | grep -q '^rules: LU.b 0, wide-metal 0 violations$$' || \
+	    { echo "rules: violations reported"; exit 1; }
+
+# ------------------------------------------------------------------ corner crossings
+# Shortest bench of each block once, nominal, at the crossings of the ranges.
+# The configuration sits in a subfolder, so the sign-off loop never runs it.
+# Each case carries its corner's temperature, because the read bench's rows
+# would otherwise sweep both ends of the range.
+CROSSINGS        := signoff/crossings/gwarm_crossings.toml
+CROSSING_CASES   := ss_cold/-40 ff_hot_low/125 ff_wcs/-40 ss_bcs/-40
+CROSSING_BENCHES := snm sense write read
+
+crossings: build
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@status=0; \
+	for entry in $(CROSSING_CASES); do \
+	    for bench in $(CROSSING_BENCHES); do echo "$${entry%/*} $$bench $${entry#*/}"; done; \
+	done | xargs -P 2 -L 1 sh -c \
+	    'signoff sim $(CROSSINGS) $$1 --corner $$0 --at temp=$$2 --samples 0 -j 1 \
+	        --out build/crossings/$$0/$$1 > build/crossings/$$0.$$1.log 2>&1; \
+	     echo $$? > build/crossings/$$0.$$1.rc'; \
+	tclsh signoff/crossings/summary.tcl build/crossings \
+	    "$(foreach entry,$(CROSSING_CASES),$(firstword $(subst /, ,$(entry))))" \
+	    "$(CROSSING_BENCHES)" || status=1; \
+	exit $$status
 
 # ------------------------------------------------------------------ sign-off
 check: build test signoff pending

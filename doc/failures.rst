@@ -156,3 +156,20 @@ the BL3 and BLB3 labels crossed still matched. Such a crossing would show
 only in simulation, as a column whose cells start from the opposite state.
 The planted fault is therefore a bit-line via drawn without its mirror
 flag, which leaves every BLB contact off its bit line.
+
+12. Gap between two wide lines hidden by shielding
+==================================================
+
+The first rule script checked each wide-metal rule as the separation
+between a metal layer and its own wide part, in the form that the kit's
+DRC deck uses, with KLayout's default shielding. The wide part lies on the
+line that it comes from, and their coincident edges shield the gap between
+two lines that are both wide. Two Metal3 lines 12 um wide and 0.5 um apart
+over 15 um (the test layout of M3.f) gave no violation, where the rule asks
+for 0.6 um. With shielding off the script reports the gap once, at 0.500 um
+(tests/rules.test, rules-metal3-1). The same two lines run through a
+two-rule KLayout DRC script in batch mode gave no error for the check
+written in the kit deck's form and one for its transparent form. The kit's
+whole deck was not run on this layout, but it writes the wide-metal checks
+of Metal1 to Metal5 and TopMetal2 in the shielded form, so it is expected
+to miss such a gap, which the rule script reports.
