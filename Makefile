@@ -109,7 +109,7 @@ crossings: build
 	exit $$status
 
 # ------------------------------------------------------------------ sign-off
-check: build test signoff pending
+check: build test rules signoff pending
 
 signoff: build
 	@mkdir -p build/logs

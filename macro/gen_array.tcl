@@ -6,9 +6,7 @@
 set rows    16
 set columns 16
 
-# estimated wire loads, fF
-set bitline_wire_ff   8
-set wordline_wire_ff  16
+# estimated load of a control wire across the columns, fF
 set control_wire_ff   16
 
 set here [file dirname [file normalize [info script]]]
