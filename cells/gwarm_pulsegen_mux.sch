@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 670 520 0 1 {name=l_PI_B sig_type=std_logic lab=VDD}
 T {select complement} 480 130 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 320 0 0 {name=N1
 l=0.13u
-w=0.30u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -56,7 +56,7 @@ N 880 320 970 320 {lab=VSS}
 C {devices/lab_pin.sym} 970 320 0 1 {name=l_N1_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 520 0 0 {name=N2
 l=0.13u
-w=0.30u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -70,7 +70,7 @@ N 880 520 970 520 {lab=VSS}
 C {devices/lab_pin.sym} 970 520 0 1 {name=l_N2_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 860 720 0 0 {name=P1
 l=0.13u
-w=0.30u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -84,7 +84,7 @@ N 880 720 970 720 {lab=VDD}
 C {devices/lab_pin.sym} 970 720 0 1 {name=l_P1_B sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 860 920 0 0 {name=P2
 l=0.13u
-w=0.30u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -97,9 +97,11 @@ C {devices/lab_pin.sym} 880 980 0 1 {name=l_P2_D sig_type=std_logic lab=YA}
 N 880 920 970 920 {lab=VDD}
 C {devices/lab_pin.sym} 970 920 0 1 {name=l_P2_B sig_type=std_logic lab=VDD}
 T {A leg} 780 130 0 0 0.4 0.4 {}
+T {0.60 um, since the code-0 pulse
+passes four of these gates} 700 594 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 320 0 0 {name=N3
 l=0.13u
-w=0.30u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -113,7 +115,7 @@ N 1180 320 1270 320 {lab=VSS}
 C {devices/lab_pin.sym} 1270 320 0 1 {name=l_N3_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 520 0 0 {name=N4
 l=0.13u
-w=0.30u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -127,7 +129,7 @@ N 1180 520 1270 520 {lab=VSS}
 C {devices/lab_pin.sym} 1270 520 0 1 {name=l_N4_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 720 0 0 {name=P3
 l=0.13u
-w=0.30u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -141,7 +143,7 @@ N 1180 720 1270 720 {lab=VDD}
 C {devices/lab_pin.sym} 1270 720 0 1 {name=l_P3_B sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 920 0 0 {name=P4
 l=0.13u
-w=0.30u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -156,7 +158,7 @@ C {devices/lab_pin.sym} 1270 920 0 1 {name=l_P4_B sig_type=std_logic lab=VDD}
 T {B leg} 1080 130 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 320 0 0 {name=N5
 l=0.13u
-w=0.30u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -170,7 +172,7 @@ N 1480 320 1570 320 {lab=VSS}
 C {devices/lab_pin.sym} 1570 320 0 1 {name=l_N5_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 520 0 0 {name=N6
 l=0.13u
-w=0.30u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -184,7 +186,7 @@ N 1480 520 1570 520 {lab=VSS}
 C {devices/lab_pin.sym} 1570 520 0 1 {name=l_N6_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 720 0 0 {name=P5
 l=0.13u
-w=0.30u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -198,7 +200,7 @@ N 1480 720 1570 720 {lab=VDD}
 C {devices/lab_pin.sym} 1570 720 0 1 {name=l_P5_B sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 920 0 0 {name=P6
 l=0.13u
-w=0.30u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_pmos
