@@ -138,3 +138,82 @@ given in the following table.
        every address before reading any, and the configuration holds it
        to a row of its own (function_unique, 256 of 256 bits at tt).
      - Row function_unique.
+
+3. Review of the first delivery
+===============================
+
+The first delivery was read as a design review: its netlists, benches, CI
+report and a read waveform at tt. The findings and what answers each are
+given in the following table. Figures are from `signoff sim` runs of the
+named bench made on 2026-12-25 while the fixes were built, with the array
+extracted from its drawn layout and the other blocks from their schematics,
+unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Standby leakage of 4.22 uA at ff, 1.32 V, 125 C against 4.0 uA.
+     - serious
+     - @D1FIX@
+     - Row standby_leakage, and the per-block leakage table in the README.
+   * - D2
+     - The code-0 word-line pulse was 465 ps at sf, -40 C, 1.08 V where
+       the MPV tool asked for 309 ps, so bit-line energy and about 150 ps
+       of access time were spent for nothing.
+     - serious
+     - The code-0 pulse is the shortest pulse that the MPV tool reports on
+       the extracted array (284.4 ps) plus a guard of 40 ps, and is
+       329.6 ps. The code-0 delay is two inverters of 0.17 um length and
+       the trim multiplexers were widened (write_mpv bench at sf). The
+       README says how the guard was chosen.
+     - Rows write_margin_mpv and access_time_stretch on the extracted
+       array.
+   * - D3
+     - Within a few millivolts of the sense offset the output latch was
+       released from set and reset together, and Q ended at 0.71 V.
+     - serious
+     - @D3FIX@
+     - The sense bench, which prints no offset when Q ends more than 10%
+       of the supply from a rail at any step of its search. Row
+       sense_offset.
+   * - D4
+     - The MPV vector moves only the critical cell's thresholds, while the
+       Monte Carlo also varies the periphery and mobility.
+     - minor
+     - The guard of D2 covers the difference. On the extracted array the
+       50-sample Monte Carlo gave a sigma of 18.4 ps before the pulse was
+       cut, so its mean less four sigma lay 27 ps below the vector's
+       margin. The 40 ps guard adds about 10% for the spread of a
+       50-sample sigma. After the cut the Monte Carlo gave a mean of
+       137.9 ps and a sigma of 16.6 ps, a mean less four sigma of
+       71.4 ps against 95.2 ps under the vector (write bench, sf).
+     - Rows write_margin_mc_mean and write_margin_mc_sigma beside
+       write_margin_mpv.
+   * - D5
+     - The word line rose through the three series PMOS of a NOR row gate
+       (0.53 ns from WLEN to WL15 at ss, 1.08 V, 125 C, read bench, with
+       the array from its schematic).
+     - minor
+     - The predecoders now give active-high lines, and the row gate is a
+       NAND of the two predecode lines and WLEN, with WLEN at the top of
+       the stack, driving the word-line driver directly. WLEN to WL15
+       became 0.29 ns at that corner. The address set-up delay was cut to
+       two minimum inverters, because the predecode lines settled 0.52 ns
+       and the far precharge gate 0.67 ns after CLK while WLEN rose only
+       at 1.59 ns. Access time at ss fell from 3.25 ns to 2.61 ns.
+     - Rows access_time and access_time_stretch, and the function rows at
+       every corner.
+   * - D6
+     - Six decks and a test case named the kit by an absolute path.
+     - minor
+     - The kit paths were removed, and the configuration supplies the
+       models and the standard cells.
+     - A search of benches/ and tests/cases/ for /opt and the kit's
+       folder, which finds nothing.
