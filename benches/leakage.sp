@@ -6,6 +6,7 @@ GWARM leakage bench, standby after reset and a written pattern
 .include build/xschem/gwarm_bitcell.spice
 .include build/xschem/gwarm_rowdec.spice
 .include build/xschem/gwarm_pulsegen.spice
+.include build/xschem/gwarm_colctl.spice
 .include build/xschem/gwarm_colio.spice
 .include build/xschem/gwarm_sense.spice
 .include macro/gwarm_array.spice

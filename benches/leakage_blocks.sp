@@ -5,6 +5,7 @@ GWARM block leakage bench, every block in standby on its own supply
 .include build/xschem/gwarm_bitcell.spice
 .include build/xschem/gwarm_rowdec.spice
 .include build/xschem/gwarm_pulsegen.spice
+.include build/xschem/gwarm_colctl.spice
 .include build/xschem/gwarm_colio.spice
 .include build/xschem/gwarm_sense.spice
 .include macro/gwarm_array.spice
@@ -18,6 +19,7 @@ vrowdec   vr    0 {vdd}
 vpulsegen vp    0 {vdd}
 vcolio    vc    0 {vdd}
 vsense    vs    0 {vdd}
+vcolctl   vk    0 {vdd}
 vctrl     vq    0 {vdd}
 
 * ------------------------------------------------------------------ standby levels
@@ -31,7 +33,8 @@ xblo LO lo_s VDDIO VSS sg13g2_buf_8
 * One column cell and one sense amplifier stand for the sixteen of the macro.
 * The array's bit lines are held by a source of their own, whose current is
 * the pass-gate leakage that the precharge supplies in the macro. The column
-* cell and sense amplifier share a bit-line pair that only the precharge holds.
+* cell and sense amplifier share a bit-line pair that only the precharge holds,
+* and the column control drives that one column.
 vbitline vbl 0 {vdd}
 xarray LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO
 + vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
@@ -41,11 +44,12 @@ xarray LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO
 xrowdec LO LO LO LO LO WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12
 + WL13 WL14 WL15 vr VSS gwarm_rowdec
 xpulse  LO HI LO LO WLEN SAE DONE vp VSS gwarm_pulsegen
-xcolio  BL BLB LO LO LO LO vc VSS gwarm_colio
-xsense  BL BLB LO LO HI Q vs VSS gwarm_sense
+xcolctl LO LO LO LO PCL WENB WEN ISOG CKB vk VSS gwarm_colctl
+xcolio  BL BLB PCL WEN WENB LO LO CKB LO vc VSS gwarm_colio
+xsense  BL BLB LO ISOG HI Q vs VSS gwarm_sense
 xctrl   LO HI LO LO LO LO LO LO LO START RD PCH_N WDE AQ0 AQ1 AQ2 AQ3 vq VSS gwarm_ctrl
 
-.save i(vbitline) i(varray) i(vrowdec) i(vpulsegen) i(vcolio) i(vsense) i(vctrl)
+.save i(vbitline) i(varray) i(vrowdec) i(vpulsegen) i(vcolio) i(vsense) i(vcolctl) i(vctrl)
 
 * ------------------------------------------------------------------ measures
 .control
@@ -56,19 +60,22 @@ meas tran irow   avg i(vrowdec)   from=6n to=10n
 meas tran ipulse avg i(vpulsegen) from=6n to=10n
 meas tran icol   avg i(vcolio)    from=6n to=10n
 meas tran isense avg i(vsense)    from=6n to=10n
+meas tran icolctl avg i(vcolctl)  from=6n to=10n
 meas tran ictrl  avg i(vctrl)     from=6n to=10n
 let array_ua    = -(iarray + ibl)*1e6
 let rowdec_ua   = -irow*1e6
 let pulsegen_ua = -ipulse*1e6
 let colio_ua    = -icol*16e6
 let sense_ua    = -isense*16e6
+let colctl_ua   = -icolctl*1e6
 let ctrl_ua     = -ictrl*1e6
-let total_ua    = array_ua + rowdec_ua + pulsegen_ua + colio_ua + sense_ua + ctrl_ua
+let total_ua    = array_ua + rowdec_ua + pulsegen_ua + colio_ua + sense_ua + colctl_ua + ctrl_ua
 echo "leak_array_ua = $&array_ua"
 echo "leak_rowdec_ua = $&rowdec_ua"
 echo "leak_pulsegen_ua = $&pulsegen_ua"
 echo "leak_colio16_ua = $&colio_ua"
 echo "leak_sense16_ua = $&sense_ua"
+echo "leak_colctl_ua = $&colctl_ua"
 echo "leak_ctrl_ua = $&ctrl_ua"
 echo "leak_blocks_ua = $&total_ua"
 .endc

@@ -5,6 +5,7 @@ GWARM read bench, critical word read as 1 and as 0
 .include build/xschem/gwarm_bitcell.spice
 .include build/xschem/gwarm_rowdec.spice
 .include build/xschem/gwarm_pulsegen.spice
+.include build/xschem/gwarm_colctl.spice
 .include build/xschem/gwarm_colio.spice
 .include build/xschem/gwarm_sense.spice
 .include macro/gwarm_array.spice

@@ -4,6 +4,7 @@ GWARM sense amplifier offset
 * ------------------------------------------------------------------------------
 
 .include build/xschem/gwarm_bitcell.spice
+.include build/xschem/gwarm_colctl.spice
 .include build/xschem/gwarm_colio.spice
 .include build/xschem/gwarm_sense.spice
 
@@ -15,6 +16,8 @@ VDDI  vddi  0 {vdd}
 
 * ---------------------------------------------------------------- control stimulus
 * RST_N rises at 0.2 ns, precharge is released at 0.4 ns, SAE fires at 1.0 ns.
+* Each run lasts 2.5 ns beyond SAE, because within a millivolt of the offset
+* the latch can take over 1 ns to resolve at ss.
 * CLK stays high, so the data-in latch is closed, and WDE stays low.
 VRST  rst_s  0 PWL(0 0    0.2n 0    0.25n {vdd})
 VPCH  pch_s  0 PWL(0 0    0.4n 0    0.45n {vdd})
@@ -42,12 +45,20 @@ RBL   bl_s  bl    1k
 RBLB  blb_s blb   1k
 
 * ---------------------------------------------------------------- column
-XCOL  bl blb pch_n wde clk d vdd 0 gwarm_colio
-XSA   bl blb sae wde rst_n q vdd 0 gwarm_sense
+XCTL  pch_n wde sae clk pcl wenb wen isog ckb vdd 0 gwarm_colctl
+XCOL  bl blb pcl wen wenb wde clk ckb d vdd 0 gwarm_colio
+XSA   bl blb sae isog rst_n q vdd 0 gwarm_sense
 XQL   q_load q vdd 0 sg13g2_buf_1
 
 XC1   bl  0 cparasitic C=8f
 XC2   blb 0 cparasitic C=8f
+
+* Wire of the shared column controls, as in the macro
+XCW1  pcl  0 cparasitic C=16f
+XCW2  wenb 0 cparasitic C=16f
+XCW3  wen  0 cparasitic C=16f
+XCW4  isog 0 cparasitic C=16f
+XCW5  ckb  0 cparasitic C=16f
 
 * Word lines held low by one standard-cell output
 XWL   wl 0 vdd 0 sg13g2_buf_4
@@ -88,8 +99,8 @@ XCELL15 wl bl blb vdd 0 gwarm_bitcell
 * searches must agree.
 .control
 set noaskquit
-save q xsa.sl xsa.slb
-let tstop    = 2.5e-9
+save q
+let tstop    = 3.5e-9
 let lowest   = -0.160
 let highest  = 0.160
 let width    = 0.0005
@@ -133,35 +144,25 @@ while pass lt passes
         tran 10p $&tstop
         let run_end = time[length(time) - 1]
         let q_end   = v(q)[length(time) - 1]
-        let split   = v(xsa.sl)[length(time) - 1] - v(xsa.slb)[length(time) - 1]
         set run_end_s = "$&run_end"
         set q_end_s   = "$&q_end"
-        set split_s   = "$&split"
         destroy $curplot
         setplot const
         let run_end = $run_end_s
         let q_end   = $q_end_s
-        let split   = $split_s
 
         if run_end lt (tstop * 0.999)
             echo "ERROR: sense transient stopped at $&run_end s"
             let failed = 1
             break
         end
-        * Within a step of the offset the latch can still be deciding when
-        * the run ends. Its own nodes then give the decision, which is the
-        * offset to within the step.
-        let unresolved = (q_end gt (0.2 * supply)) and (q_end lt (0.8 * supply))
-        if unresolved and (probe lt 2)
-            echo "ERROR: Q unresolved at $&q_end V for dV = $&dv V"
+        * Q must end at a rail at every step, however close to the offset
+        if (q_end gt (0.1 * supply)) and (q_end lt (0.9 * supply))
+            echo "ERROR: Q ended between the rails at $&q_end V for dV = $&dv V"
             let failed = 1
             break
         end
         let q_high = q_end gt (0.5 * supply)
-        if unresolved
-            let q_high = split gt 0
-            echo "note: Q at $&q_end V for dV = $&dv V, latch split $&split V"
-        end
 
         if (probe eq 0) and (q_high ne 0)
             echo "ERROR: Q is 1 at the low end of the search, dV = $&dv V"

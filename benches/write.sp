@@ -5,6 +5,7 @@ GWARM write bench, critical cell flipped from 0 to 1
 .include build/xschem/gwarm_bitcell.spice
 .include build/xschem/gwarm_rowdec.spice
 .include build/xschem/gwarm_pulsegen.spice
+.include build/xschem/gwarm_colctl.spice
 .include build/xschem/gwarm_colio.spice
 .include build/xschem/gwarm_sense.spice
 .include macro/gwarm_array.spice
@@ -51,38 +52,39 @@ xarray WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0
 + BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14
 + BLB15 VDD VSS gwarm_array
-xcolio_0  BL0  BLB0  PCH_N WDE CLK DIN VDD VSS gwarm_colio
-xcolio_1  BL1  BLB1  PCH_N WDE CLK DIN VDD VSS gwarm_colio
-xcolio_2  BL2  BLB2  PCH_N WDE CLK DIN VDD VSS gwarm_colio
-xcolio_3  BL3  BLB3  PCH_N WDE CLK DIN VDD VSS gwarm_colio
-xcolio_4  BL4  BLB4  PCH_N WDE CLK DIN VDD VSS gwarm_colio
-xcolio_5  BL5  BLB5  PCH_N WDE CLK DIN VDD VSS gwarm_colio
-xcolio_6  BL6  BLB6  PCH_N WDE CLK DIN VDD VSS gwarm_colio
-xcolio_7  BL7  BLB7  PCH_N WDE CLK DIN VDD VSS gwarm_colio
-xcolio_8  BL8  BLB8  PCH_N WDE CLK DIN VDD VSS gwarm_colio
-xcolio_9  BL9  BLB9  PCH_N WDE CLK DIN VDD VSS gwarm_colio
-xcolio_10 BL10 BLB10 PCH_N WDE CLK DIN VDD VSS gwarm_colio
-xcolio_11 BL11 BLB11 PCH_N WDE CLK DIN VDD VSS gwarm_colio
-xcolio_12 BL12 BLB12 PCH_N WDE CLK DIN VDD VSS gwarm_colio
-xcolio_13 BL13 BLB13 PCH_N WDE CLK DIN VDD VSS gwarm_colio
-xcolio_14 BL14 BLB14 PCH_N WDE CLK DIN VDD VSS gwarm_colio
-xcolio_15 BL15 BLB15 PCH_N WDE CLK DIN VDD VSS gwarm_colio
-xsense_0  BL0  BLB0  SAE WDE RST_N Q0  VDD VSS gwarm_sense
-xsense_1  BL1  BLB1  SAE WDE RST_N Q1  VDD VSS gwarm_sense
-xsense_2  BL2  BLB2  SAE WDE RST_N Q2  VDD VSS gwarm_sense
-xsense_3  BL3  BLB3  SAE WDE RST_N Q3  VDD VSS gwarm_sense
-xsense_4  BL4  BLB4  SAE WDE RST_N Q4  VDD VSS gwarm_sense
-xsense_5  BL5  BLB5  SAE WDE RST_N Q5  VDD VSS gwarm_sense
-xsense_6  BL6  BLB6  SAE WDE RST_N Q6  VDD VSS gwarm_sense
-xsense_7  BL7  BLB7  SAE WDE RST_N Q7  VDD VSS gwarm_sense
-xsense_8  BL8  BLB8  SAE WDE RST_N Q8  VDD VSS gwarm_sense
-xsense_9  BL9  BLB9  SAE WDE RST_N Q9  VDD VSS gwarm_sense
-xsense_10 BL10 BLB10 SAE WDE RST_N Q10 VDD VSS gwarm_sense
-xsense_11 BL11 BLB11 SAE WDE RST_N Q11 VDD VSS gwarm_sense
-xsense_12 BL12 BLB12 SAE WDE RST_N Q12 VDD VSS gwarm_sense
-xsense_13 BL13 BLB13 SAE WDE RST_N Q13 VDD VSS gwarm_sense
-xsense_14 BL14 BLB14 SAE WDE RST_N Q14 VDD VSS gwarm_sense
-xsense_15 BL15 BLB15 SAE WDE RST_N Q15 VDD VSS gwarm_sense
+xcolctl PCH_N WDE SAE CLK PCL WENB WEN ISOG CKB VDD VSS gwarm_colctl
+xcolio_0  BL0  BLB0  PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
+xcolio_1  BL1  BLB1  PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
+xcolio_2  BL2  BLB2  PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
+xcolio_3  BL3  BLB3  PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
+xcolio_4  BL4  BLB4  PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
+xcolio_5  BL5  BLB5  PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
+xcolio_6  BL6  BLB6  PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
+xcolio_7  BL7  BLB7  PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
+xcolio_8  BL8  BLB8  PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
+xcolio_9  BL9  BLB9  PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
+xcolio_10 BL10 BLB10 PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
+xcolio_11 BL11 BLB11 PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
+xcolio_12 BL12 BLB12 PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
+xcolio_13 BL13 BLB13 PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
+xcolio_14 BL14 BLB14 PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
+xcolio_15 BL15 BLB15 PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
+xsense_0  BL0  BLB0  SAE ISOG RST_N Q0  VDD VSS gwarm_sense
+xsense_1  BL1  BLB1  SAE ISOG RST_N Q1  VDD VSS gwarm_sense
+xsense_2  BL2  BLB2  SAE ISOG RST_N Q2  VDD VSS gwarm_sense
+xsense_3  BL3  BLB3  SAE ISOG RST_N Q3  VDD VSS gwarm_sense
+xsense_4  BL4  BLB4  SAE ISOG RST_N Q4  VDD VSS gwarm_sense
+xsense_5  BL5  BLB5  SAE ISOG RST_N Q5  VDD VSS gwarm_sense
+xsense_6  BL6  BLB6  SAE ISOG RST_N Q6  VDD VSS gwarm_sense
+xsense_7  BL7  BLB7  SAE ISOG RST_N Q7  VDD VSS gwarm_sense
+xsense_8  BL8  BLB8  SAE ISOG RST_N Q8  VDD VSS gwarm_sense
+xsense_9  BL9  BLB9  SAE ISOG RST_N Q9  VDD VSS gwarm_sense
+xsense_10 BL10 BLB10 SAE ISOG RST_N Q10 VDD VSS gwarm_sense
+xsense_11 BL11 BLB11 SAE ISOG RST_N Q11 VDD VSS gwarm_sense
+xsense_12 BL12 BLB12 SAE ISOG RST_N Q12 VDD VSS gwarm_sense
+xsense_13 BL13 BLB13 SAE ISOG RST_N Q13 VDD VSS gwarm_sense
+xsense_14 BL14 BLB14 SAE ISOG RST_N Q14 VDD VSS gwarm_sense
+xsense_15 BL15 BLB15 SAE ISOG RST_N Q15 VDD VSS gwarm_sense
 
 * control wire across the columns
 xcw_pch_n PCH_N VSS cparasitic C=16f
@@ -90,6 +92,11 @@ xcw_wde   WDE   VSS cparasitic C=16f
 xcw_sae   SAE   VSS cparasitic C=16f
 xcw_clk   CLK   VSS cparasitic C=16f
 xcw_wlen  WLEN  VSS cparasitic C=16f
+xcw_pcl   PCL   VSS cparasitic C=16f
+xcw_wenb  WENB  VSS cparasitic C=16f
+xcw_wen   WEN   VSS cparasitic C=16f
+xcw_isog  ISOG  VSS cparasitic C=16f
+xcw_ckb   CKB   VSS cparasitic C=16f
 
 * every cell starts at 0, which the write flips in the critical one
 .include macro/gwarm_array_ic.spice

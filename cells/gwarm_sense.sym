@@ -24,9 +24,9 @@ T {BLB} 55 -26 0 1 0.25 0.25 {}
 B 5 -82.5 -42.5 -77.5 -37.5 {name=SAE dir=in}
 L 4 -80 -40 -60 -40 {}
 T {SAE} -55 -46 0 0 0.25 0.25 {}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=WDE dir=in}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=ISOG dir=in}
 L 4 -80 -20 -60 -20 {}
-T {WDE} -55 -26 0 0 0.25 0.25 {}
+T {ISOG} -55 -26 0 0 0.25 0.25 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=RST_N dir=in}
 L 4 -80 0 -60 0 {}
 T {RST_N} -55 -6 0 0 0.25 0.25 {}

@@ -5,7 +5,7 @@
 
 set -u
 
-cells="gwarm_bitcell gwarm_sense gwarm_colio
+cells="gwarm_bitcell gwarm_sense gwarm_colio gwarm_colctl
 gwarm_rowdec gwarm_rowdec_nand2 gwarm_rowdec_row
 gwarm_pulsegen gwarm_pulsegen_delay gwarm_pulsegen_mux"
 

@@ -102,14 +102,17 @@ puts $out ""
 puts $out "* array"
 puts $out [wrap [concat xarray $ports gwarm_array]]
 puts $out ""
+puts $out "* column control, once for the 16 columns"
+puts $out "xcolctl PCH_N WDE SAE CLK PCL WENB WEN ISOG CKB VDD VSS gwarm_colctl"
+puts $out ""
 puts $out "* columns"
 for {set c 0} {$c < $columns} {incr c} {
-    puts $out "xcolio_$c BL$c BLB$c PCH_N WDE CLK D$c VDD VSS gwarm_colio"
-    puts $out "xsense_$c BL$c BLB$c SAE WDE RST_N Q$c VDD VSS gwarm_sense"
+    puts $out "xcolio_$c BL$c BLB$c PCL WEN WENB WDE CLK CKB D$c VDD VSS gwarm_colio"
+    puts $out "xsense_$c BL$c BLB$c SAE ISOG RST_N Q$c VDD VSS gwarm_sense"
 }
 puts $out ""
 puts $out "* control wire across the columns"
-foreach net {PCH_N WDE SAE CLK WLEN} {
+foreach net {PCH_N WDE SAE CLK WLEN PCL WENB WEN ISOG CKB} {
     puts $out "xcw_[string tolower $net] $net VSS cparasitic C=${control_wire_ff}f"
 }
 close $out

@@ -19,39 +19,42 @@ xarray WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14
 + BLB15 VDD VSS gwarm_array
 
+* column control, once for the 16 columns
+xcolctl PCH_N WDE SAE CLK PCL WENB WEN ISOG CKB VDD VSS gwarm_colctl
+
 * columns
-xcolio_0 BL0 BLB0 PCH_N WDE CLK D0 VDD VSS gwarm_colio
-xsense_0 BL0 BLB0 SAE WDE RST_N Q0 VDD VSS gwarm_sense
-xcolio_1 BL1 BLB1 PCH_N WDE CLK D1 VDD VSS gwarm_colio
-xsense_1 BL1 BLB1 SAE WDE RST_N Q1 VDD VSS gwarm_sense
-xcolio_2 BL2 BLB2 PCH_N WDE CLK D2 VDD VSS gwarm_colio
-xsense_2 BL2 BLB2 SAE WDE RST_N Q2 VDD VSS gwarm_sense
-xcolio_3 BL3 BLB3 PCH_N WDE CLK D3 VDD VSS gwarm_colio
-xsense_3 BL3 BLB3 SAE WDE RST_N Q3 VDD VSS gwarm_sense
-xcolio_4 BL4 BLB4 PCH_N WDE CLK D4 VDD VSS gwarm_colio
-xsense_4 BL4 BLB4 SAE WDE RST_N Q4 VDD VSS gwarm_sense
-xcolio_5 BL5 BLB5 PCH_N WDE CLK D5 VDD VSS gwarm_colio
-xsense_5 BL5 BLB5 SAE WDE RST_N Q5 VDD VSS gwarm_sense
-xcolio_6 BL6 BLB6 PCH_N WDE CLK D6 VDD VSS gwarm_colio
-xsense_6 BL6 BLB6 SAE WDE RST_N Q6 VDD VSS gwarm_sense
-xcolio_7 BL7 BLB7 PCH_N WDE CLK D7 VDD VSS gwarm_colio
-xsense_7 BL7 BLB7 SAE WDE RST_N Q7 VDD VSS gwarm_sense
-xcolio_8 BL8 BLB8 PCH_N WDE CLK D8 VDD VSS gwarm_colio
-xsense_8 BL8 BLB8 SAE WDE RST_N Q8 VDD VSS gwarm_sense
-xcolio_9 BL9 BLB9 PCH_N WDE CLK D9 VDD VSS gwarm_colio
-xsense_9 BL9 BLB9 SAE WDE RST_N Q9 VDD VSS gwarm_sense
-xcolio_10 BL10 BLB10 PCH_N WDE CLK D10 VDD VSS gwarm_colio
-xsense_10 BL10 BLB10 SAE WDE RST_N Q10 VDD VSS gwarm_sense
-xcolio_11 BL11 BLB11 PCH_N WDE CLK D11 VDD VSS gwarm_colio
-xsense_11 BL11 BLB11 SAE WDE RST_N Q11 VDD VSS gwarm_sense
-xcolio_12 BL12 BLB12 PCH_N WDE CLK D12 VDD VSS gwarm_colio
-xsense_12 BL12 BLB12 SAE WDE RST_N Q12 VDD VSS gwarm_sense
-xcolio_13 BL13 BLB13 PCH_N WDE CLK D13 VDD VSS gwarm_colio
-xsense_13 BL13 BLB13 SAE WDE RST_N Q13 VDD VSS gwarm_sense
-xcolio_14 BL14 BLB14 PCH_N WDE CLK D14 VDD VSS gwarm_colio
-xsense_14 BL14 BLB14 SAE WDE RST_N Q14 VDD VSS gwarm_sense
-xcolio_15 BL15 BLB15 PCH_N WDE CLK D15 VDD VSS gwarm_colio
-xsense_15 BL15 BLB15 SAE WDE RST_N Q15 VDD VSS gwarm_sense
+xcolio_0 BL0 BLB0 PCL WEN WENB WDE CLK CKB D0 VDD VSS gwarm_colio
+xsense_0 BL0 BLB0 SAE ISOG RST_N Q0 VDD VSS gwarm_sense
+xcolio_1 BL1 BLB1 PCL WEN WENB WDE CLK CKB D1 VDD VSS gwarm_colio
+xsense_1 BL1 BLB1 SAE ISOG RST_N Q1 VDD VSS gwarm_sense
+xcolio_2 BL2 BLB2 PCL WEN WENB WDE CLK CKB D2 VDD VSS gwarm_colio
+xsense_2 BL2 BLB2 SAE ISOG RST_N Q2 VDD VSS gwarm_sense
+xcolio_3 BL3 BLB3 PCL WEN WENB WDE CLK CKB D3 VDD VSS gwarm_colio
+xsense_3 BL3 BLB3 SAE ISOG RST_N Q3 VDD VSS gwarm_sense
+xcolio_4 BL4 BLB4 PCL WEN WENB WDE CLK CKB D4 VDD VSS gwarm_colio
+xsense_4 BL4 BLB4 SAE ISOG RST_N Q4 VDD VSS gwarm_sense
+xcolio_5 BL5 BLB5 PCL WEN WENB WDE CLK CKB D5 VDD VSS gwarm_colio
+xsense_5 BL5 BLB5 SAE ISOG RST_N Q5 VDD VSS gwarm_sense
+xcolio_6 BL6 BLB6 PCL WEN WENB WDE CLK CKB D6 VDD VSS gwarm_colio
+xsense_6 BL6 BLB6 SAE ISOG RST_N Q6 VDD VSS gwarm_sense
+xcolio_7 BL7 BLB7 PCL WEN WENB WDE CLK CKB D7 VDD VSS gwarm_colio
+xsense_7 BL7 BLB7 SAE ISOG RST_N Q7 VDD VSS gwarm_sense
+xcolio_8 BL8 BLB8 PCL WEN WENB WDE CLK CKB D8 VDD VSS gwarm_colio
+xsense_8 BL8 BLB8 SAE ISOG RST_N Q8 VDD VSS gwarm_sense
+xcolio_9 BL9 BLB9 PCL WEN WENB WDE CLK CKB D9 VDD VSS gwarm_colio
+xsense_9 BL9 BLB9 SAE ISOG RST_N Q9 VDD VSS gwarm_sense
+xcolio_10 BL10 BLB10 PCL WEN WENB WDE CLK CKB D10 VDD VSS gwarm_colio
+xsense_10 BL10 BLB10 SAE ISOG RST_N Q10 VDD VSS gwarm_sense
+xcolio_11 BL11 BLB11 PCL WEN WENB WDE CLK CKB D11 VDD VSS gwarm_colio
+xsense_11 BL11 BLB11 SAE ISOG RST_N Q11 VDD VSS gwarm_sense
+xcolio_12 BL12 BLB12 PCL WEN WENB WDE CLK CKB D12 VDD VSS gwarm_colio
+xsense_12 BL12 BLB12 SAE ISOG RST_N Q12 VDD VSS gwarm_sense
+xcolio_13 BL13 BLB13 PCL WEN WENB WDE CLK CKB D13 VDD VSS gwarm_colio
+xsense_13 BL13 BLB13 SAE ISOG RST_N Q13 VDD VSS gwarm_sense
+xcolio_14 BL14 BLB14 PCL WEN WENB WDE CLK CKB D14 VDD VSS gwarm_colio
+xsense_14 BL14 BLB14 SAE ISOG RST_N Q14 VDD VSS gwarm_sense
+xcolio_15 BL15 BLB15 PCL WEN WENB WDE CLK CKB D15 VDD VSS gwarm_colio
+xsense_15 BL15 BLB15 SAE ISOG RST_N Q15 VDD VSS gwarm_sense
 
 * control wire across the columns
 xcw_pch_n PCH_N VSS cparasitic C=16f
@@ -59,3 +62,8 @@ xcw_wde WDE VSS cparasitic C=16f
 xcw_sae SAE VSS cparasitic C=16f
 xcw_clk CLK VSS cparasitic C=16f
 xcw_wlen WLEN VSS cparasitic C=16f
+xcw_pcl PCL VSS cparasitic C=16f
+xcw_wenb WENB VSS cparasitic C=16f
+xcw_wen WEN VSS cparasitic C=16f
+xcw_isog ISOG VSS cparasitic C=16f
+xcw_ckb CKB VSS cparasitic C=16f
