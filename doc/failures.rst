@@ -118,3 +118,75 @@ together, and so on), the 96-cycle deck read all 512 checkerboard bits
 correctly and 224 of the 256 different-word bits (ngspice run by hand on a
 patched copy of the schematic netlist, tt), so the checkerboard alone
 cannot see the fault.
+
+11. Column decode repeated in every column
+==========================================
+
+Each of the 16 column cells buffered PCH_N into PCB and PCL and gated WDE
+with PCL into WENB, and each sense amplifier formed ISOO and ISOG from SAE
+and WDE, so the same decode leaked 16 times. The decode now sits once in
+gwarm_colctl, with long PMOS drivers sized for the 16 columns and their
+wire. The write drivers were put over a footer, and the driver gates are
+supplied from the shared WEN, so neither leaks in standby. With the
+output latch of note 15, the macro gave 3.80 uA (leakage bench, ff,
+1.32 V, 125 C, schematic). Sharing the data-in latch clock buffer as well,
+lengthening the PMOS of the output latch and detectors and stacking the
+sense tail gave 3.66 uA (same bench).
+
+12. Block bench misleads on stacked devices
+===========================================
+
+The leakage_blocks bench runs 10 ns from zero, and the node between a
+stack of off devices charges through nanoamperes, so it has not settled by
+then. In that bench the write-driver footer node was still at 4 mV and the
+stack looked no better than a single device. The macro's own leakage deck,
+run by hand with a supply of its own on each block instance, gave the
+figures that guided the later steps: 48 nA for each column cell, of which
+about 35 nA is bit-line pass-gate leakage that the precharge supplies,
+16.8 nA for each sense amplifier and 82 nA for gwarm_colctl (ff, 1.32 V,
+125 C, schematic, cells of note 11).
+
+13. Write margin lost to a slow shared write enable
+===================================================
+
+Weaker shared drivers (PCL driver 3 um, WEN driver 4 um) and a 1.5 um
+footer under 1.5 um drivers brought the macro to 3.59 uA, but the write
+margin at sf, -40 C, 1.08 V fell from 257 ps to 25.4 ps (write bench,
+`--samples 0`, schematic). WENB waited for PCL, which rose in 400 ps, and
+WEN rose only as the word line did. WENB is now gated by PCH_N, which
+rises with PCL's own input, and the footer is gated by WDE, so the footer
+is on from the start of the write. The margin returned to 256.7 ps and the
+macro gave 3.50 uA. The footer now turns off before the driver gate at
+the end of a write, which leaves the footer node near 0.31 V in standby,
+so the stack leaks very little.
+
+14. Access time after sharing the isolation control
+===================================================
+
+The shared ISOG rose 350 ps after SAE at ss, 1.08 V, 125 C, against
+210 ps when each column had its own, and the sense latch, with a stacked
+tail, long detector PMOS and a three-stage output, took 310 ps from SAE
+to a resolve detector against 221 ps before. The access time rose from
+3.25 ns to 3.48 ns (read bench, schematic). Q is now driven from QIB by
+one inverter, QI sits at the top of its stack because it arrives last,
+the isolation driver was strengthened and the tail went back to one
+0.5 um device, which gave 3.30 ns at 125 C and 3.07 ns at -40 C with a
+bit-line differential of 400 mV and 280 mV (same bench), and 3.555 uA
+standby (leakage bench). A tail gated by ISOG, so that the latch fires
+only once isolated, was tried and dropped, because near the offset the
+latch still sank to about 0.5 V on both nodes and resolved as slowly
+(sample 5 at ss, ngspice run by hand on the sense deck).
+
+15. Output latch set only from a resolved sense latch
+=====================================================
+
+The set gate of the output latch now needs SL high as well as SLB low, and
+the reset gate the opposite, so set and reset can never be asserted
+together and the latch is never released from both (note 9). The sense
+bench takes no decision from the sense latch any more, and fails a search
+when Q ends more than 10% from a rail at any step. With runs of 2.5 ns,
+2 and then 5 of 30 samples at ss failed with Q still moving (0.18 V for
+-7.8 mV in sample 5), because within a millivolt of the offset the latch
+resolved about 1 ns after SAE and the output took another 0.35 ns. Each
+run now lasts 3.5 ns, and 30 of 30 samples at ss ended at a rail, with a
+three-sigma offset of 44.5 mV (sense bench, ss, 30 samples, schematic).

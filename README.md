@@ -42,11 +42,19 @@ isolated from both.
  +--+----------------|-----------------------------+
     | BL[15:0] BLB[15:0]
  +--v----------------|-----------------------------+
- |  16 x gwarm_colio |                             |<-- PCH_N WDE CLK D[15:0]
- |  16 x gwarm_sense v                             |<-- SAE WDE RST_N
+ |  gwarm_colctl     |                             |<-- PCH_N WDE SAE CLK
+ +--+----------------|-----------------------------+
+   PCL WEN WENB ISOG CKB
+ +--v----------------|-----------------------------+
+ |  16 x gwarm_colio |                             |<-- WDE CLK D[15:0]
+ |  16 x gwarm_sense v                             |<-- SAE RST_N
  +--+----------------------------------------------+
     v Q[15:0]
 ```
+
+The column control (gwarm_colctl) is drawn once for the 16 columns. It
+buffers the precharge, forms the write enable and the isolation control,
+and drives the clock of the data-in latches.
 
 ## 2. Pins
 
@@ -129,34 +137,78 @@ of the write bench from the kit's mismatch models (threshold, mobility,
 width and length), while the MPV vector moves only the thresholds of the
 critical cell. The rows model_access_error, logic_bench, logic_reset,
 logic_slack_slow, logic_slack_fast and logic_route have no bench yet, and
-array_area needs the drawn array. They stand in signoff/pending with the
-leakage miss.
+array_area needs the drawn array. They stand in signoff/pending.
+
+Since that run the column decode has been shared by the 16 columns in
+gwarm_colctl and the output latch of the sense amplifier is set only from
+a resolved sense latch (GWARM design failures, notes 11 to 15). The
+figures below come from `signoff sim` runs by hand of the benches named,
+on the schematic, and replace those of the table above until the next CI
+run. The sense offset is
+three sigma of 30 samples, and every sample ended with Q at a rail at every
+step of its search. The pattern bench was run at ss only.
+
+| Row                  | Figure                                   | Corner            |
+|----------------------|------------------------------------------|-------------------|
+| standby_leakage      | 3.555 uA, met                            | ff, 1.32 V, 125 C |
+| access_time          | 3.30 ns (125 C), 3.07 ns (-40 C)         | ss, 1.08 V        |
+| bitline_differential | 400 mV (125 C), 280 mV (-40 C)           | ss, 1.08 V        |
+| write_margin_mpv     | 203.5 ps (4 sigma), 194.5 ps (4.5 sigma) | sf, -40 C, 1.08 V |
+| write.wm_ps          | 256.7 ps, nominal                        | sf, -40 C, 1.08 V |
+| sense_offset         | 44.5 mV (ss), 46.2 mV (tt), 47.3 mV (ff) | tt ss ff          |
+| function             | 512 of 512                               | ss                |
+| function_unique      | 256 of 256                               | tt                |
+| active_power         | 0.199 mW                                 | tt                |
 
 ## 5. Standby leakage by block
 
 The following table gives each block's standby current at ff, 1.32 V and
 125 C, from the leakage_blocks bench (`make leakage-blocks`, schematic, run
-on 2026-12-25 with the cells of commit c6ccec7). Each block has a supply of
-its own, and the array's figure includes the pass-gate leakage that the
-precharge supplies in the macro. The sum is 0.18 uA above the whole macro's
-4.22 uA, because the blocks are held in slightly different states when apart.
+by hand on 2026-12-25 with the cells of this branch, before the next CI
+run). Each block has a supply of its own, and the array's figure includes
+the pass-gate leakage that the precharge supplies in the macro.
 
 | Block                  | Current (uA) |
 |------------------------|--------------|
 | gwarm_array            | 1.85         |
 | gwarm_rowdec           | 0.33         |
 | gwarm_pulsegen         | 0.25         |
-| 16 x gwarm_colio       | 0.73         |
-| 16 x gwarm_sense       | 0.59         |
+| gwarm_colctl           | 0.08         |
+| 16 x gwarm_colio       | 0.37         |
+| 16 x gwarm_sense       | 0.28         |
 | gwarm_ctrl (kit cells) | 0.66         |
-| Sum                    | 4.41         |
+| Sum                    | 3.83         |
+
+The leakage bench gives 3.555 uA for the whole macro in the same
+conditions (schematic, run by hand). The sum is 0.27 uA above it, because
+the blocks are held in slightly different states when apart, and because
+the block bench runs only 10 ns from rest, so the nodes inside stacks of
+off devices (the write-driver footers, for example) have not yet risen to
+the level that makes those stacks leak little. Before the column decode
+was shared, the column cells gave 0.73 uA and the sense amplifiers
+0.59 uA.
+
+The split inside the macro is given in the following table. It comes from
+the leakage bench's own deck, run by hand in ngspice with a supply of its
+own on each block instance (ff, 1.32 V, 125 C, schematic). Here the column
+cells carry the bit-line pass-gate leakage, about 0.57 uA, which the
+precharge supplies.
+
+| Block                  | Current (uA) |
+|------------------------|--------------|
+| gwarm_array (cells)    | 1.288        |
+| gwarm_rowdec           | 0.267        |
+| gwarm_pulsegen         | 0.244        |
+| gwarm_colctl           | 0.080        |
+| 16 x gwarm_colio       | 0.680        |
+| 16 x gwarm_sense       | 0.241        |
+| gwarm_ctrl (kit cells) | 0.756        |
+| Sum                    | 3.555        |
 
 The plan's split was 1.6 uA for the array, 0.8 uA for the sequencer, 0.2 uA
 for the data-in latches and 0.9 uA for the rest of the periphery, with
 0.5 uA of margin. The array is over its share because the 0.50 um pull-down
-that the read SNM needs leaks 3.5 nA in each cell, and the periphery is
-over because its sixteen column cells and sense amplifiers hold many
-devices that are off in standby.
+that the read SNM needs leaks 3.5 nA in each cell.
 
 ## 6. Run time
 
