@@ -190,3 +190,8 @@ when Q ends more than 10% from a rail at any step. With runs of 2.5 ns,
 resolved about 1 ns after SAE and the output took another 0.35 ns. Each
 run now lasts 3.5 ns, and 30 of 30 samples at ss ended at a rail, with a
 three-sigma offset of 44.5 mV (sense bench, ss, 30 samples, schematic).
+The same bench gave 46.2 mV at tt and 47.3 mV at ff, every sample again
+ending at a rail. The sample sigma is 14 to 15 mV, against about 12 mV
+before. The shared isolation closes about 280 ps after SAE in the macro,
+so the latch starts to decide while the bit lines still load it, which
+is the likely cause, but no run has separated it yet.
