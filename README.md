@@ -186,7 +186,9 @@ the block bench runs only 10 ns from rest, so the nodes inside stacks of
 off devices (the write-driver footers, for example) have not yet risen to
 the level that makes those stacks leak little. Before the column decode
 was shared, the column cells gave 0.73 uA and the sense amplifiers
-0.59 uA.
+0.59 uA. The table holds Q and D at 0. With Q held at 1 the sense
+amplifiers give 0.29 uA, and with D at 1 the column cells give 0.37 uA
+(the same deck run by hand with those states set).
 
 The split inside the macro is given in the following table. It comes from
 the leakage bench's own deck, run by hand in ngspice with a supply of its
