@@ -79,8 +79,8 @@ there, while a longer NMOS leaks more (7 nA/um at 0.13 um, 17 nA/um at
 0.18 um (word-line drivers, the precharge buffer, the SAE and WLEN drivers,
 the sense output stage and latch), the data-in latch NMOS went back to the
 minimum length with long PMOS, and the sense tail was halved. The macro
-then gave 4.25 uA against 4.0 uA (leakage bench, schematic), which stays
-open.
+then gave 4.25 uA against 4.0 uA (leakage bench, schematic), which stayed
+open until the column decode was shared (note 13).
 
 8. Access time after the leakage fix
 ====================================
@@ -173,3 +173,80 @@ written in the kit deck's form and one for its transparent form. The kit's
 whole deck was not run on this layout, but it writes the wide-metal checks
 of Metal1 to Metal5 and TopMetal2 in the shielded form, so it is expected
 to miss such a gap, which the rule script reports.
+
+13. Column decode repeated in every column
+==========================================
+
+Each of the 16 column cells buffered PCH_N into PCB and PCL and gated WDE
+with PCL into WENB, and each sense amplifier formed ISOO and ISOG from SAE
+and WDE, so the same decode leaked 16 times. The decode now sits once in
+gwarm_colctl, with long PMOS drivers sized for the 16 columns and their
+wire. The write drivers were put over a footer, and the driver gates are
+supplied from the shared WEN, so neither leaks in standby. With the
+output latch of note 17, the macro gave 3.80 uA (leakage bench, ff,
+1.32 V, 125 C, schematic). Sharing the data-in latch clock buffer as well,
+lengthening the PMOS of the output latch and detectors and stacking the
+sense tail gave 3.66 uA (same bench).
+
+14. Block bench misleads on stacked devices
+===========================================
+
+The leakage_blocks bench runs 10 ns from zero, and the node between a
+stack of off devices charges through nanoamperes, so it has not settled by
+then. In that bench the write-driver footer node was still at 4 mV and the
+stack looked no better than a single device. The macro's own leakage deck,
+run by hand with a supply of its own on each block instance, gave the
+figures that guided the later steps: 48 nA for each column cell, of which
+about 35 nA is bit-line pass-gate leakage that the precharge supplies,
+16.8 nA for each sense amplifier and 82 nA for gwarm_colctl (ff, 1.32 V,
+125 C, schematic, cells of note 13).
+
+15. Write margin lost to a slow shared write enable
+===================================================
+
+Weaker shared drivers (PCL driver 3 um, WEN driver 4 um) and a 1.5 um
+footer under 1.5 um drivers brought the macro to 3.59 uA, but the write
+margin at sf, -40 C, 1.08 V fell from 257 ps to 25.4 ps (write bench,
+`--samples 0`, schematic). WENB waited for PCL, which rose in 400 ps, and
+WEN rose only as the word line did. WENB is now gated by PCH_N, which
+rises with PCL's own input, and the footer is gated by WDE, so the footer
+is on from the start of the write. The margin returned to 256.7 ps and the
+macro gave 3.50 uA. The footer now turns off before the driver gate at
+the end of a write, which leaves the footer node near 0.31 V in standby,
+so the stack leaks very little.
+
+16. Access time after sharing the isolation control
+===================================================
+
+The shared ISOG rose 350 ps after SAE at ss, 1.08 V, 125 C, against
+210 ps when each column had its own, and the sense latch, with a stacked
+tail, long detector PMOS and a three-stage output, took 310 ps from SAE
+to a resolve detector against 221 ps before. The access time rose from
+3.25 ns to 3.48 ns (read bench, schematic). Q is now driven from QIB by
+one inverter, QI sits at the top of its stack because it arrives last,
+the isolation driver was strengthened and the tail went back to one
+0.5 um device, which gave 3.30 ns at 125 C and 3.07 ns at -40 C with a
+bit-line differential of 400 mV and 280 mV (same bench), and 3.555 uA
+standby (leakage bench). A tail gated by ISOG, so that the latch fires
+only once isolated, was tried and dropped, because near the offset the
+latch still sank to about 0.5 V on both nodes and resolved as slowly
+(sample 5 at ss, ngspice run by hand on the sense deck).
+
+17. Output latch set only from a resolved sense latch
+=====================================================
+
+The set gate of the output latch now needs SL high as well as SLB low, and
+the reset gate the opposite, so set and reset can never be asserted
+together and the latch is never released from both (note 9). The sense
+bench takes no decision from the sense latch any more, and fails a search
+when Q ends more than 10% from a rail at any step. With runs of 2.5 ns,
+2 and then 5 of 30 samples at ss failed with Q still moving (0.18 V for
+-7.8 mV in sample 5), because within a millivolt of the offset the latch
+resolved about 1 ns after SAE and the output took another 0.35 ns. Each
+run now lasts 3.5 ns, and 30 of 30 samples at ss ended at a rail, with a
+three-sigma offset of 44.5 mV (sense bench, ss, 30 samples, schematic).
+The same bench gave 46.2 mV at tt and 47.3 mV at ff, every sample again
+ending at a rail. The sample sigma is 14 to 15 mV, against about 12 mV
+before. The shared isolation closes about 280 ps after SAE in the macro,
+so the latch starts to decide while the bit lines still load it, which
+is the likely cause, but no run has separated it yet.
