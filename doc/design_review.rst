@@ -169,10 +169,12 @@ unless the row says otherwise.
        of access time were spent for nothing.
      - serious
      - The code-0 pulse is the shortest pulse that the MPV tool reports on
-       the extracted array (284.4 ps) plus a guard of 40 ps, and is
-       329.6 ps. The code-0 delay is two inverters of 0.17 um length and
-       the trim multiplexers were widened (write_mpv bench at sf). The
-       README says how the guard was chosen.
+       the extracted array plus a guard of at least 40 ps. The code-0
+       delay is two inverters of 0.19 um length, and the trim
+       multiplexers were widened, which gives a pulse of 336.2 ps against
+       a shortest pulse of 293.5 ps (write_mpv bench at sf, with the
+       shared column decode of D1). The README says how the guard was
+       chosen.
      - Rows write_margin_mpv and access_time_stretch on the extracted
        array.
    * - D3
@@ -187,13 +189,14 @@ unless the row says otherwise.
      - The MPV vector moves only the critical cell's thresholds, while the
        Monte Carlo also varies the periphery and mobility.
      - minor
-     - The guard of D2 covers the difference. On the extracted array the
-       50-sample Monte Carlo gave a sigma of 18.4 ps before the pulse was
-       cut, so its mean less four sigma lay 27 ps below the vector's
+     - The guard of D2 covers the difference. On the extracted array,
+       before the pulse was cut, the 50-sample Monte Carlo gave a sigma of
+       18.4 ps, so its mean less four sigma lay 27 ps below the vector's
        margin. The 40 ps guard adds about 10% for the spread of a
        50-sample sigma. After the cut the Monte Carlo gave a mean of
-       137.9 ps and a sigma of 16.6 ps, a mean less four sigma of
-       71.4 ps against 95.2 ps under the vector (write bench, sf).
+       136.9 ps and a sigma of 16.6 ps, a mean less four sigma of
+       70.7 ps, against 92.7 ps under the vector (write and write_mpv
+       benches at sf).
      - Rows write_margin_mc_mean and write_margin_mc_sigma beside
        write_margin_mpv.
    * - D5
