@@ -52,16 +52,18 @@ xctrl   LO HI LO LO LO LO LO LO LO START RD PCH_N WDE AQ0 AQ1 AQ2 AQ3 vq VSS gwa
 .save i(vbitline) i(varray) i(vrowdec) i(vpulsegen) i(vcolio) i(vsense) i(vcolctl) i(vctrl)
 
 * ------------------------------------------------------------------ measures
+* Nodes inside stacks of off devices take some 100 ns to reach the level
+* at which the stack leaks least, so the current is averaged late.
 .control
-tran 100p 10n 0 1n uic
-meas tran iarray avg i(varray)    from=6n to=10n
-meas tran ibl    avg i(vbitline)  from=6n to=10n
-meas tran irow   avg i(vrowdec)   from=6n to=10n
-meas tran ipulse avg i(vpulsegen) from=6n to=10n
-meas tran icol   avg i(vcolio)    from=6n to=10n
-meas tran isense avg i(vsense)    from=6n to=10n
-meas tran icolctl avg i(vcolctl)  from=6n to=10n
-meas tran ictrl  avg i(vctrl)     from=6n to=10n
+tran 100p 200n 0 2n uic
+meas tran iarray avg i(varray)    from=150n to=200n
+meas tran ibl    avg i(vbitline)  from=150n to=200n
+meas tran irow   avg i(vrowdec)   from=150n to=200n
+meas tran ipulse avg i(vpulsegen) from=150n to=200n
+meas tran icol   avg i(vcolio)    from=150n to=200n
+meas tran isense avg i(vsense)    from=150n to=200n
+meas tran icolctl avg i(vcolctl)  from=150n to=200n
+meas tran ictrl  avg i(vctrl)     from=150n to=200n
 let array_ua    = -(iarray + ibl)*1e6
 let rowdec_ua   = -irow*1e6
 let pulsegen_ua = -ipulse*1e6
