@@ -161,7 +161,13 @@ unless the row says otherwise.
    * - D1
      - Standby leakage of 4.22 uA at ff, 1.32 V, 125 C against 4.0 uA.
      - serious
-     - @D1FIX@
+     - The decode that each column repeated (precharge buffer, write
+       enable, isolation control, data-in clock buffer) is drawn once for
+       the 16 columns in gwarm_colctl, with long PMOS in its large drivers.
+       The write drivers sit on a footer gated by WDE, and their gate
+       drivers are supplied from WEN, so neither leaks in standby. With
+       the NAND row gate of D5 the macro gives 3.54 uA (leakage bench,
+       ff, 1.32 V, 125 C).
      - Row standby_leakage, and the per-block leakage table in the README.
    * - D2
      - The code-0 word-line pulse was 465 ps at sf, -40 C, 1.08 V where
@@ -181,7 +187,12 @@ unless the row says otherwise.
      - Within a few millivolts of the sense offset the output latch was
        released from set and reset together, and Q ended at 0.71 V.
      - serious
-     - @D3FIX@
+     - The output latch is set only while SL is high and SLB has fallen,
+       and reset the other way round, so set and reset are never asserted
+       together. The sense bench now fails a search when Q ends more than
+       10% of the supply from a rail at any step, and every sample of 30
+       ended at a rail at tt, ss and ff (sense bench, three sigma of
+       44.5 mV to 47.3 mV).
      - The sense bench, which prints no offset when Q ends more than 10%
        of the supply from a rail at any step of its search. Row
        sense_offset.
@@ -210,7 +221,7 @@ unless the row says otherwise.
        became 0.29 ns at that corner. The address set-up delay was cut to
        two minimum inverters, because the predecode lines settled 0.52 ns
        and the far precharge gate 0.67 ns after CLK while WLEN rose only
-       at 1.59 ns. Access time at ss fell from 3.25 ns to 2.61 ns.
+       at 1.59 ns. Access time at ss fell from 3.25 ns to under 2.7 ns.
      - Rows access_time and access_time_stretch, and the function rows at
        every corner.
    * - D6

@@ -250,3 +250,15 @@ ending at a rail. The sample sigma is 14 to 15 mV, against about 12 mV
 before. The shared isolation closes about 280 ps after SAE in the macro,
 so the latch starts to decide while the bit lines still load it, which
 is the likely cause, but no run has separated it yet.
+
+18. Pulse guard lost to the shared write enable
+===============================================
+
+The code-0 delay stage was first set to 0.17 um, which gave a pulse of
+329.6 ps against a shortest pulse of 284.4 ps at sf, -40 C, 1.08 V, a guard
+of 45 ps (write_mpv bench, extracted array, column cells of the first
+delivery). With the shared column decode of note 13 the write took longer
+and the pulse a little shorter, and the same stage gave 322.1 ps against
+293.1 ps, a guard of 29 ps. The stage was lengthened to 0.19 um, which
+gives 336.2 ps against 293.5 ps (write_mpv bench, sf, extracted array,
+final cells).

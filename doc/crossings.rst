@@ -1,0 +1,147 @@
+..  ----------------------------------------------------------------------------
+..  crossings.rst  GWARM benches at the crossings of the ranges
+..  ----------------------------------------------------------------------------
+
+===========================
+GWARM corner crossings
+===========================
+
+1. Cases
+========
+
+The locked corners pair the slow process with low supply and the fast
+process with high supply, and keep the passives with their transistors.
+Before the corners were closed, the shortest bench of each block was run
+once, without mismatch, at the crossings that the ranges allow. The cases
+are given in the following table. The two cases of passives against
+transistors keep the supply and temperature of their locked corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 12 20
+
+   * - Case
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ss_cold
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - ff_hot_low
+     - ff
+     - 1.08 V
+     - 125 C
+     - bcs
+   * - ff_wcs
+     - ff
+     - 1.32 V
+     - -40 C
+     - wcs
+   * - ss_bcs
+     - ss
+     - 1.08 V
+     - -40 C
+     - bcs
+
+The corners are defined in signoff/crossings/gwarm_crossings.toml, which
+the sign-off loop does not run. Each block has one bench: the bitcell the
+snm bench, the sense amplifier the sense bench, the write path of the
+column cells, row decoder and pulse generator the write bench, and the
+whole macro with the sequencer the read bench.
+
+2. Results
+==========
+
+The following table gives every run of `make crossings` on 2026-12-25, on
+the final cells, with the array extracted from its drawn layout and the
+other blocks from their schematics. Each figure is one nominal run, so it
+shows that the block works there. The rows of the specification for the
+SNM, the offset and the write margin are statistics over mismatch, and the
+limit quoted beside each figure is that row's, applied here to the nominal
+value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 40 30
+
+   * - Case
+     - Bench
+     - Figures
+     - Limits met
+   * - ss_cold
+     - snm
+     - rsnm_mv = 265.64
+     - rsnm_mv >= 100
+   * - ss_cold
+     - sense
+     - offset_mv = 0.15625
+     - offset_mv <= 80, offset_mv >= -80
+   * - ss_cold
+     - write
+     - flipped = 1, wm_ps = 193.74, wl_pulse_ps = 427.31
+     - flipped >= 1, wm_ps >= 50
+   * - ss_cold
+     - read
+     - t_access_ns = 2.6122, dv_bl_mv = 508.61
+     - dv_bl_mv >= 80, t_access_ns <= 4.0
+   * - ff_hot_low
+     - snm
+     - rsnm_mv = 165.57
+     - rsnm_mv >= 100
+   * - ff_hot_low
+     - sense
+     - offset_mv = 0.15625
+     - offset_mv <= 80, offset_mv >= -80
+   * - ff_hot_low
+     - write
+     - flipped = 1, wm_ps = 100.6, wl_pulse_ps = 267.21
+     - flipped >= 1, wm_ps >= 50
+   * - ff_hot_low
+     - read
+     - t_access_ns = 1.7277, dv_bl_mv = 493.2
+     - dv_bl_mv >= 80, t_access_ns <= 4.0
+   * - ff_wcs
+     - snm
+     - rsnm_mv = 261.53
+     - rsnm_mv >= 100
+   * - ff_wcs
+     - sense
+     - offset_mv = -0.15625
+     - offset_mv <= 80, offset_mv >= -80
+   * - ff_wcs
+     - write
+     - flipped = 1, wm_ps = 72.833, wl_pulse_ps = 180.3
+     - flipped >= 1, wm_ps >= 50
+   * - ff_wcs
+     - read
+     - t_access_ns = 1.1223, dv_bl_mv = 630.56
+     - dv_bl_mv >= 80, t_access_ns <= 4.0
+   * - ss_bcs
+     - snm
+     - rsnm_mv = 265.64
+     - rsnm_mv >= 100
+   * - ss_bcs
+     - sense
+     - offset_mv = 0.15625
+     - offset_mv <= 80, offset_mv >= -80
+   * - ss_bcs
+     - write
+     - flipped = 1, wm_ps = 199.46, wl_pulse_ps = 431.34
+     - flipped >= 1, wm_ps >= 50
+   * - ss_bcs
+     - read
+     - t_access_ns = 2.5949, dv_bl_mv = 545.42
+     - dv_bl_mv >= 80, t_access_ns <= 4.0
+
+No block stopped working and no figure missed its row's limit. The write
+margin is least at ff_wcs, where the fast pulse generator gives a pulse of
+180.3 ps. The MPV tool was run there and at the locked ff corner to see
+what mismatch leaves. Under the 4-sigma vector the margin was 60.3 ps at
+ff_wcs (shortest pulse 170.1 ps) and 65.1 ps at ff, 1.32 V, -40 C
+(shortest pulse 168.0 ps), both above 50 ps (write_mpv bench, `signoff
+sim` runs on 2026-12-25, extracted array). The specification sets that row
+at sf, -40 C, 1.08 V only.
+

@@ -77,169 +77,157 @@ Standby is CLK and CE held low.
 
 ## 3. Building and checking
 
-The macro is checked with two commands, run from the repository root.
+The macro is checked with the commands in the following table, run from the
+repository root.
 
-| Command        | What it does |
-|----------------|--------------|
-| `make typical` | Builds everything and runs the pattern and read benches at the typical corner, printing their figures |
-| `make check`   | Builds everything, runs the tcltest suites, then `signoff run` on every configuration in signoff/, and prints the pending list |
-| `make rules`   | Measures LU.b and the wide-metal spacings on build/layout/gwarm_array.gds with layout/rules.py, and fails on any violation |
+| Command          | What it does |
+|------------------|--------------|
+| `make typical`   | Builds everything and runs the pattern and read benches at the typical corner, printing their figures |
+| `make check`     | Builds everything, runs the tcltest suites and the rule script, then `signoff run` on every configuration in signoff/, and prints the pending list |
+| `make rules`     | Measures LU.b and the wide-metal spacings on build/layout/gwarm_array.gds with layout/rules.py, and fails on any violation |
 | `make crossings` | Runs the shortest bench of each block once, without mismatch, at the crossings of the supply, temperature and passive corners, and writes build/crossings/summary.md |
+| `make leakage-blocks` | Runs the per-block standby bench at ff, 1.32 V, 125 C |
+| `make layout-plot` | Draws the array and writes doc/gwarm_array.png |
 
 The build netlists the xschem leaf cells (cells/*.sch) into build/xschem/,
 synthesises the sequencer (rtl/gwarm_ctrl.sv) with Yosys to the kit's
 standard cells and writes it as SPICE into build/rtl/, and checks that the
 committed array netlist, its initial state and the macro wiring equal what
-macro/gen_array.tcl types out. It also draws the bitcell array with Magic
-(layout/gwarm_array.tcl, `make layout`) into build/layout/, and from then
-on every bench simulates the array as extracted from that layout, with the
-other blocks from their schematics. CI runs `bash .ci/run`, which installs what
-is missing and runs `make check`. The schematics were typed out once from
-the first SPICE subcircuits of the cells by a conversion script, matched to
-them with netgen, and have been edited as schematics since, so the script
-is not kept.
+macro/gen_array.tcl types out. It then draws the bitcell array with Magic
+(layout/gwarm_array.tcl) into build/layout/. Every bench simulates the
+array as extracted from that layout, and every other block from its
+schematic. CI runs `bash .ci/run`, which installs what is missing and runs
+`make check`. The schematics were typed out once from the first SPICE
+subcircuits of the cells by a conversion script, matched to them with
+netgen, and have been edited as schematics since, so the script is not
+kept.
+
+Two configurations are signed off. signoff/gwarm.toml (kind models) holds
+every row of the specification on the macro's benches. signoff/gwarm_array.toml
+(kind analog) holds the drawn array alone to zero DRC errors in the kit's
+KLayout deck, an LVS match against the array netlist, and its standby
+current (array_leakage).
 
 The project needs these tools, as installed on the design machines: the IHP
 SG13G2 kit under PDK_ROOT, ngspice 45 with the kit's OSDI models, Yosys,
-xschem, Tcl 8.6 with tcllib and tcltest, and `signoff`, the sign-off command
-that holds every figure to the specification's limits. Only a run whose last
-line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed stands in signoff/pending, which CI prints.
+xschem, Magic, Python with the klayout module (PYTHON_EXE), Tcl 8.6 with
+tcllib and tcltest, and `signoff`, the sign-off command that holds every
+figure to the specification's limits. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+stands in signoff/pending, which CI prints.
 
 ## 4. Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone of
-commit c6ccec7 (2026-12-25, 34 minutes on 8 cores), whose sign-off of
-signoff/gwarm.toml ended SIGNOFF OPEN. Every figure is from the schematic:
-the leaf cells are simulated from their xschem netlists and the array from
-its generated netlist with estimated wire loads, because no layout is drawn
-yet. The rows that the specification sets on the extracted array
-(write_margin_mpv, access_time, bitline_differential) therefore stand as
-schematic figures, and signoff/pending says so. All margins and the sense
-differential are at trim code 0.
+@RESULTS@
 
-| Row                   | Figure                          | Limit          | Result                  | Corner |
-|-----------------------|---------------------------------|----------------|-------------------------|--------|
-| function              | pattern.bits_correct            | 512 of 512     | 512 at every corner     | tt ss ff sf fs |
-| function_typical      | pattern.bits_correct            | 512 of 512     | 512                     | tt |
-| function_unique       | pattern_unique.unique_correct   | 256 of 256     | 256                     | tt |
-| active_power          | power.p_active_mw               | at most 0.5 mW | 0.209 mW                | tt |
-| write_margin_mpv      | write_mpv.wm_mpv4_ps            | at least 50 ps | 206.4 ps                | sf, -40 C, 1.08 V |
-| write_margin_mpv45    | write_mpv.wm_mpv45_ps           | stretch, above 0 | 198.0 ps              | sf |
-| write_margin_mc_mean  | write.wm_ps, 50 samples         | printed        | 262.8 ps                | sf |
-| write_margin_mc_sigma | write.wm_ps, 50 samples         | printed        | 22.8 ps                 | sf |
-| access_time           | read.t_access_ns                | at most 4.0 ns | 3.25 ns (125 C), 3.09 ns (-40 C) | ss, 1.08 V |
-| access_time_stretch   | read.t_access_ns                | stretch, 3.0 ns | 3.25 ns, missed        | ss |
-| bitline_differential  | read.dv_bl_mv                   | at least 80 mV | 312 mV (-40 C), 508 mV (125 C) | ss, 1.08 V |
-| sense_offset          | sense.offset_mv, 3 sigma of 30  | within 80 mV   | 34.9 mV                 | tt ss ff |
-| read_snm              | snm.rsnm_mv, mean - 3 sigma of 200 | at least 100 mV | 123.2 mV (worst, ff) | every corner, 1.08 V, 125 C |
-| standby_leakage       | leakage.i_leak_ua               | at most 4.0 uA | 4.22 uA, missed         | ff, 1.32 V, 125 C |
+## 5. Word-line pulse
 
-The MPV tool gave a nominal write margin of 259 ps and a word-line pulse of
-465 ps at sf, -40 C, 1.08 V, and reports that a pulse of 309 ps would still
-give 50 ps under the 4-sigma vector. The Monte Carlo rows draw every device
-of the write bench from the kit's mismatch models (threshold, mobility,
-width and length), while the MPV vector moves only the thresholds of the
-critical cell. The rows model_access_error, logic_bench, logic_reset,
-logic_slack_slow, logic_slack_fast and logic_route have no bench yet, and
-array_area needs the drawn array. They stand in signoff/pending.
+The code-0 pulse is set from the MPV tool's shortest pulse on the extracted
+array, plus a guard for what the vector leaves out. The vector moves only
+the six thresholds of the critical cell, while a write under mismatch also
+varies the pulse generator, the row driver, the write driver and mobility.
+Before the pulse was cut, the 50-sample Monte Carlo of the write bench at
+sf, -40 C, 1.08 V gave a sigma of 18.4 ps on the extracted array, so its
+mean less four sigma lay 27 ps below the margin under the vector. The guard
+is 40 ps, which adds about 10% for the spread of a 50-sample sigma.
 
-Since that run the column decode has been shared by the 16 columns in
-gwarm_colctl and the output latch of the sense amplifier is set only from
-a resolved sense latch (GWARM design failures, notes 11 to 15). The
-figures below come from `signoff sim` runs by hand of the benches named,
-on the schematic, and replace those of the table above until the next CI
-run. The sense offset is
-three sigma of 30 samples, and every sample ended with Q at a rail at every
-step of its search. The pattern bench was run at ss only.
+The code-0 delay is two inverters of 0.19 um length, chosen in steps of
+0.01 um. The following table gives the figures at sf, -40 C, 1.08 V from
+`signoff sim` runs of the write_mpv and write benches on the final cells
+(2026-12-25, extracted array).
 
-| Row                  | Figure                                   | Corner            |
-|----------------------|------------------------------------------|-------------------|
-| standby_leakage      | 3.555 uA, met                            | ff, 1.32 V, 125 C |
-| access_time          | 3.30 ns (125 C), 3.07 ns (-40 C)         | ss, 1.08 V        |
-| bitline_differential | 400 mV (125 C), 280 mV (-40 C)           | ss, 1.08 V        |
-| write_margin_mpv     | 203.5 ps (4 sigma), 194.5 ps (4.5 sigma) | sf, -40 C, 1.08 V |
-| write.wm_ps          | 256.7 ps, nominal                        | sf, -40 C, 1.08 V |
-| sense_offset         | 44.5 mV (ss), 46.2 mV (tt), 47.3 mV (ff) | tt ss ff          |
-| function             | 512 of 512                               | ss                |
-| function_unique      | 256 of 256                               | tt                |
-| active_power         | 0.199 mW                                 | tt                |
+| Figure                                   | Value    |
+|------------------------------------------|----------|
+| Shortest pulse for 50 ps at 4 sigma      | 293.5 ps |
+| Code-0 pulse                             | 336.2 ps |
+| Guard                                    | 42.7 ps  |
+| Margin, nominal                          | 139.3 ps |
+| Margin under the 4-sigma vector          | 92.7 ps  |
+| Margin under the 4.5-sigma vector        | 84.6 ps  |
+| Monte Carlo mean, 50 samples             | 136.9 ps |
+| Monte Carlo sigma, 50 samples            | 16.6 ps  |
+| Monte Carlo mean less four sigma         | 70.7 ps  |
 
-## 5. Standby leakage by block
+The pulse was 465 ps before (MPV tool, schematic array). The shorter pulse,
+the NAND row gate and a shorter address set-up delay took the access time
+at ss, 1.08 V from 3.25 ns to under 2.7 ns, so the 3.0 ns stretch row is
+met. The address set-up delay is two minimum inverters, because at ss,
+1.08 V, 125 C the predecode lines settle 0.52 ns and the far precharge gate
+0.67 ns after CLK, while WLEN rises 1.30 ns after CLK (read bench with the
+address changing, run by hand). Codes 1 to 3 add one, two and three
+0.4 um delay stages to the pulse.
+
+## 6. Standby leakage by block
 
 The following table gives each block's standby current at ff, 1.32 V and
-125 C, from the leakage_blocks bench (`make leakage-blocks`, schematic, run
-by hand on 2026-12-25 with the cells of this branch, before the next CI
-run). Each block has a supply of its own, and the array's figure includes
-the pass-gate leakage that the precharge supplies in the macro.
+125 C, from the leakage_blocks bench (`make leakage-blocks`), run by hand on
+2026-12-25 with the final cells, the array extracted and the other blocks
+from their schematics. Each block has a supply of its own, and the array's
+figure includes the pass-gate leakage that the precharge supplies in the
+macro. The current is averaged from 150 to 200 ns, once the nodes inside
+stacks of off devices have settled.
 
 | Block                  | Current (uA) |
 |------------------------|--------------|
 | gwarm_array            | 1.85         |
-| gwarm_rowdec           | 0.33         |
-| gwarm_pulsegen         | 0.25         |
+| gwarm_rowdec           | 0.24         |
+| gwarm_pulsegen         | 0.26         |
 | gwarm_colctl           | 0.08         |
-| 16 x gwarm_colio       | 0.37         |
-| 16 x gwarm_sense       | 0.28         |
-| gwarm_ctrl (kit cells) | 0.66         |
-| Sum                    | 3.83         |
+| 16 x gwarm_colio       | 0.16         |
+| 16 x gwarm_sense       | 0.24         |
+| gwarm_ctrl (kit cells) | 0.64         |
+| Sum                    | 3.48         |
 
-The leakage bench gives 3.555 uA for the whole macro in the same
-conditions (schematic, run by hand). The sum is 0.27 uA above it, because
-the blocks are held in slightly different states when apart, and because
-the block bench runs only 10 ns from rest, so the nodes inside stacks of
-off devices (the write-driver footers, for example) have not yet risen to
-the level that makes those stacks leak little. Before the column decode
-was shared, the column cells gave 0.73 uA and the sense amplifiers
-0.59 uA. The table holds Q and D at 0. With Q held at 1 the sense
-amplifiers give 0.29 uA, and with D at 1 the column cells give 0.37 uA
-(the same deck run by hand with those states set).
+The leakage bench gave 3.54 uA for the whole macro in the same run
+conditions. The blocks are held in slightly different states when apart.
+Before the column decode was shared, the column cells gave 0.73 uA and the
+sense amplifiers 0.59 uA (GWARM design failures, note 13). The plan's
+split was 1.6 uA for the array, 0.8 uA for the sequencer, 0.2 uA for the
+data-in latches and 0.9 uA for the rest of the periphery, with 0.5 uA of
+margin. The array is over its share because the 0.50 um pull-down that the
+read SNM needs leaks 3.5 nA in each cell.
 
-The split inside the macro is given in the following table. It comes from
-the leakage bench's own deck, run by hand in ngspice with a supply of its
-own on each block instance (ff, 1.32 V, 125 C, schematic). Here the column
-cells carry the bit-line pass-gate leakage, about 0.57 uA, which the
-precharge supplies.
+## 7. Array layout
 
-| Block                  | Current (uA) |
-|------------------------|--------------|
-| gwarm_array (cells)    | 1.288        |
-| gwarm_rowdec           | 0.267        |
-| gwarm_pulsegen         | 0.244        |
-| gwarm_colctl           | 0.080        |
-| 16 x gwarm_colio       | 0.680        |
-| 16 x gwarm_sense       | 0.241        |
-| gwarm_ctrl (kit cells) | 0.756        |
-| Sum                    | 3.555        |
+The array is drawn by a short Magic script (layout/gwarm_array.tcl) under
+the kit's logic rules. The bitcell is 1.74 um by 2.745 um (4.78 um2). Odd
+rows are mirrored so that row pairs share their bit-line and supply
+contacts, and odd columns are mirrored so that neighbours share their
+edges. A 2.40 um edge column on each side holds the substrate and NWell
+ties, the Metal2 supply straps, the word-line contacts and a dummy gate,
+and dummy word lines lie beyond the first and last rows, so the outer cells
+are drawn like the inner ones. Every N+ area lies within about 15.3 um of a
+substrate tie. The row decoder sits beside column 0 and the column circuits
+below row 0, so xcell_15_15 is the cell farthest from both. It is the
+critical cell of the write bench, the read bench and the MPV tool.
 
-The plan's split was 1.6 uA for the array, 0.8 uA for the sequencer, 0.2 uA
-for the data-in latches and 0.9 uA for the rest of the periphery, with
-0.5 uA of margin. The array is over its share because the 0.50 um pull-down
-that the read SNM needs leaks 3.5 nA in each cell.
+The drawn outline is 32.64 um by 44.64 um (1,457 um2, gwarm_array.area_um2).
+The word lines are unstrapped poly, and the extraction (capacitance only)
+gives about 3.7 fF on each word line and 7 to 10 fF on each bit line.
+doc/gwarm_array.png shows the layout (`make layout-plot`).
 
-## 6. Run time
+The rule script (layout/rules.py, `make rules`) measures LU.b and the
+wide-metal spacings of the specification on the array's GDS with KLayout's
+Python module, and reports every violation. It found none on the drawn
+array. Its tests are in tests/rules.test, on small CIF layouts in
+tests/cases/.
 
-The following table gives the run time of every bench in the same CI run,
-with eight runs at a time on 8 cores. The pattern bench at five corners sets
-the length of the run, and the unique-word bench runs last because its row
-is the configuration's own and follows the locked rows.
+## 8. Corner crossings
 
-| Bench          | Runs | Longest run (min) | Core time (min) | Span in the run (min) |
-|----------------|------|-------------------|-----------------|-----------------------|
-| pattern        |    5 |   22.4 |   108.3 |   0.0 to  22.4 |
-| sense          |   90 |    0.5 |    39.0 |  12.5 to  23.8 |
-| write          |   50 |    0.7 |    26.2 |   0.0 to  12.5 |
-| pattern_unique |    1 |    9.4 |     9.4 |  24.4 to  33.8 |
-| write_mpv      |    1 |    5.8 |     5.8 |   0.0 to   5.8 |
-| power          |    1 |    5.1 |     5.1 |   0.0 to   5.1 |
-| snm            | 1000 |    0.0 |     4.7 |  23.3 to  24.4 |
-| read           |    2 |    2.2 |     4.3 |  12.3 to  14.5 |
-| leakage        |    1 |    1.4 |     1.4 |  24.4 to  25.8 |
+Each block's shortest bench was run once, without mismatch, at the
+crossings of the ranges: slow and cold, fast and hot at low supply, and the
+wires and capacitors at their worst against fast transistors and at their
+best against slow ones (`make crossings`, 2026-12-25, final cells, array
+extracted). All 16 runs worked and no figure missed its row's limit. The
+least write margin was 72.8 ps nominal at ff, 1.32 V, -40 C with wcs wires,
+and 60.3 ps there under the 4-sigma MPV vector. The cases and every figure
+are in GWARM corner crossings, section 2.
 
-The build and the tcltest suites take under a minute. The whole run used
-197 core-minutes, against the plan's budget of 180.
+## 9. Run time
 
-## 7. MPV tool
+@RUNTIME@
+
+## 10. MPV tool
 
 The dynamic write margin is the time from the rising cell node reaching 70%
 of VDD to the word line falling to 50% of VDD, as defined in "Evaluating the
@@ -258,12 +246,12 @@ and the shortest pulse that would still give 50 ps at k = 4.
 A write that does not flip at k = 4 or 4.5 is printed as a negative margin
 (the word-line fall less the end of the run). The tool stops with an error
 for an ngspice error, a missing or garbled input, or a write that does not
-flip at nominal or at one sigma. On an extracted array it finds the cell's
+flip at nominal or at one sigma. On the extracted array it finds the cell's
 six devices by their nets and renames the probes itself. Its tests are in
 tests/mpv.test, and `tclsh mpv/gwarm_mpv.tcl --vector FILE K` prints the
 vector of a sensitivity file.
 
-## 8. Repository
+## 11. Repository
 
 The folders follow the blocks and views, as the following table shows.
 
@@ -271,9 +259,10 @@ The folders follow the blocks and views, as the following table shows.
 |----------|----------|
 | cells/   | xschem leaf cells (.sch and .sym) and the script that netlists them |
 | macro/   | gwarm.spice (hand-written top level), and the array netlist, its initial state and the shared wiring, typed out by gen_array.tcl |
+| layout/  | Magic script of the array, the LU.b and wide-metal rule script, and the script that plots the layout |
 | rtl/     | gwarm_ctrl.sv and its Yosys script and SPICE writer |
 | benches/ | ngspice decks and the SNM post script |
 | mpv/     | MPV tool |
-| tests/   | tcltest suites and their cases |
-| signoff/ | the configuration, the copied limits and the pending list |
-| doc/     | design review table and design failure notes |
+| tests/   | tcltest suites, their cases, and the planted faults (faults/) |
+| signoff/ | the configurations, the copied limits, the pending list, and the crossing corners (crossings/) |
+| doc/     | design review table, design failure notes and the layout plot |
