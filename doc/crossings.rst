@@ -70,7 +70,7 @@ value.
    * - Case
      - Bench
      - Figures
-     - Limits met
+     - Limit of the row
    * - ss_cold
      - snm
      - rsnm_mv = 265.64

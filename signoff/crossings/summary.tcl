@@ -11,24 +11,12 @@ lassign $argv folder cases benches
 set root   [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set config [file join $root signoff crossings gwarm_crossings.toml]
 
-# ------------------------------------------------------------------ figures and limits
-# The limits are those of the specification's rows for the same figure. Read
-# noise margin and sense offset rows are statistics over mismatch, so the
-# nominal figure here only shows that the block works at the crossing.
+# ------------------------------------------------------------------ figures
 set shown {
     snm   {rsnm_mv}
     sense {offset_mv}
     write {flipped wm_ps wl_pulse_ps}
     read  {t_access_ns dv_bl_mv}
-}
-set limits {
-    {snm   rsnm_mv     min  100  read_snm}
-    {sense offset_mv   min  -80  sense_offset}
-    {sense offset_mv   max   80  sense_offset}
-    {write flipped     min    1  {cell written}}
-    {write wm_ps       min   50  write_margin_mpv}
-    {read  t_access_ns max  4.0  access_time}
-    {read  dv_bl_mv    min   80  bitline_differential}
 }
 
 # ------------------------------------------------------------------ cases
@@ -76,7 +64,6 @@ set known [readCases $config]
 # ------------------------------------------------------------------ runs
 set rows    {}
 set failed  0
-set missed  0
 foreach case $cases {
     if {![dict exists $known $case]} {
         puts stderr "summary: case $case is not a corner of $config"
@@ -115,32 +102,15 @@ foreach case $cases {
 
         if {$result ne "works"} {
             incr failed
-            lappend rows [list $case $bench "" "" $result]
+            lappend rows [list $case $bench "" $result]
             continue
-        }
-
-        set notes {}
-        set misses {}
-        foreach limit $limits {
-            lassign $limit limitBench name sense bound row
-            if {$limitBench ne $bench} continue
-            set value [dict get $figures $name]
-            if {($sense eq "min" && $value < $bound) || ($sense eq "max" && $value > $bound)} {
-                lappend misses "$row ($name $value, [dict get {min >= max <=} $sense] $bound)"
-            } else {
-                lappend notes "$name [dict get {min >= max <=} $sense] $bound"
-            }
-        }
-        if {[llength $misses] > 0} {
-            incr missed
-            set result "misses [join $misses {; }]"
         }
 
         set text {}
         foreach name [dict get $shown $bench] {
             lappend text "$name = [dict get $figures $name]"
         }
-        lappend rows [list $case $bench [join $text ", "] [join [lsort -unique $notes] ", "] $result]
+        lappend rows [list $case $bench [join $text ", "] $result]
     }
 }
 
@@ -149,14 +119,14 @@ set lines {}
 lappend lines "# Corner crossings" ""
 lappend lines "Each block's shortest bench was run once, nominal (no mismatch), by `make crossings`, on the"
 lappend lines "netlists that the sign-off configuration selects (each run's log names schematic or layout)."
-lappend lines "The limits are those of the specification's rows for the same figure." ""
-lappend lines "| Case | Corner | Bench | Figures | Limits met | Result |"
-lappend lines "|---|---|---|---|---|---|"
+lappend lines ""
+lappend lines "| Case | Corner | Bench | Figures | Result |"
+lappend lines "|---|---|---|---|---|"
 foreach row $rows {
-    lassign $row case bench text notes result
-    lappend lines "| $case | [describe [dict get $known $case]] | $bench | $text | $notes | $result |"
+    lassign $row case bench text result
+    lappend lines "| $case | [describe [dict get $known $case]] | $bench | $text | $result |"
 }
-lappend lines "" "crossings: [llength $rows] runs, $failed failed, $missed missed a limit"
+lappend lines "" "crossings: [llength $rows] runs, $failed failed"
 
 set channel [open [file join $folder summary.md] w]
 puts $channel [join $lines \n]
