@@ -221,7 +221,9 @@ unless the row says otherwise.
        became 0.29 ns at that corner. The address set-up delay was cut to
        two minimum inverters, because the predecode lines settled 0.52 ns
        and the far precharge gate 0.67 ns after CLK while WLEN rose only
-       at 1.59 ns. Access time at ss fell from 3.25 ns to under 2.7 ns.
+       at 1.59 ns (read deck run by hand with the address changing, array
+       from its schematic). Access time at ss fell from 3.25 ns to 2.68 ns (CI
+       run of commit bf887cd).
      - Rows access_time and access_time_stretch, and the function rows at
        every corner.
    * - D6

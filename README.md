@@ -118,7 +118,46 @@ stands in signoff/pending, which CI prints.
 
 ## 4. Results
 
-@RESULTS@
+The figures below come from one run of `bash .ci/run` on a clean clone of
+commit bf887cd (2026-12-25, 41.2 minutes on 8 cores). Its sign-off of
+signoff/gwarm.toml ended SIGNOFF OPEN, with only the rows of signoff/pending
+failing, and its sign-off of signoff/gwarm_array.toml ended SIGNOFF PASS.
+The array is simulated as extracted from its drawn layout (capacitance
+only) in every bench of the macro, and every other block from its
+schematic. signoff labels such a figure "on the schematic", because not
+every cell is extracted. The read SNM is from the bitcell's schematic, as
+the specification asks. All margins and the sense differential are at trim
+code 0.
+
+| Row                   | Figure                             | Limit            | Result                          | Corner |
+|-----------------------|------------------------------------|------------------|---------------------------------|--------|
+| function              | pattern.bits_correct               | 512 of 512       | 512 at every corner             | tt ss ff sf fs |
+| function_typical      | pattern.bits_correct               | 512 of 512       | 512                             | tt |
+| function_unique       | pattern_unique.unique_correct      | 256 of 256       | 256                             | tt |
+| active_power          | power.p_active_mw                  | at most 0.5 mW   | 0.196 mW                        | tt |
+| write_margin_mpv      | write_mpv.wm_mpv4_ps               | at least 50 ps   | 92.7 ps                         | sf, -40 C, 1.08 V |
+| write_margin_mpv45    | write_mpv.wm_mpv45_ps              | stretch, above 0 | 84.6 ps                         | sf |
+| write_margin_mc_mean  | write.wm_ps, 50 samples            | printed          | 136.9 ps                        | sf |
+| write_margin_mc_sigma | write.wm_ps, 50 samples            | printed          | 16.6 ps                         | sf |
+| access_time           | read.t_access_ns                   | at most 4.0 ns   | 2.68 ns (125 C), 2.61 ns (-40 C) | ss, 1.08 V |
+| access_time_stretch   | read.t_access_ns                   | stretch, 3.0 ns  | 2.68 ns, met                    | ss |
+| bitline_differential  | read.dv_bl_mv                      | at least 80 mV   | 495 mV (125 C), 509 mV (-40 C)  | ss, 1.08 V |
+| sense_offset          | sense.offset_mv, 3 sigma of 30     | within 80 mV     | 47.3 mV (ff), 46.2 mV (tt), 44.5 mV (ss) | tt ss ff |
+| read_snm              | snm.rsnm_mv, mean - 3 sigma of 200 | at least 100 mV  | 123.2 mV (worst, ff), 128.8 mV (fs) | every corner, 1.08 V, 125 C |
+| standby_leakage       | leakage.i_leak_ua                  | at most 4.0 uA   | 3.54 uA                         | ff, 1.32 V, 125 C |
+| array_leakage         | array_leakage.i_leak_ua            | at most 4.0 uA   | 1.85 uA (ff), 0.31 uA (tt), 0.03 uA (ss) | gwarm_array alone, 125 C |
+| array_area            | gwarm_array.area_um2               | printed          | 1,457 um2                       | drawn |
+
+In the same run the drawn array had no DRC error in the kit's KLayout deck
+and matched its netlist in LVS (1,536 devices), the rule script found no
+LU.b or wide-metal violation, and both planted faults were caught. The
+bitcell fault (pull-downs of 0.30 um) fails read_snm, and the layout fault
+(a bit-line via drawn without its mirror flag) fails LVS of the array. The
+rows model_access_error, logic_bench, logic_reset, logic_slack_slow,
+logic_slack_fast and logic_route have no bench yet and stand in
+signoff/pending. The Monte Carlo rows draw every device of the write bench
+from the kit's mismatch models (threshold, mobility, width and length),
+while the MPV vector moves only the thresholds of the critical cell.
 
 ## 5. Word-line pulse
 
@@ -203,7 +242,10 @@ critical cell of the write bench, the read bench and the MPV tool.
 
 The drawn outline is 32.64 um by 44.64 um (1,457 um2, gwarm_array.area_um2).
 The word lines are unstrapped poly, and the extraction (capacitance only)
-gives about 3.7 fF on each word line and 7 to 10 fF on each bit line.
+gives about 3.7 fF on each word line and 7 to 10 fF on each bit line. Each
+word line is therefore one node, so the write bench's word-line fall at
+WL15 is the fall at the far cell. The poly resistance of the word line is
+not simulated, and signoff/pending says so.
 doc/gwarm_array.png shows the layout (`make layout-plot`).
 
 The rule script (layout/rules.py, `make rules`) measures LU.b and the
@@ -225,7 +267,30 @@ are in GWARM corner crossings, section 2.
 
 ## 9. Run time
 
-@RUNTIME@
+The following table gives the run time of every bench of signoff/gwarm.toml
+in the same CI run, with eight runs at a time on 8 cores. The pattern bench
+at five corners runs longest, and the unique-word bench runs last because
+its row is the configuration's own and follows the locked rows.
+
+| Bench          | Runs | Longest run (min) | Core time (min) | Span in the run (min) |
+|----------------|------|-------------------|-----------------|-----------------------|
+| pattern        |    5 |   25.6 |   122.3 |   0.0 to  25.6 |
+| sense          |   90 |    0.9 |    58.2 |  14.0 to  28.6 |
+| write          |   50 |    0.7 |    30.1 |   0.0 to  14.0 |
+| pattern_unique |    1 |   10.3 |    10.3 |  29.5 to  39.8 |
+| snm            | 1000 |    0.0 |     9.0 |  28.0 to  29.5 |
+| write_mpv      |    1 |    5.8 |     5.8 |   0.0 to   5.8 |
+| power          |    1 |    5.2 |     5.2 |   0.0 to   5.2 |
+| read           |    2 |    2.4 |     4.7 |  13.6 to  16.1 |
+| leakage        |    1 |    1.6 |     1.6 |  29.5 to  31.1 |
+
+The planted bitcell fault took 56 s, and the build, the layout, the tcltest
+suites, the rule script and the whole of signoff/gwarm_array.toml take
+about a minute together. The run used about 250 core-minutes, against the
+plan's budget of 180. The pattern bench takes 3 minutes longer a run than
+with the schematic array, and the sense bench a third longer, because each
+of its runs now lasts 2.5 ns beyond SAE so that a latch close to its offset
+resolves.
 
 ## 10. MPV tool
 
