@@ -173,7 +173,8 @@ is 40 ps, which adds about 10% for the spread of a 50-sample sigma.
 The code-0 delay is two inverters of 0.19 um length, chosen in steps of
 0.01 um. The following table gives the figures at sf, -40 C, 1.08 V from
 `signoff sim` runs of the write_mpv and write benches on the final cells
-(2026-12-25, extracted array).
+(2026-12-25, extracted array). The CI run of commit bf887cd gave the same
+margins and Monte Carlo figures.
 
 | Figure                                   | Value    |
 |------------------------------------------|----------|
