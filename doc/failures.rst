@@ -7,11 +7,14 @@ GWARM design failures
 =======================
 
 Each failure met while building the macro is kept here with its cause and
-its fix, in the order it was met. Every figure here is from the schematic,
-from runs made by hand on 2026-12-25 while the design was built: a
-`signoff sim` run of the named bench at the named corner, or, where a note
-says so, ngspice on a deck in a scratch folder. The figures of the finished
-first cut are those of the README, from the CI run.
+its fix, in the order it was met. Every figure here is from a run made by
+hand on 2026-12-25 while the design was built: a `signoff sim` run of the
+named bench at the named corner, or, where a note says so, ngspice on a
+deck in a scratch folder. Notes 1 to 10 and 13 to 17 are from the
+schematic, with the array from its generated netlist. Notes 11 and 18 are
+from the drawn layout, or from benches with the array extracted from it,
+as each says. The figures of the finished design are those of the README,
+from the CI run.
 
 1. Word-line enable of inverted polarity
 ========================================
@@ -199,7 +202,10 @@ run by hand with a supply of its own on each block instance, gave the
 figures that guided the later steps: 48 nA for each column cell, of which
 about 35 nA is bit-line pass-gate leakage that the precharge supplies,
 16.8 nA for each sense amplifier and 82 nA for gwarm_colctl (ff, 1.32 V,
-125 C, schematic, cells of note 13).
+125 C, schematic, cells of note 13). The block bench now runs 200 ns and
+averages from 150 ns, and with the final cells its blocks sum to 3.48 uA
+against 3.54 uA for the whole macro (leakage_blocks and leakage benches,
+ff, 1.32 V, 125 C, array extracted).
 
 15. Write margin lost to a slow shared write enable
 ===================================================

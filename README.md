@@ -236,14 +236,16 @@ contacts, and odd columns are mirrored so that neighbours share their
 edges. A 2.40 um edge column on each side holds the substrate and NWell
 ties, the Metal2 supply straps, the word-line contacts and a dummy gate,
 and dummy word lines lie beyond the first and last rows, so the outer cells
-are drawn like the inner ones. Every N+ area lies within about 15.3 um of a
-substrate tie. The row decoder sits beside column 0 and the column circuits
+are drawn like the inner ones. The ties in the two edge columns alone keep
+every N+ area within the 20 um of LU.b, as the rule script finds. The row decoder sits beside column 0 and the column circuits
 below row 0, so xcell_15_15 is the cell farthest from both. It is the
 critical cell of the write bench, the read bench and the MPV tool.
 
 The drawn outline is 32.64 um by 44.64 um (1,457 um2, gwarm_array.area_um2).
-The word lines are unstrapped poly, and the extraction (capacitance only)
-gives about 3.7 fF on each word line and 7 to 10 fF on each bit line. Each
+The word lines are unstrapped poly. The extraction (capacitance only) gives
+3.7 fF on each word line, 7.0 fF on each BL and 10.4 fF on each BLB, whose
+neighbours in the mirrored columns run closer (the extracted netlist of the
+CI run of bf887cd). Each
 word line is therefore one node, so the write bench's word-line fall at
 WL15 is the fall at the far cell. The poly resistance of the word line is
 not simulated, and signoff/pending says so.
