@@ -48,9 +48,10 @@ transistors keep the supply and temperature of their locked corner.
 
 The corners are defined in signoff/crossings/gwarm_crossings.toml, which
 the sign-off loop does not run. Note that ss_cold is the locked ss corner
-itself. It is kept as a case because the sign-off runs the snm, sense and
-write benches at other corners or temperatures, so here they meet slow and
-cold for the first time. Each block has one bench: the bitcell the
+itself. It is kept as a case because the sign-off runs the snm bench at
+ss only at 125 C and the write bench at sf only, so those two meet slow
+and cold here. The sense and read benches already run at this corner in
+the sign-off. Each block has one bench: the bitcell the
 snm bench, the sense amplifier the sense bench, the write path of the
 column cells, row decoder and pulse generator the write bench, and the
 whole macro with the sequencer the read bench.
