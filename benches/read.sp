@@ -107,11 +107,16 @@ xcq14 Q14 VSS cparasitic C=10f
 xlq15 ql15 Q15 VDDIO VSS sg13g2_inv_1
 xcq15 Q15 VSS cparasitic C=10f
 
-.save v(CLK) v(SAE) v(BL15) v(BLB15) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) 
+.save v(CLK) v(WL15) v(SAE) v(BL15) v(BLB15) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) 
 
 * ------------------------------------------------------------------ measures
 .control
 tran 100p $&tstop 0 1n uic
+
+* waveforms of word 15 for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata read_waves.dat v(CLK) v(WL15) v(SAE) v(BL15) v(BLB15) v(Q15)
 
 let vhalf = 0.5*vref
 let ok = 1
