@@ -11,7 +11,7 @@ TESTS   := $(wildcard tests/*.test)
 export TMPDIR ?= /tmp
 PYTHON_EXE  ?= python3
 
-.PHONY: all build rtl schematics array layout layout-plot plots test typical leakage-blocks crossings rules check signoff pending clean
+.PHONY: all build rtl schematics array layout layout-plot plots plots-test test typical leakage-blocks crossings rules check signoff pending clean
 
 all: build
 
@@ -54,16 +54,20 @@ layout-plot: layout
 
 # ------------------------------------------------------------------ datasheet plots
 # PNGs for the datasheet from a finished sign-off run folder. PLOT_RUN names
-# that run in every title, and PLOT_ONLY picks some of read, snm and write.
+# that run in every title, and PLOT_ONLY picks some of read,snm,write.
 PLOT_PYTHON ?= python3
 PLOT_BUILD  ?= build/signoff/gwarm
 PLOT_RUN    ?= sign-off run in $(PLOT_BUILD)
 PLOT_ONLY   ?=
 
-plots:
+plots: plots-test
 	@$(PLOT_PYTHON) -c 'import matplotlib' 2>/dev/null || \
 	    { echo "plots: matplotlib is missing for $(PLOT_PYTHON); set PLOT_PYTHON to a Python that has it"; exit 1; }
 	$(PLOT_PYTHON) doc/plots.py --run "$(PLOT_RUN)" $(if $(PLOT_ONLY),--only $(PLOT_ONLY)) $(PLOT_BUILD)
+
+# The input checks of the plot script need no matplotlib
+plots-test:
+	$(PLOT_PYTHON) tests/plots_test.py
 
 # ------------------------------------------------------------------ tests
 test:

@@ -11,9 +11,9 @@ its fix, in the order it was met. Every figure here is from a run made by
 hand on 2026-12-25 while the design was built: a `signoff sim` run of the
 named bench at the named corner, or, where a note says so, ngspice on a
 deck in a scratch folder. Notes 1 to 10 and 13 to 17 are from the
-schematic, with the array from its generated netlist. Notes 11 and 18 are
-from the drawn layout, or from benches with the array extracted from it,
-as each says. The figures of the finished design are those of the README,
+schematic, with the array from its generated netlist. Notes 11, 18 and 19
+are from the drawn layout, or from benches with the array extracted from
+it, as each says. The figures of the finished design are those of the README,
 from the CI run.
 
 1. Word-line enable of inverted polarity
@@ -268,3 +268,17 @@ and the pulse a little shorter, and the same stage gave 322.1 ps against
 293.1 ps, a guard of 29 ps. The stage was lengthened to 0.19 um, which
 gives 336.2 ps against 293.5 ps (write_mpv bench, sf, extracted array,
 final cells).
+
+19. No read waveform in the sign-off run
+========================================
+
+The read bench saved its nodes but wrote no data file, so the run folder
+of the read at ss, 125 C in the sign-off run of commit bf887cd holds only
+the deck, the cells and the log, and no plot of the read could be drawn
+from it. The bench now saves WL15 as well and writes CLK, WL15, SAE, BL15,
+BLB15 and Q15 with wrdata into read_waves.dat in its own run folder, right
+after the transient. The measures are unchanged, and a `signoff sim` run of
+the read bench at ss, 1.08 V, 125 C printed t_access_ns = 2.68229 and
+dv_bl_mv = 494.938, as the sign-off run did (array extracted). That run
+names its folder ss_temp_125.0, where the sign-off run names it
+ss_temp_125, so doc/plots.py accepts both.

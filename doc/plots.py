@@ -404,7 +404,7 @@ def main():
     parser.add_argument("build", nargs="?", default="build/signoff/gwarm",
                         help="sign-off build folder (default build/signoff/gwarm)")
     parser.add_argument("--run", help="name of the run, printed in each title (default: the folder)")
-    parser.add_argument("--only", nargs="+", choices=PLOTS, default=list(PLOTS), help="plots to draw")
+    parser.add_argument("--only", default=",".join(PLOTS), help="plots to draw, of read,snm,write")
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder of the PNG files")
     arguments = parser.parse_args()
 
@@ -414,6 +414,10 @@ def main():
         sys.exit("plots: error: matplotlib is not installed for this Python; set PLOT_PYTHON")
     matplotlib.use("Agg")
 
+    only = arguments.only.split(",")
+    unknown = [name for name in only if name not in PLOTS]
+    if unknown:
+        sys.exit(f"plots: error: unknown plot {unknown[0]}; choose from {','.join(PLOTS)}")
     build = Path(arguments.build)
     run = arguments.run or f"run in {build}"
     output = Path(arguments.out)
@@ -427,7 +431,7 @@ def main():
              "snm": (load_snm, draw_snm, "snm_butterfly.png"),
              "write": (load_write, draw_write, "write_margin.png")}
     try:
-        loaded = [(plots[name], plots[name][0](build)) for name in PLOTS if name in arguments.only]
+        loaded = [(plots[name], plots[name][0](build)) for name in PLOTS if name in only]
     except (InputError, OSError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"plots: error: {error}")
 

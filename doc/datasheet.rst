@@ -1,0 +1,619 @@
+..  ----------------------------------------------------------------------------
+..  datasheet.rst  GWARM 16 x 16 SRAM macro datasheet
+..  ----------------------------------------------------------------------------
+
+=====================================
+GWARM 16 x 16 SRAM macro datasheet
+=====================================
+
+GWARM is a 256-bit six-transistor SRAM hard macro (16 words of 16 bits) on
+IHP SG13G2. It uses sg13_lv devices only, runs from one supply of 1.08 to
+1.32 V over -40 to 125 C, and completes one read or one write in every cycle
+of a 100 MHz clock.
+
+Unless a table says otherwise, every figure in this datasheet is from the
+sign-off run of commit bf887cd in CI on 2026-12-25 (`signoff run` of
+signoff/gwarm.toml and of signoff/gwarm_array.toml). In that run the bitcell
+array is simulated as extracted from its drawn layout (capacitance only) in
+every bench of the macro except the sense bench, and every other block from
+its schematic. The
+sequencer is simulated as the transistors of the kit's standard cells. The
+read SNM is from the bitcell's schematic. No figure here is from a model.
+All margins and the sense differential are at trim code 0.
+
+1. Function and architecture
+============================
+
+A word is a row, so every access drives all 16 columns and there is no
+column multiplexer. The rising edge of CLK starts a cycle when CE is high.
+The sequencer (gwarm_ctrl) registers A and WE, releases the precharge and,
+on a write, enables the write drivers. The pulse generator (gwarm_pulsegen)
+raises WLEN once the predecoded address and the far precharge gate have
+settled, and an inverter chain ends the word-line pulse. On a read, SAE
+rises with the fall of WLEN, the cross-coupled sense latches resolve, and
+the output latches drive Q. The end of the chain (DONE) hands the cycle
+back to the sequencer, which turns the precharge on again.
+
+On a write the driver holds the falling bit line low and leaves the other
+floating at its precharge level, while the sense amplifier is isolated from
+both. Q changes only on reads and holds the last word read through write
+cycles and standby. The word-line pulse width at trim code 0 is set by
+most-probable-vector (MPV) margining of the dynamic write margin at the
+slow-NMOS fast-PMOS corner, -40 C and 1.08 V.
+
+The blocks and the signals between them are shown below.
+
+::
+
+      CLK  RST_N  CE  WE  A[3:0]
+       |     |    |   |     |
+    +--v-----v----v---v-----v--+
+    |  gwarm_ctrl (std cells)  |<---------------------- DONE ----+
+    +--+------+------+------+--+                                 |
+     START    RD   PCH_N   WDE   AQ[3:0]                         |
+       |      |                                                  |
+    +--v------v-------------------------------------------+      |
+    |  gwarm_pulsegen                                     |------+
+    +--+----------------+---------------------------------+<-- TRIM[1:0]
+      WLEN             SAE
+    +--v----------------|------+
+    |  gwarm_rowdec     |      |<-- AQ[3:0]
+    +--+----------------|------+
+       | WL[15:0]       |
+    +--v----------------|-----------------------------+
+    |  gwarm_array, 16 x 16 gwarm_bitcell             |
+    +--+----------------|-----------------------------+
+       | BL[15:0] BLB[15:0]
+    +--v----------------|-----------------------------+
+    |  gwarm_colctl     |                             |<-- PCH_N WDE SAE CLK
+    +--+----------------|-----------------------------+
+      PCL WEN WENB ISOG CKB
+    +--v----------------|-----------------------------+
+    |  16 x gwarm_colio |                             |<-- WDE CLK D[15:0]
+    |  16 x gwarm_sense v                             |<-- SAE RST_N
+    +--+----------------------------------------------+
+       v Q[15:0]
+
+The blocks are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 60
+
+   * - Block
+     - Contents
+   * - gwarm_bitcell
+     - Six-transistor cell under the kit's logic rules. Pass gate
+       0.15/0.13 um, pull-down 0.50/0.13 um (cell ratio 3.3), pull-up
+       0.15/0.20 um. Drawn 1.74 um by 2.745 um.
+   * - gwarm_array
+     - 16 rows of 16 bitcells, drawn in Magic. Odd rows and columns are
+       mirrored, and an edge column on each side holds the ties and the
+       word-line contacts.
+   * - gwarm_rowdec
+     - Two 2-to-4 predecoders, a NAND row gate of the two predecode lines
+       and WLEN, and a word-line driver for each row.
+   * - gwarm_pulsegen
+     - Address set-up delay, word-line pulse delay with two trim steps,
+       SAE on reads only, and DONE.
+   * - gwarm_colctl
+     - Column control, drawn once for the 16 columns. It buffers the
+       precharge, forms the write enable and the isolation control, and
+       drives the clock of the data-in latches.
+   * - gwarm_colio
+     - Precharge and equaliser, a long-channel data-in latch transparent
+       while CLK is low, and the NMOS write driver on a footer.
+   * - gwarm_sense
+     - PMOS isolation, cross-coupled latch with an NMOS tail on SAE, a
+       set-reset output latch cleared by RST_N, and the output driver.
+   * - gwarm_ctrl
+     - Sequencer with six flip-flops (cycle, WE and A), synthesised to the
+       kit's standard cells with no port buffers.
+
+GWARM has no feedback amplifier and no self-biased block, so no stability
+or start-up figure applies.
+
+2. Pins
+=======
+
+The macro pins are listed in the following table. A, WE and CE are
+registered, and D is latched, at the rising edge of CLK.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 60
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - Clock. A cycle starts at the rising edge when CE is high. CLK must
+       stay high until the write has ended, because the data-in latches
+       are transparent while CLK is low.
+   * - RST_N
+     - input
+     - Asynchronous reset, active low. Clears the sequencer and sets Q
+       to 0.
+   * - CE
+     - input
+     - Cycle enable.
+   * - WE
+     - input
+     - Write (1) or read (0).
+   * - A[3:0]
+     - input
+     - Word address.
+   * - D[15:0]
+     - input
+     - Write data.
+   * - TRIM[1:0]
+     - input
+     - Word-line pulse trim (section 6). Code 0 is the signed-off setting.
+   * - Q[15:0]
+     - output
+     - Read data. Q changes only on reads.
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V.
+
+Standby is CLK and CE held low.
+
+3. Cycle timing
+===============
+
+A read cycle at ss, 1.08 V and 125 C is drawn below, one character to
+0.1 ns. The edges are placed at half supply as the read bench gave them
+for the read of 0 of word 15 (waveform of the read bench run of commit
+2ee9954, whose circuits are those of bf887cd and whose printed figures
+equal the sign-off run's). Q changes at the X. A write cycle has the same
+word-line pulse, with WDE high instead of SAE.
+
+::
+
+    time (ns)     0         1         2         3         4         5
+                  |         |         |         |         |         |
+    CLK         __/-------------------------------------------------\___
+    WL15        _________________/----\_________________________________
+    SAE, read   ____________________/----------------------\____________
+    BL or BLB   -----------------\______________/-----------------------
+    Q, read     =============================X==========================
+
+The steps of a cycle and their budgets are given in the following table.
+The budget is the plan's, at the slow corner, 1.08 V and 125 C. The
+measured column gives the time after CLK at which each step ended at that
+corner. The WL15 and bit-line times are read from the waveform of the read
+bench run of commit 2ee9954, SAE from the measures ts5 and tc5 and Q from
+t_access_fall_ns of the sign-off run, all for the read of 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 12 16
+
+   * - Step
+     - Event
+     - Budget
+     - Measured end
+   * - 1
+     - CLK rises. The data-in latches close, the sequencer registers A
+       and WE, raises START, releases precharge and, on a write, raises
+       WDE.
+     - 0.75 ns
+     - not separated
+   * - 2
+     - The write driver pulls one bit line low. WLEN rises once the
+       predecoded address and the far precharge gate have settled.
+     - 0.35 ns
+     - not separated
+   * - 3
+     - WL15 rises.
+     - 0.40 ns
+     - 1.48 ns
+   * - 4
+     - The bit lines develop a differential, or the cell writes. WLEN
+       falls after the pulse delay.
+     - 0.80 to 1.20 ns
+     - 1.84 ns (SAE)
+   * - 5
+     - On a read, SAE rises with the fall of WLEN, the latch resolves and
+       the output latch drives Q.
+     - 0.50 ns
+     - 2.68 ns (Q)
+   * - 6
+     - DONE clears START, and precharge restores the bit lines before the
+       next edge.
+     - 3 ns available
+     - 3.04 ns (bit line at half supply)
+
+Step 4 takes 0.36 ns against its budget of 0.80 to 1.20 ns, because the
+word-line pulse was cut to what the write needs (section 6). Step 5 takes
+0.84 ns against its budget of 0.50 ns, which the shorter step 4 absorbs, so
+Q follows CLK by 2.68 ns against the plan's 3.2 ns.
+
+4. Operating conditions
+=======================
+
+The macro is specified under the conditions in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 30
+
+   * - Parameter
+     - Value
+     - Note
+   * - Supply VDD
+     - 1.08 to 1.32 V
+     - 1.20 V typical
+   * - Temperature
+     - -40 to 125 C
+     - 27 C typical
+   * - Clock
+     - 100 MHz
+     - Every bench runs CLK at a 50% duty cycle
+   * - Trim code
+     - 0
+     - Every margin of section 5 is at code 0
+   * - Input drive
+     - a kit buffer on a supply of its own
+     - As in the benches, from sources with 50 ps edges
+   * - Q load
+     - one sg13g2_inv_1 input and 10 fF
+     - As in the read bench
+
+The process corners of the sign-off are given in the following table. A
+row of section 5 may move the supply or the temperature of its corner, and
+says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 12 16
+
+   * - Corner
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - 1.20 V
+     - 27 C
+     - typical
+   * - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - ff
+     - 1.32 V
+     - -40 C
+     - bcs
+   * - sf
+     - 1.08 V
+     - -40 C
+     - typical
+   * - fs
+     - 1.08 V
+     - 125 C
+     - typical
+
+5. Electrical characteristics
+=============================
+
+The main figures are given in the following table, with the specification's
+limit and the corner of each. Every row of the table is met in that run.
+The rows on the real-number model and on the sequencer's logic bench and
+flow belong to section 8. The Netlist column uses these keys: X is the
+array extracted from its drawn layout (capacitance only) with the other
+blocks from their schematics, S is every block from its schematic, B is
+the bitcell's schematic, and L is the drawn array alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 14 14 8
+
+   * - Parameter
+     - Corner
+     - Value
+     - Limit
+     - Netlist
+   * - Bits read back, checkerboard and inverse
+     - tt, ss, ff, sf, fs
+     - 512 of 512 at each
+     - 512
+     - X
+   * - Bits read back, a different word at every address
+     - tt
+     - 256 of 256
+     - 256
+     - X
+   * - Access time, CLK to Q
+     - ss, 1.08 V, 125 C
+     - 2.68 ns
+     - 4.0 ns (3.0 ns stretch)
+     - X
+   * - Access time, CLK to Q
+     - ss, 1.08 V, -40 C
+     - 2.61 ns
+     - 4.0 ns (3.0 ns stretch)
+     - X
+   * - Bit-line differential at SAE
+     - ss, 1.08 V, 125 C
+     - 494.9 mV
+     - 80 mV or more
+     - X
+   * - Bit-line differential at SAE
+     - ss, 1.08 V, -40 C
+     - 508.6 mV
+     - 80 mV or more
+     - X
+   * - Write margin, 4-sigma MPV vector
+     - sf, 1.08 V, -40 C
+     - 92.7 ps
+     - 50 ps or more
+     - X
+   * - Write margin, 4.5-sigma MPV vector
+     - sf, 1.08 V, -40 C
+     - 84.6 ps
+     - above 0 (stretch)
+     - X
+   * - Write margin, Monte Carlo mean, 50 samples
+     - sf, 1.08 V, -40 C
+     - 136.9 ps
+     - printed
+     - X
+   * - Write margin, Monte Carlo sigma, 50 samples
+     - sf, 1.08 V, -40 C
+     - 16.6 ps
+     - printed
+     - X
+   * - Read SNM, mean less 3 sigma of 200 samples, worst corner
+     - ff, 1.08 V, 125 C
+     - 123.2 mV
+     - 100 mV or more
+     - B
+   * - Sense offset, 3 sigma of 30 samples, worst corner
+     - ff
+     - -43.5 to 47.3 mV
+     - within 80 mV
+     - S
+   * - Standby current
+     - ff, 1.32 V, 125 C
+     - 3.54 uA
+     - 4.0 uA
+     - X
+   * - Active power, alternating reads and writes at 100 MHz
+     - tt
+     - 0.196 mW
+     - 0.5 mW
+     - X
+   * - Array area, drawn outline
+     - drawn layout
+     - 1,457 um2
+     - printed
+     - L
+
+The write margin is the time from the rising cell node reaching 70% of VDD
+to the word line falling to 50% of VDD, on the cell farthest from the row
+decoder and the column circuits (xcell_15_15). The MPV vector moves only
+the six thresholds of that cell. The Monte Carlo draws every device of the
+write bench from the kit's mismatch models (threshold, mobility, width and
+length), so its spread includes the pulse generator, the row driver and the
+write driver. Without mismatch the margin is 139.3 ps (nominal run of the
+MPV tool in the sign-off run). The Monte Carlo margins and the MPV margins
+are compared below.
+
+.. figure:: write_margin.png
+   :width: 600px
+
+   Dynamic write margin at sf, 1.08 V, -40 C. The histogram holds the 50
+   Monte Carlo margins, and the lines mark the MPV margins at k = 4 and
+   4.5, the nominal margin and the 50 ps limit. Sign-off run of commit
+   bf887cd, array extracted (capacitance only), other blocks schematic.
+   Made by doc/plots.py.
+
+The access time is the later of the read of 1 and the read of 0 of word 15,
+each after a write of the other value. At ss, 1.08 V and 125 C the read of
+1 took 2.67 ns and the read of 0 took 2.68 ns. The bit-line differential
+is BL15 less BLB15 on the array side of the isolation when SAE crosses half
+supply, the lesser of the two reads. The waveforms are shown below.
+
+.. figure:: read_ss.png
+   :width: 600px
+
+   Read of 1 and read of 0 of word 15 at ss, 1.08 V, 125 C, trim code 0,
+   from CLK. Read bench run of commit 2ee9954 (`signoff sim` at ss,
+   125 C), whose circuits are those of bf887cd and whose access time and
+   bit-line differential equal the sign-off run's. Array extracted
+   (capacitance only), other blocks schematic. Made by doc/plots.py.
+
+The read SNM is the side of the largest square in the smaller lobe of the
+butterfly curves, taken on axes rotated by 45 degrees, with the word line
+and both bit lines at VDD. It was taken for 200 fixed-seed mismatch samples
+at every process corner, 1.08 V and 125 C, as the following table gives.
+The mean is the midpoint of the mean less and plus three sigma that the
+run printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 24
+
+   * - Corner
+     - Mean (mV)
+     - Mean less 3 sigma (mV)
+   * - tt
+     - 183.7
+     - 151.6
+   * - ss
+     - 215.6
+     - 182.9
+   * - ff
+     - 154.6
+     - 123.2
+   * - sf
+     - 209.9
+     - 177.3
+   * - fs
+     - 160.0
+     - 128.8
+
+.. figure:: snm_butterfly.png
+   :width: 600px
+
+   Read SNM. Left, butterfly curves of eight samples and of the sample
+   with the least margin at ff, 1.08 V, 125 C, the worst corner. Right,
+   the 200 samples of each corner with their mean and mean less three
+   sigma. Sign-off run of commit bf887cd, bitcell schematic. Made by
+   doc/plots.py.
+
+The sense amplifier's input offset was searched on 30 fixed-seed mismatch
+samples at each of three corners, with the sense amplifier, its column
+cell and the column control from their schematics. The following table gives the mean less
+and plus three sigma.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30
+
+   * - Corner
+     - Offset, mean less and plus 3 sigma (mV)
+   * - tt
+     - -42.0 to 46.2
+   * - ss
+     - -40.3 to 44.5
+   * - ff
+     - -43.5 to 47.3
+
+The standby current of each block at ff, 1.32 V and 125 C is given in the
+following table. It is from the leakage_blocks bench (`make
+leakage-blocks`), run by hand on 2026-12-25 with the final cells, the array
+extracted and the other blocks from their schematics, each block on a
+supply of its own. The array's figure includes the pass-gate leakage that
+the precharge supplies in the macro. The blocks sum to 3.48 uA, against
+3.54 uA for the whole macro in the sign-off run, because they are held in
+slightly different states when apart.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16
+
+   * - Block
+     - Current (uA)
+   * - gwarm_array
+     - 1.85
+   * - gwarm_rowdec
+     - 0.24
+   * - gwarm_pulsegen
+     - 0.26
+   * - gwarm_colctl
+     - 0.08
+   * - 16 x gwarm_colio
+     - 0.16
+   * - 16 x gwarm_sense
+     - 0.24
+   * - gwarm_ctrl (kit cells)
+     - 0.64
+   * - Sum
+     - 3.48
+
+The drawn array alone is held to the same 4.0 uA in the sign-off run of
+signoff/gwarm_array.toml, on its extracted netlist at 125 C. It draws
+1.85 uA at ff (1.32 V), 0.31 uA at tt (1.20 V) and 0.034 uA at ss
+(1.08 V).
+
+The drawn array has no DRC error in the kit's KLayout deck and matches its
+netlist in LVS (1,536 devices and 50 ports) in the same run, whose
+extraction gives 574.7 fF of wiring capacitance. The outline of 32.64 um
+by 44.64 um holds the array only. The row decoder, the column circuits and
+the sequencer are not drawn, so no macro area is given. The layout is shown
+below.
+
+.. figure:: gwarm_array.png
+
+   Drawn bitcell array, from the GDS that layout/gwarm_array.tcl writes.
+   Made by layout/plot_array.py (`make layout-plot`).
+
+The array is extracted with capacitance only. The word lines are unstrapped
+poly, so each is one node in simulation, and the resistance of the word
+line to the far cell is not simulated in any figure above.
+
+6. Trim codes
+=============
+
+The word-line pulse is trimmed by TRIM[1:0]. TRIM0 adds one delay stage
+and TRIM1 two, so each code adds one stage of 0.4 um length to the code-0
+pulse. Code 0 is the signed-off setting. At sf, 1.08 V and -40 C the MPV
+tool gives 293.5 ps as the shortest pulse that keeps 50 ps of margin under
+the 4-sigma vector, and the code-0 pulse of 336.2 ps leaves a guard of
+42.7 ps for what the vector leaves out (sign-off run of commit bf887cd,
+extracted array). The pulse and the nominal write margin of each code are
+given in the following table. They are from the write bench at sf, 1.08 V,
+-40 C without mismatch: code 0 from a `signoff sim` run of commit 7a245d5
+(circuits of bf887cd), codes 1 to 3 from ngspice runs by hand of copies of
+its deck with the TRIM pins tied high, on 2026-12-25, array extracted,
+other blocks schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 10 18 22
+
+   * - Code
+     - TRIM1
+     - TRIM0
+     - Word-line pulse (ps)
+     - Nominal write margin (ps)
+   * - 0
+     - 0
+     - 0
+     - 336.1
+     - 139.3
+   * - 1
+     - 0
+     - 1
+     - 553.1
+     - 356.7
+   * - 2
+     - 1
+     - 0
+     - 775.1
+     - 578.7
+   * - 3
+     - 1
+     - 1
+     - 991.3
+     - 794.8
+
+Codes 1 to 3 were not run through the read or pattern benches, so their
+access time is not given.
+
+7. Views
+========
+
+The views delivered with the macro are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 34 40
+
+   * - View
+     - Files
+     - Contents
+   * - SPICE macro
+     - macro/gwarm.spice, macro/gwarm_wiring.spice, macro/gwarm_array.spice
+     - The hand-written top level (subcircuit gwarm with the pins of
+       section 2), its wiring, and the array netlist and initial state
+       typed out by macro/gen_array.tcl.
+   * - xschem cells
+     - cells/\*.sch, cells/\*.sym
+     - The transistor-level leaf cells, netlisted by the build into
+       build/xschem/.
+   * - Magic layout script
+     - layout/gwarm_array.tcl
+     - Draws the bitcell array under the kit's logic rules and writes its
+       GDS into build/layout/.
+   * - SystemVerilog sequencer
+     - rtl/gwarm_ctrl.sv
+     - The sequencer, synthesised by Yosys (rtl/synth.tcl) to the kit's
+       standard cells and written as SPICE into build/rtl/.
+
+8. Model and flow
+=================
+
+.. model and flow figures go here

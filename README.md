@@ -88,6 +88,7 @@ repository root.
 | `make crossings` | Runs the shortest bench of each block once, without mismatch, at the crossings of the supply, temperature and passive corners, and writes build/crossings/summary.md |
 | `make leakage-blocks` | Runs the per-block standby bench at ff, 1.32 V, 125 C |
 | `make layout-plot` | Draws the array and writes doc/gwarm_array.png |
+| `make plots`     | Draws the datasheet's read, SNM and write-margin plots into doc/ from a finished sign-off run (PLOT_BUILD, default build/signoff/gwarm), with the Python named by PLOT_PYTHON, which must have matplotlib |
 
 The build netlists the xschem leaf cells (cells/*.sch) into build/xschem/,
 synthesises the sequencer (rtl/gwarm_ctrl.sv) with Yosys to the kit's
@@ -331,6 +332,6 @@ The folders follow the blocks and views, as the following table shows.
 | rtl/     | gwarm_ctrl.sv and its Yosys script and SPICE writer |
 | benches/ | ngspice decks and the SNM post script |
 | mpv/     | MPV tool |
-| tests/   | tcltest suites, their cases, and the planted faults (faults/) |
+| tests/   | tcltest suites, the input checks of the plot script (plots_test.py), their cases, and the planted faults (faults/) |
 | signoff/ | the configurations, the copied limits, the pending list, and the crossing corners (crossings/) |
-| doc/     | design review table, design failure notes and the layout plot |
+| doc/     | datasheet, design review table, design failure notes, the layout plot, and the datasheet plots with plots.py, which draws them |
