@@ -16,10 +16,10 @@ sign-off run of commit bf887cd in CI on 2026-12-25 (`signoff run` of
 signoff/gwarm.toml and of signoff/gwarm_array.toml). In that run the bitcell
 array is simulated as extracted from its drawn layout (capacitance only) in
 every bench of the macro except the sense bench, and every other block from
-its schematic. The
-sequencer is simulated as the transistors of the kit's standard cells. The
-read SNM is from the bitcell's schematic. No figure here is from a model.
-All margins and the sense differential are at trim code 0.
+its schematic. The sequencer is simulated as the kit's standard cells at
+transistor level. The read SNM is from the bitcell's schematic. No figure
+here is from a model. All margins and the sense differential are at trim
+code 0.
 
 1. Function and architecture
 ============================
@@ -180,7 +180,7 @@ word-line pulse, with WDE high instead of SAE.
     Q, read     =============================X==========================
 
 The steps of a cycle and their budgets are given in the following table.
-The budget is the plan's, at the slow corner, 1.08 V and 125 C. The
+Each budget is the design target at the slow corner, 1.08 V and 125 C. The
 measured column gives the time after CLK at which each step ended at that
 corner. The WL15 and bit-line times are read from the waveform of the read
 bench run of commit 2ee9954, SAE from the measures ts5 and tc5 and Q from
@@ -228,7 +228,7 @@ t_access_fall_ns of the sign-off run, all for the read of 0.
 Step 4 takes 0.36 ns against its budget of 0.80 to 1.20 ns, because the
 word-line pulse was cut to what the write needs (section 6). Step 5 takes
 0.84 ns against its budget of 0.50 ns, which the shorter step 4 absorbs, so
-Q follows CLK by 2.68 ns against the plan's 3.2 ns.
+Q follows CLK by 2.68 ns against the 3.2 ns that the budgets add up to.
 
 4. Operating conditions
 =======================
@@ -250,7 +250,7 @@ The macro is specified under the conditions in the following table.
      - 27 C typical
    * - Clock
      - 100 MHz
-     - Every bench runs CLK at a 50% duty cycle
+     - The whole-macro benches run CLK at a 50% duty cycle
    * - Trim code
      - 0
      - Every margin of section 5 is at code 0
@@ -327,12 +327,12 @@ the bitcell's schematic, and L is the drawn array alone.
    * - Access time, CLK to Q
      - ss, 1.08 V, 125 C
      - 2.68 ns
-     - 4.0 ns (3.0 ns stretch)
+     - 4.0 ns or less (stretch 3.0 ns)
      - X
    * - Access time, CLK to Q
      - ss, 1.08 V, -40 C
      - 2.61 ns
-     - 4.0 ns (3.0 ns stretch)
+     - 4.0 ns or less (stretch 3.0 ns)
      - X
    * - Bit-line differential at SAE
      - ss, 1.08 V, 125 C
@@ -377,12 +377,12 @@ the bitcell's schematic, and L is the drawn array alone.
    * - Standby current
      - ff, 1.32 V, 125 C
      - 3.54 uA
-     - 4.0 uA
+     - 4.0 uA or less
      - X
    * - Active power, alternating reads and writes at 100 MHz
      - tt
      - 0.196 mW
-     - 0.5 mW
+     - 0.5 mW or less
      - X
    * - Array area, drawn outline
      - drawn layout
@@ -412,8 +412,9 @@ are compared below.
 The access time is the later of the read of 1 and the read of 0 of word 15,
 each after a write of the other value. At ss, 1.08 V and 125 C the read of
 1 took 2.67 ns and the read of 0 took 2.68 ns. The bit-line differential
-is BL15 less BLB15 on the array side of the isolation when SAE crosses half
-supply, the lesser of the two reads. The waveforms are shown below.
+is taken between BL15 and BLB15 on the array side of the isolation, in the
+sense of the stored value, when SAE crosses half supply, and the lesser of
+the two reads is given. The waveforms are shown below.
 
 .. figure:: read_ss.png
    :width: 600px
@@ -529,6 +530,11 @@ below.
 
    Drawn bitcell array, from the GDS that layout/gwarm_array.tcl writes.
    Made by layout/plot_array.py (`make layout-plot`).
+
+Each block's shortest bench was also run once without mismatch at the
+crossings of the ranges (slow and cold, fast and hot at low supply, and the
+passives against the transistors), and every figure met its row's limit
+there (GWARM corner crossings, section 2).
 
 The array is extracted with capacitance only. The word lines are unstrapped
 poly, so each is one node in simulation, and the resistance of the word
