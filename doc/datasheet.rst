@@ -547,9 +547,9 @@ The word-line pulse is trimmed by TRIM[1:0]. TRIM0 adds one delay stage
 and TRIM1 two, so each code adds one stage of 0.4 um length to the code-0
 pulse. Code 0 is the signed-off setting. At sf, 1.08 V and -40 C the MPV
 tool gives 293.5 ps as the shortest pulse that keeps 50 ps of margin under
-the 4-sigma vector, and the code-0 pulse of 336.2 ps leaves a guard of
-42.7 ps for what the vector leaves out (sign-off run of commit bf887cd,
-extracted array). The pulse and the nominal write margin of each code are
+the 4-sigma vector, and the code-0 pulse of 336.2 ps under that vector
+leaves a guard of 42.7 ps for what the vector leaves out (sign-off run of
+commit bf887cd, extracted array). The pulse and the nominal write margin of each code are
 given in the following table. They are from the write bench at sf, 1.08 V,
 -40 C without mismatch: code 0 from a `signoff sim` run of commit 7a245d5
 (circuits of bf887cd), codes 1 to 3 from ngspice runs by hand of copies of
