@@ -10,7 +10,7 @@ Each failure met while building the macro is kept here with its cause and
 its fix, in the order it was met. Every figure here is from a run made by
 hand on 2026-12-25 while the design was built: a `signoff sim` run of the
 named bench at the named corner, or, where a note says so, ngspice on a
-deck in a scratch folder. Notes 1 to 10 and 13 to 17 are from the
+deck in a scratch folder or Icarus on the real-number model. Notes 1 to 10 and 13 to 17 are from the
 schematic, with the array from its generated netlist. Notes 11 and 18 are
 from the drawn layout, or from benches with the array extracted from it,
 as each says. The figures of the finished design are those of the README,
@@ -268,3 +268,14 @@ and the pulse a little shorter, and the same stage gave 322.1 ps against
 293.1 ps, a guard of 29 ps. The stage was lengthened to 0.19 um, which
 gives 336.2 ps against 293.5 ps (write_mpv bench, sf, extracted array,
 final cells).
+
+19. Unknown CE hidden in the logic simulation
+=============================================
+
+The cycle flip-flop of the sequencer is loaded under `if (CE)`, which an
+unknown CE takes as false, so in Icarus a CE left unknown at a clock edge
+would start no cycle and leave no trace. It was found by reading the
+sequencer while the model was written. The model now marks the word that
+such a cycle may have written, and Q when it may have read, as unknown
+itself. The sequencer is unchanged, because the hazard lies in the RTL
+simulation only.

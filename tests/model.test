@@ -26,6 +26,14 @@ set compileStatus [catch {
         [file join $root benches model gwarm_access_tb.sv] 2>@1
 } compileMessage]
 
+set unknownImage [file join $scratch unknown.vvp]
+catch {
+    exec iverilog -g2012 -o $unknownImage \
+        [file join $root rtl gwarm.sv] \
+        [file join $root rtl gwarm_ctrl.sv] \
+        [file join $cases model_unknown_tb.sv] 2>@1
+} unknownMessage
+
 # ------------------------------------------------------------------ utilities
 # Exit status and everything printed
 proc runModel {args} {
@@ -201,6 +209,21 @@ test model-5.7 {a value that must be positive is zero} -body {
 test model-5.8 {a third field on a line} -body {
     failsCleanly [runModel [params extra_field]] {line 15: expected a name and a value}
 } -result ok
+
+# ------------------------------------------------------------------ unknown inputs
+test model-7.1 {unknown CE, WE, A and D at an edge reach the memory or Q} -body {
+    if {![file isfile $unknownImage]} {
+        return "no image: $unknownMessage"
+    }
+    set status [catch {exec vvp $unknownImage [params known] 2>@1} output]
+    set lines {}
+    foreach line [split $output \n] {
+        if {[regexp {^[^$]*: (ok|Q = .*)$} $line] || [string match "checks = *" $line]} {
+            lappend lines $line
+        }
+    }
+    list $status {*}$lines
+} -result {0 {known read: ok} {CE unknown, write: ok} {CE unknown, read: ok} {WE unknown, Q: ok} {WE unknown, word: ok} {A unknown, read: ok} {D unknown, word: ok} {checks = 7, failed = 0}}
 
 # ------------------------------------------------------------------ typical file
 test model-6.1 {the typical parameter file runs the bench cleanly} -body {

@@ -319,7 +319,138 @@ six devices by their nets and renames the probes itself. Its tests are in
 tests/mpv.test, and `tclsh mpv/gwarm_mpv.tcl --vector FILE K` prints the
 vector of a sensitivity file.
 
-## 11. Repository
+## 11. Real-number model and logic bench
+
+The real-number model (rtl/gwarm.sv, module gwarm) has the pins of
+section 2 without the supplies. It instantiates the sequencer
+(rtl/gwarm_ctrl.sv) as it is synthesised, so the chip-level view runs the
+real sequencer, and models the analog blocks behaviourally with `real`
+variables and delays. The following table gives the model of each block.
+
+| Block           | Model |
+|-----------------|-------|
+| Sequencer       | START, PCH_N and WDE rise t_clk_start_ns after CLK and fall t_done_start_ns after DONE. RD and AQ follow t_clk_start_ns after CLK |
+| Data-in latches | Transparent while CLK is low, so D is held from the CLK rise |
+| Pulse generator | WLEN rises t_setup_ns after START and is high for t_pulse{TRIM}_ns, with TRIM taken at the WLEN rise. SAE rises t_sae_ns after the WLEN fall on reads, and DONE t_done_ns after it. Both fall with START |
+| Row decoder     | The word line of AQ rises t_wl_rise_ns after the WLEN rise and falls t_wl_fall_ns after the WLEN fall |
+| Bit lines       | Precharged to vdd_v while PCH_N is low, with a linear ramp over t_precharge_ns after START falls. On a read the bit line of the stored 0 falls at i_cell_ua / c_bl_ff (V/ns) while the word line is high, clamped at 0. On a write the driver holds the bit line of the 0 data at 0 |
+| Write           | The on-time at the far cell is t_on = t_pulse + t_wl_fall - t_wl_rise, and the margin is t_on - t_write. A negative margin leaves the word unknown and counts a write failure |
+| Sense           | At the SAE rise, dv = abs(BL - BLB) of each column. Below offset_mv the bit of Q goes unknown after the later of t_q_rise_ns and t_q_fall_ns. Otherwise Q changes after t_q_rise_ns or t_q_fall_ns plus tau_sense_ns ln(dv_ref_mv / dv) |
+| Output          | Q changes only on reads. RST_N low sets Q to 0 at once |
+
+The model's access time from the CLK rise is therefore
+
+    t_access = t_clk_start + t_setup + t_pulse + t_sae + t_q + tau_sense ln(dv_ref / dv)
+    dv       = i_cell / c_bl * (min(t_pulse + t_sae, t_pulse + t_wl_fall) - t_wl_rise)
+
+The word-line rise is not in the path to SAE, so it shortens the
+differential but adds nothing to the access time. The bit lines are
+updated in 5 ps steps while they move, and exactly at SAE and at every
+edge of the control signals. The benches read dv_sae_mv (least
+differential at the last SAE), write_margin_ns (last write) and
+write_failures by hierarchical reference.
+
+An unknown CE, WE, A or D at a clock edge is carried into the memory or Q
+as X. The sequencer takes an unknown CE as low and starts no cycle, so the
+model marks the word that the cycle may have written, or Q, unknown itself
+(GWARM design failures, note 19). An unknown TRIM at the WLEN rise leaves
+the word or the read unknown.
+
+### 11.1 Parameter file
+
+The model reads its parameters from the file named by the plusarg
++params=PATH. Each line holds a name and a plain number in the unit of
+the name, `#` starts a comment, and blank lines are ignored. Every name of
+the following table is required exactly once, and every value must be
+positive. A missing plusarg or file, a missing, unknown or repeated name,
+a value that is not a number and a value that is not positive each stop
+the run with $fatal, which makes vvp exit with status 1.
+
+| Name                       | Meaning |
+|----------------------------|---------|
+| vdd_v                      | Supply and bit-line precharge level |
+| t_clk_start_ns             | CLK rise to START rise, and the delay of every sequencer output after CLK |
+| t_done_start_ns            | DONE rise to START fall |
+| t_setup_ns                 | START rise to WLEN rise |
+| t_wl_rise_ns               | WLEN rise to far word-line rise (50%) |
+| t_wl_fall_ns               | WLEN fall to far word-line fall (50%) |
+| t_pulse0_ns to t_pulse3_ns | WLEN high time at trim codes 0 to 3 |
+| t_sae_ns                   | WLEN fall to SAE rise |
+| t_done_ns                  | WLEN fall to DONE rise |
+| i_cell_ua                  | Cell read current |
+| c_bl_ff                    | Effective bit-line capacitance |
+| offset_mv                  | Sense offset bound |
+| dv_ref_mv                  | Differential at which t_q_rise_ns and t_q_fall_ns were taken |
+| t_q_rise_ns, t_q_fall_ns   | SAE rise to Q rise and to Q fall at dv_ref_mv |
+| tau_sense_ns               | Latch regeneration time constant |
+| t_write_ns                 | Far word-line rise to the cell's rising node at 70% of VDD |
+| t_precharge_ns             | START fall to bit lines restored |
+
+rtl/gwarm_tt.params holds first estimates for tt, 1.2 V, 27 C, taken from
+the cycle budget and not from a bench run. The model bench will replace it
+with the set that it fits at tt.
+
+### 11.2 Benches
+
+The access testbench (benches/model/gwarm_access_tb.sv) repeats the
+sequence of the transistor read bench on word 15 at trim code 0. It prints
+access_rise_ns, access_fall_ns, access_ns (the worse), dv_bl_mv (the
+smaller differential of the two measured reads) and write_margin_ps (the
+least of the three writes), and exits non-zero if a bit reads wrong or
+unknown, if Q moves during a write, or if Q15 never changes.
+
+    iverilog -g2012 -o build/model/access rtl/gwarm.sv rtl/gwarm_ctrl.sv benches/model/gwarm_access_tb.sv
+    vvp build/model/access +params=rtl/gwarm_tt.params
+
+The logic bench (benches/logic/gwarm_logic_tb.sv) writes every word and
+then draws 4,000 random operations from a fixed seed, each in a slot of
+10 ns (one to three slots for a stopped clock), against a reference
+memory. They are reads and writes at random addresses, data and trim codes, runs at
+one address, a read of the word just written in the next cycle, CE-low
+standby cycles and slots with CLK stopped low. Inputs are driven 4 ns
+before the edge and made unknown 0.2 ns after it, so a pin used outside
+its register shows as X. Q is checked 5.5 ns after every edge, against the
+reference on a read and against the last word read otherwise. It prints
+failures, the count of wrong or unknown words plus the model's write
+failures. The reset test (benches/logic/gwarm_reset_tb.sv) holds RST_N low
+from time 0 in two models at once, one with CLK low and the inputs driven
+and one with CLK running, CE high and the other inputs unknown. It counts
+the unknown bits of START, RD, PCH_N, WDE, AQ0 to AQ3 and Q at the end of
+reset, after the release, and after a write and a read of word 5, and
+prints unknown_outputs. benches/logic/run_logic.tcl compiles and runs
+both with the typical parameter file and is the bench `logic` of
+signoff/gwarm.toml:
+
+    signoff sim signoff/gwarm.toml logic --corner tt
+
+The planted fault sequencer_rd_unregistered decodes RD from the WE pin
+rather than the write-enable register, and must fail row logic_bench. The
+tests are tests/model.test (known answers, the cell current doubled and
+halved, both orders of the output delays, a write failure, an offset above
+the differential, and bad parameter files) and tests/logic.test (the bench
+script on stand-in benches).
+
+### 11.3 Figures
+
+The following table gives the figures of the model with
+rtl/gwarm_tt.params, from the access testbench run with vvp by hand and
+from `signoff sim signoff/gwarm.toml logic --corner tt`, both on
+2026-12-25. They are model figures from first-estimate parameters, not a
+prediction of the transistor access time.
+
+| Figure                            | Value     | Run |
+|-----------------------------------|-----------|-----|
+| access_rise_ns, access_fall_ns    | 1.207 ns  | access testbench, model |
+| dv_bl_mv                          | 320 mV    | access testbench, model |
+| write_margin_ps                   | 150 ps    | access testbench, model |
+| logic.failures                    | 0         | logic bench, model (1,958 reads, 1,572 writes, 327 standby, 312 with CLK stopped) |
+| logic.unknown_outputs             | 0         | reset test, model |
+| logic.failures, sequencer fault   | 4,169     | logic bench on a patched copy, model |
+
+Rows logic_bench and logic_reset are met in the sign-off run above. The
+model bench (row model_access_error) is not built yet.
+
+## 12. Repository
 
 The folders follow the blocks and views, as the following table shows.
 
@@ -328,8 +459,8 @@ The folders follow the blocks and views, as the following table shows.
 | cells/   | xschem leaf cells (.sch and .sym) and the script that netlists them |
 | macro/   | gwarm.spice (hand-written top level), and the array netlist, its initial state and the shared wiring, typed out by gen_array.tcl |
 | layout/  | Magic script of the array, the LU.b and wide-metal rule script, and the script that plots the layout |
-| rtl/     | gwarm_ctrl.sv and its Yosys script and SPICE writer |
-| benches/ | ngspice decks and the SNM post script |
+| rtl/     | gwarm_ctrl.sv and its Yosys script and SPICE writer, the real-number model gwarm.sv and its typical parameters |
+| benches/ | ngspice decks and the SNM post script, the model's access testbench (model/) and the logic bench, reset test and their script (logic/) |
 | mpv/     | MPV tool |
 | tests/   | tcltest suites, their cases, and the planted faults (faults/) |
 | signoff/ | the configurations, the copied limits, the pending list, and the crossing corners (crossings/) |
