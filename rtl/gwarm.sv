@@ -318,7 +318,11 @@ module gwarm (
     end
 
     // End of cycle
+    // A START cleared by reset cuts a pulse short, so its fall time is kept
+    // for the write margin.
     always @(negedge start) begin
+        if (wlen === 1'b1)
+            wlen_fall_time = $realtime;
         wlen = 1'b0;
         sae  = 1'b0;
         done = 1'b0;

@@ -404,9 +404,9 @@ unknown, if Q moves during a write, or if Q15 never changes.
 
 The logic bench (benches/logic/gwarm_logic_tb.sv) writes every word and
 then draws 4,000 random operations from a fixed seed, each in a slot of
-10 ns (one to three slots for a stopped clock), against a reference
-memory. They are reads and writes at random addresses, data and trim codes, runs at
-one address, a read of the word just written in the next cycle, CE-low
+10 ns (one to three slots for a stopped clock), against a reference memory.
+They are reads and writes at random addresses, data and trim codes, runs
+at one address, a read of the word just written in the next cycle, CE-low
 standby cycles and slots with CLK stopped low. Inputs are driven 4 ns
 before the edge and made unknown 0.2 ns after it, so a pin used outside
 its register shows as X. Q is checked 5.5 ns after every edge, against the
@@ -417,8 +417,8 @@ from time 0 in two models at once, one with CLK low and the inputs driven
 and one with CLK running, CE high and the other inputs unknown. It counts
 the unknown bits of START, RD, PCH_N, WDE, AQ0 to AQ3 and Q at the end of
 reset, after the release, and after a write and a read of word 5, and
-prints unknown_outputs. benches/logic/run_logic.tcl compiles and runs
-both with the typical parameter file and is the bench `logic` of
+prints unknown_outputs. benches/logic/run_logic.tcl compiles and runs both
+with the typical parameter file and is the bench `logic` of
 signoff/gwarm.toml:
 
     signoff sim signoff/gwarm.toml logic --corner tt
@@ -427,8 +427,8 @@ The planted fault sequencer_rd_unregistered decodes RD from the WE pin
 rather than the write-enable register, and must fail row logic_bench. The
 tests are tests/model.test (known answers, the cell current doubled and
 halved, both orders of the output delays, a write failure, an offset above
-the differential, and bad parameter files) and tests/logic.test (the bench
-script on stand-in benches).
+the differential, bad parameter files and unknown inputs) and
+tests/logic.test (the bench script on stand-in benches).
 
 ### 11.3 Figures
 
