@@ -33,7 +33,8 @@ module gwarm_access_tb;
     );
 
     real edge_time [CYCLES];
-    real q15_change [CYCLES];
+    real  q15_change [CYCLES];
+    logic q15_first  [CYCLES];
     int  q_moves [CYCLES];
     int  cycle = -1;
     int  errors = 0;
@@ -95,8 +96,10 @@ module gwarm_access_tb;
     end
 
     always @(Q[15]) begin
-        if (RST_N === 1'b1 && cycle >= 0 && cycle < CYCLES && q15_change[cycle] < 0.0)
+        if (RST_N === 1'b1 && cycle >= 0 && cycle < CYCLES && q15_change[cycle] < 0.0) begin
             q15_change[cycle] = $realtime;
+            q15_first[cycle]  = Q[15];
+        end
     end
 
     // ------------------------------------------------------------------ checks
@@ -130,13 +133,14 @@ module gwarm_access_tb;
             $display("error: %0d write failures in the model", dut.write_failures);
             errors++;
         end
-        if (q15_change[3] < 0.0) begin
-            $display("error: Q15 never changed in the read of cycle 3");
-            errors++;
-        end
-        if (q15_change[5] < 0.0) begin
-            $display("error: Q15 never changed in the read of cycle 5");
-            errors++;
+        for (int k = 3; k < CYCLES; k += 2) begin
+            if (q15_change[k] < 0.0) begin
+                $display("error: Q15 never changed in the read of cycle %0d", k);
+                errors++;
+            end else if (q15_first[k] !== ((k == 3) ? 1'b1 : 1'b0)) begin
+                $display("error: Q15 went to %b first in the read of cycle %0d", q15_first[k], k);
+                errors++;
+            end
         end
 
         if (errors != 0)
