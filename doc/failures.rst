@@ -10,10 +10,11 @@ Each failure met while building the macro is kept here with its cause and
 its fix, in the order it was met. Every figure here is from a run made by
 hand on 2026-12-25 while the design was built: a `signoff sim` run of the
 named bench at the named corner, or, where a note says so, ngspice on a
-deck in a scratch folder. Notes 1 to 10 and 13 to 17 are from the
-schematic, with the array from its generated netlist. Notes 11, 18 and 19
-are from the drawn layout, or from benches with the array extracted from
-it, as each says. The figures of the finished design are those of the README,
+deck in a scratch folder, or Icarus on the real-number model. Notes 1 to
+10 and 13 to 17 are from the schematic, with the array from its generated
+netlist. Notes 11, 18 and 19 are from the drawn layout, or from benches
+with the array extracted from it, as each says. The figures of the
+finished design are those of the README,
 from the CI run.
 
 1. Word-line enable of inverted polarity
@@ -270,7 +271,7 @@ gives 336.2 ps against 293.5 ps (write_mpv bench, sf, extracted array,
 final cells).
 
 19. No read waveform in the sign-off run
-========================================
+=================================
 
 The read bench saved its nodes but wrote no data file, so the run folder
 of the read at ss, 125 C in the sign-off run of commit bf887cd holds only
@@ -282,3 +283,14 @@ the read bench at ss, 1.08 V, 125 C printed t_access_ns = 2.68229 and
 dv_bl_mv = 494.938, as the sign-off run did (array extracted). That run
 names its folder ss_temp_125.0, where the sign-off run names it
 ss_temp_125, so doc/plots.py accepts both.
+=======
+20. Unknown CE hidden in the logic simulation
+=============================================
+
+The cycle flip-flop of the sequencer is loaded under `if (CE)`, which an
+unknown CE takes as false, so in Icarus a CE left unknown at a clock edge
+would start no cycle and leave no trace. It was found by reading the
+sequencer while the model was written. The model now marks the word that
+such a cycle may have written, and Q when it may have read, as unknown
+itself. The sequencer is unchanged, because the hazard lies in the RTL
+simulation only.
