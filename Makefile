@@ -11,7 +11,7 @@ TESTS   := $(wildcard tests/*.test)
 export TMPDIR ?= /tmp
 PYTHON_EXE  ?= python3
 
-.PHONY: all build rtl schematics array layout layout-plot test typical leakage-blocks crossings rules check signoff pending clean
+.PHONY: all build rtl schematics array layout layout-plot flow test typical leakage-blocks crossings rules check signoff pending clean
 
 all: build
 
@@ -51,6 +51,11 @@ layout:
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_array.py build/layout/gwarm_array.gds doc/gwarm_array.png
+
+# ------------------------------------------------------------------ flow
+# The stock OpenROAD flow on gwarm_ctrl, into build/flow
+flow:
+	env -u SIGNOFF_DIR tclsh flow/run_flow.tcl
 
 # ------------------------------------------------------------------ tests
 test:

@@ -39,7 +39,6 @@ export CTS_BUF_DISTANCE       = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 export HOLD_SLACK_MARGIN      = 0.05
-export SETUP_SLACK_MARGIN     = 0.0
 
 # ---------------------------------------------------------------- routing
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl

@@ -27,16 +27,17 @@ set_max_fanout 8 [current_design]
 # ---------------------------------------------------------------- inputs
 # CE, WE, A0 to A3 and the release of RST_N come from registers of the
 # microcontroller on the same clock. The 4 ns maximum leaves 6 ns of the cycle
-# to the bus logic outside, and the 0.2 ns minimum is an outside register's
-# shortest clock-to-output delay at the fast corner.
+# to the bus logic outside. The 0.2 ns minimum is an outside register's
+# clock-to-output delay at the fast corner (about 0.13 ns) and its wiring.
 set synchronous_inputs [get_ports {RST_N CE WE A0 A1 A2 A3}]
 set_input_delay -clock clk -max 4.0 $synchronous_inputs
 set_input_delay -clock clk -min 0.2 $synchronous_inputs
 
 # ---------------------------------------------------------------- outputs
-# The outputs drive the analog periphery, whose steps from word-line enable to
-# Q take at most 2.45 ns at the slow corner. The 4.0 ns access limit then
-# leaves the sequencer 1.5 ns from the clock edge, an output delay of 8.5 ns.
+# The outputs drive the analog periphery, whose part of a read (cycle steps 2
+# to 5) takes up to 2.45 ns at the slow corner. Against the 4.0 ns access
+# limit that leaves the sequencer 1.5 ns from the clock edge, so the output
+# delay is 8.5 ns.
 set_output_delay -clock clk -max 8.5 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 

@@ -45,6 +45,7 @@ proc flow_reports::section_slack {text section corner path} {
         if {($state eq "MET") != ($value >= 0.0)} {
             error "$path: $section slack $value is marked $state"
         }
+        set value [expr {double($value)}]
         if {$worst eq "" || $value < $worst} {
             set worst $value
         }

@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # run_flow.tcl  stock OpenROAD flow of gwarm_ctrl and its figures
 # ------------------------------------------------------------------------------
-# Run from the repository root: tclsh flow/run_flow.tcl
 
 set flow_dir [file dirname [file normalize [info script]]]
 source [file join $flow_dir reports.tcl]
