@@ -268,3 +268,31 @@ and the pulse a little shorter, and the same stage gave 322.1 ps against
 293.1 ps, a guard of 29 ps. The stage was lengthened to 0.19 um, which
 gives 336.2 ps against 293.5 ps (write_mpv bench, sf, extracted array,
 final cells).
+
+19. Sequencer core too small for the platform's power grid
+==========================================================
+
+The first floorplan of the sequencer had a 45 um core, about 18% utilised.
+The platform's grid stopped the flow with PDN-0185, because its TopMetal1
+straps (offset 13.6 um, 40 um of strap width) need more than the 44.64 um
+that the core offered. A 58 um core failed the same way on TopMetal2, whose
+straps run across the 52.92 um of 14 rows. The core was set to 61 um
+nominal, which the rows and sites cut to 60.5 um by 56.7 um (15 rows), and
+the flow then ran through (make -C $FLOW_HOME by hand into build/flow, on
+the configuration of flow/).
+
+20. Sequencer outputs later than the step 1 budget
+==================================================
+
+The first constraints asked for the outputs 0.8 ns after CLK (an output
+delay of 9.2 ns), taken from the 1.1 ns budget of cycle steps 1 and 2 less
+0.3 ns for the periphery's buffers. The routed sequencer missed it by
+0.344 ns at the slow corner on all eight outputs, with 0.94 ns from CLK to
+WDE, and the flow's repair could not close it (RSZ-0062, worst setup slack
+-0.344 ns in the flow's final metrics, same run as note 19). About 0.27 ns
+of the delay is the clock tree built for six registers, and the rest is
+the register and the 60 fF load. The output delay is now based on the
+4.0 ns access limit less the 2.45 ns of steps 2 to 5, which gives 8.5 ns
+and a worst setup slack of 0.238 ns (flow bench, commit 4bbfac7). The
+step 1 budget of 0.75 ns is still not met by the routed sequencer, as
+README section 11 says.

@@ -88,6 +88,7 @@ repository root.
 | `make crossings` | Runs the shortest bench of each block once, without mismatch, at the crossings of the supply, temperature and passive corners, and writes build/crossings/summary.md |
 | `make leakage-blocks` | Runs the per-block standby bench at ff, 1.32 V, 125 C |
 | `make layout-plot` | Draws the array and writes doc/gwarm_array.png |
+| `make flow`      | Runs the stock OpenROAD flow on the sequencer into build/flow and prints its slack and route figures (section 11) |
 
 The build netlists the xschem leaf cells (cells/*.sch) into build/xschem/,
 synthesises the sequencer (rtl/gwarm_ctrl.sv) with Yosys to the kit's
@@ -154,8 +155,8 @@ LU.b or wide-metal violation, and both planted faults were caught. The
 bitcell fault (pull-downs of 0.30 um) fails read_snm, and the layout fault
 (a bit-line via drawn without its mirror flag) fails LVS of the array. The
 rows model_access_error, logic_bench, logic_reset, logic_slack_slow,
-logic_slack_fast and logic_route have no bench yet and stand in
-signoff/pending. The Monte Carlo rows draw every device of the write bench
+logic_slack_fast and logic_route had no bench in that run and stood in
+signoff/pending. The three flow rows have been met since (section 11). The Monte Carlo rows draw every device of the write bench
 from the kit's mismatch models (threshold, mobility, width and length),
 while the MPV vector moves only the thresholds of the critical cell.
 
@@ -319,7 +320,53 @@ six devices by their nets and renames the probes itself. Its tests are in
 tests/mpv.test, and `tclsh mpv/gwarm_mpv.tcl --vector FILE K` prints the
 vector of a sensitivity file.
 
-## 11. Repository
+## 11. Sequencer flow
+
+The sequencer (rtl/gwarm_ctrl.sv) is placed and routed by the stock
+OpenROAD flow of the kit, configured in flow/ and run by
+`tclsh flow/run_flow.tcl`. The flow repairs and times the slow and fast
+Liberty corners together, and the script prints the worst of setup and hold
+slack at each corner and the detailed-route violation count. The settings
+that bear on the figures are given in the following table.
+
+| Setting          | Value |
+|------------------|-------|
+| Clock            | CLK, 10 ns (100 MHz), uncertainty 0.2 ns setup and 0.05 ns hold |
+| Derate           | 0.95 early, 1.05 late, on cells and nets |
+| Corners          | slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, in one run |
+| Inputs           | CE, WE, A0 to A3 and RST_N at 4.0 ns maximum and 0.2 ns minimum after CLK |
+| Outputs          | 8.5 ns output delay (valid 1.5 ns after CLK), with 60 fF on PCH_N and WDE and 10 fF on the others |
+| DONE             | 1.0 ns maximum delay to the cycle register, no hold or removal check |
+| Die and core     | 96 um by 96 um die, core of 60.5 um by 56.7 um (15 rows) inside the platform's core ring |
+| Utilisation      | 11% after synthesis, 14% routed (483 um2 of cells) |
+| Port buffers     | none (DONT_BUFFER_PORTS) |
+
+The output delay gives the sequencer what the 4.0 ns access limit leaves
+after cycle steps 2 to 5 at their slow-corner budgets (2.45 ns). Note that
+the routed sequencer does not meet the 0.75 ns budget of cycle step 1 at
+the slow corner. Its clock-to-output delay is 1.06 ns to PCH_N and START and
+0.95 ns to WDE, of which about 0.27 ns is the clock tree that the flow
+builds for the six registers (the flow's slow-corner report, and WDE timed
+by hand in OpenROAD on the same final database).
+
+The figures below come from `signoff sim signoff/gwarm.toml flow --corner tt`
+on commit 4bbfac7 (2026-12-25). The stock flow ran for 93 s on one thread.
+`make flow` on the same commit gave the same figures in 97 s.
+
+| Row              | Figure                | Limit     | Result |
+|------------------|-----------------------|-----------|--------|
+| logic_slack_slow | flow.slack_slow_ns    | at least 0 | 0.109 ns (hold, removal of RST_N), setup 0.238 ns |
+| logic_slack_fast | flow.slack_fast_ns    | at least 0 | 0.126 ns (hold, removal of RST_N), setup 0.863 ns |
+| logic_route      | flow.route_violations | at most 0 | 0       |
+
+The worst setup path at both corners runs from the cycle register to PCH_N.
+The flow added six delay cells for hold on CE, WE and A0 to A3, and
+repair buffers that drive WDE (buf_8) and PCH_N with START (buf_1). The
+routed netlist (21 instances) therefore differs from the one that the
+macro's benches simulate, which rtl/synth.tcl maps without a clock tree.
+The report readers of the script are tested in tests/flow.test.
+
+## 12. Repository
 
 The folders follow the blocks and views, as the following table shows.
 
@@ -329,6 +376,7 @@ The folders follow the blocks and views, as the following table shows.
 | macro/   | gwarm.spice (hand-written top level), and the array netlist, its initial state and the shared wiring, typed out by gen_array.tcl |
 | layout/  | Magic script of the array, the LU.b and wide-metal rule script, and the script that plots the layout |
 | rtl/     | gwarm_ctrl.sv and its Yosys script and SPICE writer |
+| flow/    | OpenROAD flow configuration, constraints and hooks of the sequencer, and its run script |
 | benches/ | ngspice decks and the SNM post script |
 | mpv/     | MPV tool |
 | tests/   | tcltest suites, their cases, and the planted faults (faults/) |
