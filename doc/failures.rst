@@ -13,7 +13,8 @@ named bench at the named corner, or, where a note says so, ngspice on a
 deck in a scratch folder. Notes 1 to 10 and 13 to 17 are from the
 schematic, with the array from its generated netlist. Notes 11 and 18 are
 from the drawn layout, or from benches with the array extracted from it,
-as each says. The figures of the finished design are those of the README,
+as each says. Notes 19 and 20 are from the OpenROAD flow of the
+sequencer. The figures of the finished design are those of the README,
 from the CI run.
 
 1. Word-line enable of inverted polarity
@@ -295,4 +296,4 @@ the register and the 60 fF load. The output delay is now based on the
 4.0 ns access limit less the 2.45 ns of steps 2 to 5, which gives 8.5 ns
 and a worst setup slack of 0.238 ns (flow bench, commit 4bbfac7). The
 step 1 budget of 0.75 ns is still not met by the routed sequencer, as
-README section 11 says.
+GWARM, section 11, says.
