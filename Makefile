@@ -11,7 +11,7 @@ TESTS   := $(wildcard tests/*.test)
 export TMPDIR ?= /tmp
 PYTHON_EXE  ?= python3
 
-.PHONY: all build rtl schematics array layout layout-plot plots plots-test test typical leakage-blocks crossings rules check signoff pending clean
+.PHONY: all build rtl schematics array layout layout-plot plots plots-test flow test typical leakage-blocks crossings rules check signoff pending clean
 
 all: build
 
@@ -68,6 +68,11 @@ plots: plots-test
 # The input checks of the plot script need no matplotlib
 plots-test:
 	$(PLOT_PYTHON) tests/plots_test.py
+
+# ------------------------------------------------------------------ flow
+# The stock OpenROAD flow on gwarm_ctrl, into build/flow
+flow:
+	env -u SIGNOFF_DIR tclsh flow/run_flow.tcl
 
 # ------------------------------------------------------------------ tests
 test:
