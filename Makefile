@@ -11,7 +11,7 @@ TESTS   := $(wildcard tests/*.test)
 export TMPDIR ?= /tmp
 PYTHON_EXE  ?= python3
 
-.PHONY: all build rtl schematics array layout layout-plot plots plots-test flow test typical leakage-blocks crossings rules check signoff pending clean
+.PHONY: all build rtl schematics array layout layout-plot plots plots-test flow model-params test typical leakage-blocks crossings rules check signoff pending clean
 
 all: build
 
@@ -90,6 +90,15 @@ test:
 typical: build
 	signoff sim signoff/gwarm.toml pattern --corner tt
 	signoff sim signoff/gwarm.toml read --corner tt
+
+# Typical parameters of the real-number model for the logic bench, from the
+# model bench's run at tt
+MODEL_TT := build/signoff/gwarm.sim.model/spec/model/tt/gwarm.params
+
+model-params: build
+	signoff sim signoff/gwarm.toml model --corner tt
+	@test -s $(MODEL_TT) || { echo "model-params: the model bench wrote no $(MODEL_TT)"; exit 1; }
+	sed '3s/.*/# (array from the extracted netlist), copied by make model-params./' $(MODEL_TT) > rtl/gwarm_tt.params
 
 # Per-block standby current for the datasheet, at ff, 1.32 V and 125 C
 leakage-blocks: build

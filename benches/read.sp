@@ -121,6 +121,8 @@ wrdata read_waves.dat v(CLK) v(WL15) v(SAE) v(BL15) v(BLB15) v(Q15)
 let vhalf = 0.5*vref
 let ok = 1
 
+* A failed check withholds t_access_ns and leaves the run standing, so that
+* the bit-line differential of a read that went wrong is still printed.
 * Q must hold 0 through the write of cycle 2 and 1 through the write of cycle 4
 let t2 = first + 2*period
 let t4 = first + 4*period
@@ -129,11 +131,11 @@ let t4e = t4 + period
 meas tran qlo_max max v(Q15) from=$&t2 to=$&t2e
 meas tran qhi_min min v(Q15) from=$&t4 to=$&t4e
 if qlo_max gt 0.2*vref
-  echo "error: Q followed the write of 1"
+  echo "read check failed: Q followed the write of 1"
   let ok = 0
 end
 if qhi_min lt 0.8*vref
-  echo "error: Q followed the write of 0"
+  echo "read check failed: Q followed the write of 0"
   let ok = 0
 end
 
@@ -144,13 +146,13 @@ foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let qv = vhalf
   meas tran qv find v(Q$col) at=$&t3s
   if qv lt 0.8*vref
-    echo "error: bit $col read 1 wrong"
+    echo "read check failed: bit $col read 1 wrong"
     let ok = 0
   end
   let qv = vhalf
   meas tran qv find v(Q$col) at=$&t5s
   if qv gt 0.2*vref
-    echo "error: bit $col read 0 wrong"
+    echo "read check failed: bit $col read 0 wrong"
     let ok = 0
   end
 end

@@ -33,6 +33,12 @@ proc note {message} {
     }
 }
 
+proc log_parameters {parameters} {
+    dict for {name value} $parameters {
+        note [format "%-16s %.6g" $name $value]
+    }
+}
+
 # ------------------------------------------------------------------------------
 # Deck composition
 # ------------------------------------------------------------------------------
@@ -164,23 +170,27 @@ proc main {} {
         dict set figures $name [model::figures $log "$name deck"]
     }
 
-    # parameters
-    set i_cell [model::cell_current [dict get $figures cell] $vdd]
-    set tau [model::tau_sense [dict get $figures sense_delay]]
-    set parameters [dict create vdd_v $vdd i_cell_ua $i_cell tau_sense_ns $tau]
-    set parameters [dict merge $parameters [model::ctrl_parameters [dict get $figures ctrl]]]
-    set parameters [dict merge $parameters [model::path_parameters [dict get $figures path] $i_cell $tau]]
+    # parameters, each group logged as soon as it is read, so that a deck with
+    # missing events leaves the other groups in the log
+    set parameters [dict create vdd_v $vdd]
+    dict set parameters i_cell_ua [model::cell_current [dict get $figures cell] $vdd]
+    dict set parameters tau_sense_ns [model::tau_sense [dict get $figures sense_delay]]
     set devices [model::subcircuit_devices [lindex [dict get $subcircuits gwarm_sense] 1]]
     dict set parameters offset_mv [model::offset_mv $devices $constants]
+    log_parameters $parameters
+    set group [model::ctrl_parameters [dict get $figures ctrl]]
+    log_parameters $group
+    set parameters [dict merge $parameters $group]
+    set group [model::path_parameters [dict get $figures path] \
+        [dict get $parameters i_cell_ua] [dict get $parameters tau_sense_ns]]
+    log_parameters $group
+    set parameters [dict merge $parameters $group]
 
     set parameters_path [file join $folder gwarm.params]
     mpv::write_text $parameters_path [model::format_parameters $parameters [list \
         "GWARM model parameters at corner $corner, $vdd V" \
         "Written by benches/model/gwarm_model.tcl from its block decks" \
         "(array from the [dict get $critical mode] netlist)."]]
-    dict for {name value} $parameters {
-        note [format "%-16s %.6g" $name $value]
-    }
 
     # model and transistors
     set model [model::figures [run_model $folder $parameters_path $root] "model"]
