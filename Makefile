@@ -87,9 +87,21 @@ test:
 	exit $$status
 
 # ------------------------------------------------------------------ benches
+# The typical benches side by side, one core each (the model bench takes
+# two). The minutes are those of one run of make typical on this 8-core
+# machine.
 typical: build
-	signoff sim signoff/gwarm.toml pattern --corner tt
-	signoff sim signoff/gwarm.toml read --corner tt
+	@echo "typical: six benches at tt (1.2 V, 27 C) side by side, into build/typical"
+	@echo "  pattern         checkerboard and inverse, all 16 words, 512 bits   about 17 min"
+	@echo "  pattern_unique  a different word at every address, 256 bits       about 10 min"
+	@echo "  power           alternating reads and writes at 100 MHz             about 5 min"
+	@echo "  read            word 15 read as 1 and as 0, access time            about 2 min"
+	@echo "  model           block decks, real-number model and transistor read about 2 min"
+	@echo "  logic           logic bench and reset test of the model in Icarus  under 1 min"
+	@echo "typical: the run ends with the table of figures against their limits"
+	signoff sim signoff/gwarm.toml pattern pattern_unique power read model logic --corner tt -j 7 --out build/typical
+	@echo "== build/typical/spec/table.md"
+	@cat build/typical/spec/table.md
 
 # Typical parameters of the real-number model for the logic bench, from the
 # model bench's run at tt
@@ -140,7 +152,7 @@ crossings: build
 	exit $$status
 
 # ------------------------------------------------------------------ sign-off
-check: build test rules signoff pending
+check: build test plots-test rules signoff pending
 
 signoff: build
 	@mkdir -p build/logs
