@@ -12,8 +12,8 @@ GWARM design review findings
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan, and who worked concrete cases through it. Every
 finding below held for the plan. The table gives the failing case, its
-severity, the fix and the test or run that covers it. A row whose cover
-belongs to a later delivery says so, and its part stands in signoff/pending.
+severity, the fix and the test or run that covers it. Every cover named
+below is built and runs in CI.
 
 .. list-table::
    :header-rows: 1
@@ -59,14 +59,15 @@ belongs to a later delivery says so, and its part stands in signoff/pending.
        drops the deck's cell includes, renames the probes and fails when
        the critical cell's devices or nets are missing.
      - The MPV tool's tcltest case on an extracted-style netlist. Row
-       write_margin_mpv once the array is drawn (later delivery).
+       write_margin_mpv on the extracted array.
    * - R5
      - Reset leaves AQ, the WE register and Q unknown, and leaves the
        output latches metastable in the leakage bench.
      - serious
      - RST_N clears every flip-flop of gwarm_ctrl and sets Q to 0. Every
        whole-macro bench starts with RST_N low.
-     - The leakage bench from reset. Row logic_reset (later delivery).
+     - The leakage bench from reset. Row logic_reset (the reset test of
+       the sequencer and the real-number model in Icarus).
    * - R6
      - Rows meant for the extracted array pass on the schematic.
      - serious
@@ -87,7 +88,10 @@ belongs to a later delivery says so, and its part stands in signoff/pending.
      - minor
      - Step 1 is 0.75 ns and the address set-up delay is timed from the
        later of AQ and PCH_N.
-     - The read bench and the pattern bench at ff.
+     - The read bench and the pattern bench at ff, with the sequencer
+       mapped by rtl/synth.tcl. The routed sequencer of the OpenROAD flow,
+       with its clock tree, takes 1.06 ns from CLK to PCH_N at the slow
+       corner, which no bench simulates.
    * - R9
      - The bit-line differential was taken where the latch already
        regenerates.

@@ -388,9 +388,9 @@ the run with $fatal, which makes vvp exit with status 1.
 | t_write_ns                 | Far word-line rise to the cell's rising node at 70% of VDD |
 | t_precharge_ns             | START fall to bit lines restored |
 
-rtl/gwarm_tt.params holds first estimates for tt, 1.2 V, 27 C, taken from
-the cycle budget and not from a bench run. The model bench will replace it
-with the set that it fits at tt.
+rtl/gwarm_tt.params is the set that the model bench fits at tt (section
+11.3). `make model-params` runs that bench and copies its file, and the
+logic bench runs on it.
 
 ### 11.2 Benches
 
@@ -432,25 +432,86 @@ halved, both orders of the output delays, a write failure, an offset above
 the differential, bad parameter files and unknown inputs) and
 tests/logic.test (the bench script on stand-in benches).
 
-### 11.3 Figures
+### 11.3 Model bench
 
-The following table gives the figures of the model with
-rtl/gwarm_tt.params, from the access testbench run with vvp by hand and
-from `signoff sim signoff/gwarm.toml logic --corner tt`, both on
-2026-12-25. They are model figures from first-estimate parameters, not a
-prediction of the transistor access time.
+The model bench (benches/model/gwarm_model.tcl, bench `model` of
+signoff/gwarm.toml) runs at tt, ss and ff. It composes each of its decks
+from the corner header and the netlist that signoff supplies, so the array
+is the extracted one, and runs them two at a time. The following table
+gives the decks and what each one sets.
 
-| Figure                            | Value     | Run |
-|-----------------------------------|-----------|-----|
-| access_rise_ns, access_fall_ns    | 1.207 ns  | access testbench, model |
-| dv_bl_mv                          | 320 mV    | access testbench, model |
-| write_margin_ps                   | 150 ps    | access testbench, model |
-| logic.failures                    | 0         | logic bench, model (1,958 reads, 1,572 writes, 327 standby, 312 with CLK stopped) |
-| logic.unknown_outputs             | 0         | reset test, model |
-| logic.failures, sequencer fault   | 4,169     | logic bench on a patched copy, model |
+| Deck            | Circuit | Parameters |
+|-----------------|---------|------------|
+| ctrl.sp         | Sequencer with its pin buffers, loaded by the pulse generator, row decoder, column control and 16 column cells, four reads at trim codes 0 to 3 | t_clk_start_ns, t_done_start_ns, t_pulse0_ns to t_pulse3_ns |
+| path.sp         | Pulse generator, row decoder, array, column control, 16 column cells and 16 sense amplifiers, START, PCH_N and WDE from standard-cell buffers, word 15 written with 1, read, written with 0 and read | t_setup_ns, t_wl_rise_ns, t_wl_fall_ns, t_sae_ns, t_done_ns, dv_ref_mv, t_q_rise_ns, t_q_fall_ns, c_bl_ff, t_write_ns, t_precharge_ns |
+| sense_delay.sp  | One column of the sense bench, SAE to Q with BLB stepped 100 mV and 200 mV down | tau_sense_ns |
+| cell.sp         | One bitcell holding 0, both bit lines and the word line at the supply | i_cell_ua |
+| benches/read.sp | The whole macro, the transistor read of section 4 | the transistor access time |
 
-Rows logic_bench and logic_reset are met in the sign-off run above. The
-model bench (row model_access_error) is not built yet.
+Where the two reads or the two writes of path.sp give two values of one
+delay, the longer is kept. The sense delays are referred to the smaller
+of the two read differentials with tau_sense_ns, and c_bl_ff is
+i_cell_ua times the time from the word-line rise to SAE over the
+differential at SAE, the larger of the two reads. The offset bound is
+three sigma of the threshold mismatch of the sense latch's NMOS and PMOS
+pairs (the kit's mismatch constants over the square root of the device
+area), not a simulation. It gives 47.3 mV, where the sense bench's
+30-sample run gives 44.5 to 47.3 mV. The bench writes the parameters to
+gwarm.params in its run folder, runs the access testbench on them, and
+prints access_error_pct (the magnitude of the model's access time less
+the transistors', over the transistors'), access_model_ns,
+access_transistor_ns, dv_bl_model_mv, dv_bl_transistor_mv and
+write_margin_model_ps. A deck that fails, an event that was not found and
+a model read that goes wrong each stop it with a non-zero exit. Its
+parameter arithmetic is tested in tests/model_bench.test on typed-in logs
+in tests/cases/model_*.log.
+
+### 11.4 Figures
+
+The following table gives the model bench's figures from
+`signoff sim signoff/gwarm.toml model --corner CORNER`, one run at each
+corner, on 2026-12-25. The parameters come from block decks with the array
+extracted from its layout and the other blocks from their schematics. The
+transistor figures are the whole macro's read on the same netlists.
+
+| Corner           | Model access | Transistor access | Error  | Model dv | Transistor dv | Model write margin |
+|------------------|--------------|-------------------|--------|----------|---------------|--------------------|
+| tt, 1.20 V, 27 C | 1.645 ns     | 1.675 ns          | 1.81%  | 577 mV   | 614 mV        | 118 ps             |
+| ss, 1.08 V, -40 C| 2.508 ns     | 2.612 ns          | 3.99%  | 464 mV   | 509 mV        | 202 ps             |
+| ff, 1.32 V, -40 C| 1.097 ns     | 1.105 ns          | 0.74%  | 648 mV   | 654 mV        | 79 ps              |
+
+The model is early at every corner, by 8 ps at ff to 104 ps at ss. No
+run has split that difference by block. Note that ctrl.sp takes the
+clock-to-START delay with no array on the bit lines, and path.sp drives
+START from a buffer rather than from the sequencer. The model's write margin is the word line's on-time at
+the far cell less the nominal write time, so it carries no mismatch and no
+4-sigma vector, and is not the MPV figure of section 5.
+
+The logic bench with the typical parameters of the tt run printed
+failures = 0 (1,958 reads, 1,572 writes, 327 standby cycles, 312 with CLK
+stopped, no write failure) and the reset test unknown_outputs = 0
+(benches/logic/run_logic.tcl run by hand). The planted sequencer fault
+(RD decoded from the WE pin) gave failures = 4,169 on a patched copy.
+
+The planted pulse-stage fault (tests/faults/pulse_stages.patch) joins the
+code-0 input of the first trim multiplexer to SU2, so the two code-0 delay
+inverters drop out of the pulse. The following table gives its figures at
+ss, from `signoff sim` runs on a patched copy beside the clean runs above.
+
+| Figure                                   | Clean     | With the fault |
+|------------------------------------------|-----------|----------------|
+| read.dv_bl_mv, ss, 1.08 V, -40 C         | 508.6 mV  | -4.2 mV        |
+| read.dv_bl_mv, ss, 1.08 V, 125 C         | 494.9 mV  | -3.1 mV        |
+| model parameter t_pulse0_ns, ss          | 0.437 ns  | 0.179 ns       |
+| model parameter t_pulse2_ns, ss          | 0.954 ns  | 0.751 ns       |
+| model write margin, ss, t_pulse0_ns only changed | 201.8 ps | -56.2 ps, every read unknown |
+
+With the fault the far word line never reaches half supply, so the path
+deck finds no word-line edge and the model bench stops with an error after
+its ctrl deck has logged the moved pulses. The last row is the access
+testbench run by hand on the clean ss parameter file with t_pulse0_ns set
+to the faulty value. The read bench prints no access time with the fault,
+because every read goes wrong.
 
 ## 12. Sequencer flow
 
