@@ -87,9 +87,8 @@ test:
 	exit $$status
 
 # ------------------------------------------------------------------ benches
-# The typical benches side by side, one core each (the model bench takes
-# two). The minutes are those of one run of make typical on this 8-core
-# machine.
+# The typical benches side by side, one core each. The minutes are those
+# of one run of make typical on a fresh clone on an 8-core machine.
 typical: build
 	@echo "typical: six benches at tt (1.2 V, 27 C) side by side, into build/typical"
 	@echo "  pattern         checkerboard and inverse, all 16 words, 512 bits   about 17 min"

@@ -618,8 +618,146 @@ The views delivered with the macro are listed in the following table.
      - rtl/gwarm_ctrl.sv
      - The sequencer, synthesised by Yosys (rtl/synth.tcl) to the kit's
        standard cells and written as SPICE into build/rtl/.
+   * - Real-number model
+     - rtl/gwarm.sv, rtl/gwarm_tt.params
+     - The macro in SystemVerilog with real-valued bit lines, around the
+       sequencer's RTL, and its typical parameters (section 8).
+   * - Sequencer layout flow
+     - flow/
+     - The stock OpenROAD flow's configuration for gwarm_ctrl and the
+       script that runs it (section 8).
 
 8. Model and flow
 =================
 
-.. model and flow figures go here
+The real-number model (rtl/gwarm.sv) runs in Icarus Verilog. It holds the
+sequencer's RTL unchanged and models each analog block by the equations
+below, with times in ns, currents in uA, capacitances in fF and
+differentials in mV.
+
+::
+
+    START      = CLK + t_clk_start
+    WLEN       = START + t_setup,           high for t_pulse(TRIM)
+    WL         = WLEN + t_wl_rise,          falls t_wl_fall after WLEN
+    SAE        = WLEN fall + t_sae          (reads)
+    DONE       = WLEN fall + t_done,        START falls t_done_start later
+    dV/dt      = i_cell / c_bl              on the bit line of the stored 0
+    Q          = SAE + t_q + tau_sense ln(dv_ref / dv),  unknown if dv < offset
+    write      fails if t_pulse + t_wl_fall - t_wl_rise < t_write
+
+Its parameters are made at each corner by the model bench from block
+decks (the sequencer with its loads, the read and write path with the
+array extracted, one sense column and one bitcell), and the bench compares
+the model's access time with the whole macro's transistor read of word 15.
+The offset bound is three sigma of the sense latch's threshold mismatch
+from the kit's constants, 47.3 mV at every corner. The following table
+gives the parameters of the three runs of the model bench
+(`signoff sim signoff/gwarm.toml model`, 2026-12-25).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 12 12
+
+   * - Parameter
+     - tt, 1.20 V, 27 C
+     - ss, 1.08 V, -40 C
+     - ff, 1.32 V, -40 C
+   * - t_clk_start (ns)
+     - 0.380
+     - 0.619
+     - 0.248
+   * - t_setup (ns)
+     - 0.395
+     - 0.606
+     - 0.262
+   * - t_wl_rise (ns)
+     - 0.138
+     - 0.217
+     - 0.093
+   * - t_pulse, codes 0 to 3 (ns)
+     - 0.279, 0.484, 0.695, 0.898
+     - 0.437, 0.691, 0.954, 1.209
+     - 0.190, 0.328, 0.471, 0.608
+   * - t_sae (ns)
+     - 0.083
+     - 0.094
+     - 0.059
+   * - t_q rise, fall (ns)
+     - 0.491, 0.509
+     - 0.751, 0.752
+     - 0.325, 0.338
+   * - tau_sense (ns)
+     - 0.026
+     - 0.036
+     - 0.017
+   * - i_cell (uA)
+     - 63.5
+     - 36.3
+     - 103.7
+   * - c_bl, effective (fF)
+     - 24.7
+     - 24.6
+     - 25.0
+   * - t_write (ns)
+     - 0.158
+     - 0.236
+     - 0.108
+
+The model's figures beside the transistors' are given in the following
+table. Row model_access_error holds the access time within 10% at each of
+the three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 10 14 14
+
+   * - Corner
+     - Model access (ns)
+     - Transistor access (ns)
+     - Error
+     - Model dv (mV)
+     - Transistor dv (mV)
+   * - tt
+     - 1.645
+     - 1.675
+     - 1.81%
+     - 577
+     - 614
+   * - ss
+     - 2.508
+     - 2.612
+     - 3.99%
+     - 464
+     - 509
+   * - ff
+     - 1.097
+     - 1.105
+     - 0.74%
+     - 648
+     - 654
+
+The sequencer and the model pass a self-checking logic bench of 4,000
+random operations against a reference memory (failures = 0) and a reset
+test that finds no unknown output of the sequencer and no unknown bit of
+Q (unknown_outputs = 0), both in Icarus on the typical parameters.
+
+The sequencer alone goes through the kit's stock OpenROAD flow with the
+slow and fast libraries, a 100 MHz clock, a 5% derate and no port
+buffers. The routed sequencer has a worst slack of 0.109 ns at the slow
+corner and 0.126 ns at the fast one (both hold, at the removal of RST_N)
+and no detailed-route violation (flow bench run of commit 4bbfac7). Note
+that it takes 1.06 ns from CLK to PCH_N and START at the slow corner with
+its clock tree, where the benches of section 5 simulate the Yosys netlist
+of rtl/synth.tcl without one. No run has put the routed sequencer's delay
+into the access times of section 5, which still have 1.3 ns in hand
+against the 4.0 ns limit.
+
+Two planted faults check that these views see a slip. A sequencer that
+decodes RD from the WE pin instead of its register fails the logic bench
+(4,169 failures). A pulse generator whose code-0 delay stages are left out
+of the pulse shortens t_pulse0 at ss from 0.437 ns to 0.179 ns in the
+model bench, and the transistor read then sees -4.2 mV of bit-line
+differential at -40 C and -3.1 mV at 125 C, so row bitline_differential
+fails. With that pulse the model gives a write margin of -56.2 ps at ss
+in place of 201.8 ps, and no read resolves.

@@ -150,7 +150,7 @@ proc main {} {
         model::fail "the netlist has no gwarm_sense"
     }
 
-    # block decks and the transistor read, two at a time
+    # block decks and the transistor read, one at a time on one core
     set jobs {}
     foreach name $::block_decks {
         set deck [prepare_deck [file join $::bench_folder $name.sp] [dict keys $subcircuits] $extracted $root]
@@ -158,7 +158,7 @@ proc main {} {
     }
     set deck [prepare_deck [file join $root $::read_deck] [dict keys $subcircuits] $extracted $root]
     set jobs [linsert $jobs 1 [list [file join $folder read] [mpv::compose $header $netlist $deck {}]]]
-    set logs [mpv::simulate $jobs 2]
+    set logs [mpv::simulate $jobs 1]
 
     set figures [dict create]
     foreach name [concat $::block_decks read] {

@@ -82,13 +82,14 @@ repository root.
 
 | Command          | What it does |
 |------------------|--------------|
-| `make typical`   | Builds everything and runs the pattern and read benches at the typical corner, printing their figures |
+| `make typical`   | Builds everything, runs the pattern, unique-word, power, read, model and logic benches side by side at the typical corner (about 20 minutes on 8 cores), and prints their figures against the limits |
 | `make check`     | Builds everything, runs the tcltest suites and the rule script, then `signoff run` on every configuration in signoff/, and prints the pending list |
 | `make rules`     | Measures LU.b and the wide-metal spacings on build/layout/gwarm_array.gds with layout/rules.py, and fails on any violation |
 | `make crossings` | Runs the shortest bench of each block once, without mismatch, at the crossings of the supply, temperature and passive corners, and writes build/crossings/summary.md |
 | `make leakage-blocks` | Runs the per-block standby bench at ff, 1.32 V, 125 C |
 | `make layout-plot` | Draws the array and writes doc/gwarm_array.png |
 | `make plots`     | Draws the datasheet's read, SNM and write-margin plots into doc/ from a finished sign-off run (PLOT_BUILD, default build/signoff/gwarm), with the Python named by PLOT_PYTHON, which must have matplotlib |
+| `make model-params` | Runs the model bench at tt and copies its parameters into rtl/gwarm_tt.params |
 | `make flow`      | Runs the stock OpenROAD flow on the sequencer into build/flow and prints its slack and route figures (section 12) |
 
 The build netlists the xschem leaf cells (cells/*.sch) into build/xschem/,
@@ -112,11 +113,13 @@ current (array_leakage).
 
 The project needs these tools, as installed on the design machines: the IHP
 SG13G2 kit under PDK_ROOT, ngspice 45 with the kit's OSDI models, Yosys,
-xschem, Magic, Python with the klayout module (PYTHON_EXE), Tcl 8.6 with
-tcllib and tcltest, and `signoff`, the sign-off command that holds every
+xschem, Magic, Icarus Verilog 13, OpenROAD with its flow scripts under
+FLOW_HOME and KLayout, Python with the klayout module (PYTHON_EXE), Tcl 8.6
+with tcllib and tcltest, and `signoff`, the sign-off command that holds every
 figure to the specification's limits. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-stands in signoff/pending, which CI prints.
+stands in signoff/pending, which CI prints. `make plots` also needs
+matplotlib, which CI does not use.
 
 ## 4. Results
 
@@ -437,8 +440,8 @@ tests/logic.test (the bench script on stand-in benches).
 The model bench (benches/model/gwarm_model.tcl, bench `model` of
 signoff/gwarm.toml) runs at tt, ss and ff. It composes each of its decks
 from the corner header and the netlist that signoff supplies, so the array
-is the extracted one, and runs them two at a time. The following table
-gives the decks and what each one sets.
+is the extracted one, and runs them one after another on one core. The
+following table gives the decks and what each one sets.
 
 | Deck            | Circuit | Parameters |
 |-----------------|---------|------------|
