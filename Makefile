@@ -90,13 +90,14 @@ test:
 # The typical benches side by side, one core each. The minutes are those
 # of one run of make typical on a fresh clone on an 8-core machine.
 typical: build
-	@echo "typical: six benches at tt (1.2 V, 27 C) side by side, into build/typical"
-	@echo "  pattern         checkerboard and inverse, all 16 words, 512 bits   about 17 min"
-	@echo "  pattern_unique  a different word at every address, 256 bits       about 10 min"
-	@echo "  power           alternating reads and writes at 100 MHz             about 5 min"
-	@echo "  read            word 15 read as 1 and as 0, access time            about 2 min"
-	@echo "  model           block decks, real-number model and transistor read about 2 min"
-	@echo "  logic           logic bench and reset test of the model in Icarus  under 1 min"
+	@echo "typical: six benches at tt (1.2 V, 27 C) side by side into build/typical,"
+	@echo "typical: about 17 minutes in all, silent until the last one ends"
+	@echo "  pattern         checkerboard and inverse, all 16 words, 512 bits     about 17 min"
+	@echo "  pattern_unique  a different word at every address, 256 bits         about 9 min"
+	@echo "  power           alternating reads and writes at 100 MHz             about 4 min"
+	@echo "  read            word 15 read as 1 and as 0, at -40 C and 125 C      about 2 min"
+	@echo "  model           block decks, real-number model and transistor read  about 4 min"
+	@echo "  logic           logic bench and reset test of the model in Icarus   under 1 min"
 	@echo "typical: the run ends with the table of figures against their limits"
 	signoff sim signoff/gwarm.toml pattern pattern_unique power read model logic --corner tt -j 7 --out build/typical
 	@echo "== build/typical/spec/table.md"

@@ -82,7 +82,7 @@ repository root.
 
 | Command          | What it does |
 |------------------|--------------|
-| `make typical`   | Builds everything, runs the pattern, unique-word, power, read, model and logic benches side by side at the typical corner (about 20 minutes on 8 cores), and prints their figures against the limits |
+| `make typical`   | Builds everything, runs the pattern, unique-word, power, read, model and logic benches side by side at the typical corner (about 17 minutes on 8 cores), and prints their figures against the limits |
 | `make check`     | Builds everything, runs the tcltest suites and the rule script, then `signoff run` on every configuration in signoff/, and prints the pending list |
 | `make rules`     | Measures LU.b and the wide-metal spacings on build/layout/gwarm_array.gds with layout/rules.py, and fails on any violation |
 | `make crossings` | Runs the shortest bench of each block once, without mismatch, at the crossings of the supply, temperature and passive corners, and writes build/crossings/summary.md |
