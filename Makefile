@@ -87,21 +87,37 @@ test:
 	exit $$status
 
 # ------------------------------------------------------------------ benches
-# The typical benches side by side, one core each. The minutes are those
-# of one run of make typical on a fresh clone on an 8-core machine.
+# The typical benches side by side, each as its own signoff sim run into
+# build/typical/BENCH, so that each one reports as it ends. The minutes are
+# those of one run of make typical on a fresh clone on an 8-core machine.
+TYPICAL_BENCHES := pattern pattern_unique power read model logic
+
 typical: build
-	@echo "typical: six benches at tt (1.2 V, 27 C) side by side into build/typical,"
-	@echo "typical: about 17 minutes in all, silent until the last one ends"
+	@rm -rf build/typical && mkdir -p build/typical
+	@echo "typical: six benches at tt (1.2 V, 27 C) side by side, about 17 minutes in all"
 	@echo "  pattern         checkerboard and inverse, all 16 words, 512 bits     about 17 min"
 	@echo "  pattern_unique  a different word at every address, 256 bits         about 9 min"
 	@echo "  power           alternating reads and writes at 100 MHz             about 4 min"
 	@echo "  read            word 15 read as 1 and as 0, at -40 C and 125 C      about 2 min"
 	@echo "  model           block decks, real-number model and transistor read  about 4 min"
 	@echo "  logic           logic bench and reset test of the model in Icarus   under 1 min"
-	@echo "typical: the run ends with the table of figures against their limits"
-	signoff sim signoff/gwarm.toml pattern pattern_unique power read model logic --corner tt -j 7 --out build/typical
-	@echo "== build/typical/spec/table.md"
-	@cat build/typical/spec/table.md
+	@echo "typical: logs in build/typical/BENCH.log; the run ends with the figures against their limits"
+	@for bench in $(TYPICAL_BENCHES); do \
+	    cores=1; [ $$bench = read ] && cores=2; \
+	    ( signoff sim signoff/gwarm.toml $$bench --corner tt -j $$cores --out build/typical/$$bench \
+	          > build/typical/$$bench.log 2>&1; \
+	      status=$$?; echo $$status > build/typical/$$bench.rc; \
+	      echo "typical: $$bench ended after $$((SECONDS / 60)) min $$((SECONDS % 60)) s, exit $$status" ) & \
+	done; wait
+	@echo "== figures at tt against the limits"
+	@echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
+	@echo "|---|---|---|---|---|---|---|---|"
+	@status=0; \
+	for bench in $(TYPICAL_BENCHES); do \
+	    tail -n +3 build/typical/$$bench/spec/table.md 2>/dev/null || echo "| $$bench: no table, see build/typical/$$bench.log |"; \
+	    [ "$$(cat build/typical/$$bench.rc)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 # Typical parameters of the real-number model for the logic bench, from the
 # model bench's run at tt
