@@ -12,14 +12,14 @@ IHP SG13G2. It uses sg13_lv devices only, runs from one supply of 1.08 to
 of a 100 MHz clock.
 
 Unless a table says otherwise, every figure in this datasheet is from the
-sign-off run of commit bf887cd in CI on 2026-12-25 (`signoff run` of
-signoff/gwarm.toml and of signoff/gwarm_array.toml). In that run the bitcell
+sign-off run of commit 44cff98 in CI on 2026-12-25 (`signoff run` of
+signoff/gwarm.toml and of signoff/gwarm_array.toml, both SIGNOFF PASS). In that run the bitcell
 array is simulated as extracted from its drawn layout (capacitance only) in
 every bench of the macro except the sense bench, and every other block from
 its schematic. The sequencer is simulated as the kit's standard cells at
-transistor level. The read SNM is from the bitcell's schematic. No figure
-here is from a model. All margins and the sense differential are at trim
-code 0.
+transistor level. The read SNM is from the bitcell's schematic. Only the
+figures of section 8 marked as such are from the real-number model. All
+margins and the sense differential are at trim code 0.
 
 1. Function and architecture
 ============================
@@ -164,9 +164,8 @@ Standby is CLK and CE held low.
 
 A read cycle at ss, 1.08 V and 125 C is drawn below, one character to
 0.1 ns. The edges are placed at half supply as the read bench gave them
-for the read of 0 of word 15 (waveform of the read bench run of commit
-2ee9954, whose circuits are those of bf887cd and whose printed figures
-equal the sign-off run's). Q changes at the X. A write cycle has the same
+for the read of 0 of word 15 (waveform that the read bench wrote in the
+sign-off run). Q changes at the X. A write cycle has the same
 word-line pulse, with WDE high instead of SAE.
 
 ::
@@ -182,9 +181,9 @@ word-line pulse, with WDE high instead of SAE.
 The steps of a cycle and their budgets are given in the following table.
 Each budget is the design target at the slow corner, 1.08 V and 125 C. The
 measured column gives the time after CLK at which each step ended at that
-corner. The WL15 and bit-line times are read from the waveform of the read
-bench run of commit 2ee9954, SAE from the measures ts5 and tc5 and Q from
-t_access_fall_ns of the sign-off run, all for the read of 0.
+corner. The WL15 and bit-line times are read from the read bench's
+waveform, SAE from its measures ts5 and tc5 and Q from t_access_fall_ns,
+all for the read of 0 in the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -406,7 +405,7 @@ are compared below.
    Dynamic write margin at sf, 1.08 V, -40 C. The histogram holds the 50
    Monte Carlo margins, and the lines mark the MPV margins at k = 4 and
    4.5, the nominal margin and the 50 ps limit. Sign-off run of commit
-   bf887cd, array extracted (capacitance only), other blocks schematic.
+   44cff98, array extracted (capacitance only), other blocks schematic.
    Made by doc/plots.py.
 
 The access time is the later of the read of 1 and the read of 0 of word 15,
@@ -420,10 +419,8 @@ the two reads is given. The waveforms are shown below.
    :width: 600px
 
    Read of 1 and read of 0 of word 15 at ss, 1.08 V, 125 C, trim code 0,
-   from CLK. Read bench run of commit 2ee9954 (`signoff sim` at ss,
-   125 C), whose circuits are those of bf887cd and whose access time and
-   bit-line differential equal the sign-off run's. Array extracted
-   (capacitance only), other blocks schematic. Made by doc/plots.py.
+   from CLK. Read bench in the sign-off run of commit 44cff98. Array
+   extracted (capacitance only), other blocks schematic. Made by doc/plots.py.
 
 The read SNM is the side of the largest square in the smaller lobe of the
 butterfly curves, taken on axes rotated by 45 degrees, with the word line
@@ -461,7 +458,7 @@ run printed.
    Read SNM. Left, butterfly curves of eight samples and of the sample
    with the least margin at ff, 1.08 V, 125 C, the worst corner. Right,
    the 200 samples of each corner with their mean and mean less three
-   sigma. Sign-off run of commit bf887cd, bitcell schematic. Made by
+   sigma. Sign-off run of commit 44cff98, bitcell schematic. Made by
    doc/plots.py.
 
 The sense amplifier's input offset was searched on 30 fixed-seed mismatch
@@ -548,11 +545,11 @@ and TRIM1 two, so each code adds one stage of 0.4 um length to the code-0
 pulse. Code 0 is the signed-off setting. At sf, 1.08 V and -40 C the MPV
 tool gives 293.5 ps as the shortest pulse that keeps 50 ps of margin under
 the 4-sigma vector, and the code-0 pulse of 336.2 ps under that vector
-leaves a guard of 42.7 ps for what the vector leaves out (sign-off run of
-commit bf887cd, extracted array). The pulse and the nominal write margin of each code are
+leaves a guard of 42.7 ps for what the vector leaves out (sign-off run,
+extracted array). The pulse and the nominal write margin of each code are
 given in the following table. They are from the write bench at sf, 1.08 V,
 -40 C without mismatch: code 0 from a `signoff sim` run of commit 7a245d5
-(circuits of bf887cd), codes 1 to 3 from ngspice runs by hand of copies of
+(the circuits of the sign-off run), codes 1 to 3 from ngspice runs by hand of copies of
 its deck with the TRIM pins tied high, on 2026-12-25, array extracted,
 other blocks schematic.
 
@@ -652,8 +649,8 @@ array extracted, one sense column and one bitcell), and the bench compares
 the model's access time with the whole macro's transistor read of word 15.
 The offset bound is three sigma of the sense latch's threshold mismatch
 from the kit's constants, 47.3 mV at every corner. The following table
-gives the parameters of the three runs of the model bench
-(`signoff sim signoff/gwarm.toml model`, 2026-12-25).
+gives the parameters that the model bench made at the three corners in the
+sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -705,8 +702,10 @@ gives the parameters of the three runs of the model bench
      - 0.108
 
 The model's figures beside the transistors' are given in the following
-table. Row model_access_error holds the access time within 10% at each of
-the three corners.
+table, from the same run. Row model_access_error holds the access time
+within 10% at each of the three corners. Access time and dv in the model
+columns are model figures, and those in the transistor columns are
+extracted-array figures.
 
 .. list-table::
    :header-rows: 1
@@ -746,18 +745,23 @@ The sequencer alone goes through the kit's stock OpenROAD flow with the
 slow and fast libraries, a 100 MHz clock, a 5% derate and no port
 buffers. The routed sequencer has a worst slack of 0.109 ns at the slow
 corner and 0.126 ns at the fast one (both hold, at the removal of RST_N)
-and no detailed-route violation (flow bench run of commit 4bbfac7). Note
+and no detailed-route violation. Note
 that it takes 1.06 ns from CLK to PCH_N and START at the slow corner with
-its clock tree, where the benches of section 5 simulate the Yosys netlist
+its clock tree (the flow's slow-corner report in the sign-off run), where the benches of section 5 simulate the Yosys netlist
 of rtl/synth.tcl without one. No run has put the routed sequencer's delay
 into the access times of section 5, which still have 1.3 ns in hand
 against the 4.0 ns limit.
 
 Two planted faults check that these views see a slip. A sequencer that
 decodes RD from the WE pin instead of its register fails the logic bench
-(4,169 failures). A pulse generator whose code-0 delay stages are left out
-of the pulse shortens t_pulse0 at ss from 0.437 ns to 0.179 ns in the
-model bench, and the transistor read then sees -4.2 mV of bit-line
-differential at -40 C and -3.1 mV at 125 C, so row bitline_differential
-fails. With that pulse the model gives a write margin of -56.2 ps at ss
-in place of 201.8 ps, and no read resolves.
+(4,169 failures in the sign-off run). A pulse generator whose code-0
+delay stages are left out of the pulse gives a transistor read with
+-4.2 mV of bit-line differential at ss, -40 C and -3.1 mV at 125 C, so row
+bitline_differential fails (sign-off run). The same fault shortens the
+model bench's t_pulse0 at ss from 0.437 ns to 0.179 ns, and with that
+pulse the model gives a write margin of -56.2 ps in place of 201.8 ps and
+no read resolves (`signoff sim` of the model bench on a patched copy, and
+the access testbench by hand on the ss parameters with t_pulse0 changed).
+With the fault the far word line never reaches half supply, so the model
+bench's path deck finds no word-line edge and the bench stops with an
+error after logging the moved pulses.

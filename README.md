@@ -124,15 +124,15 @@ matplotlib, which CI does not use.
 ## 4. Results
 
 The figures below come from one run of `bash .ci/run` on a clean clone of
-commit bf887cd (2026-12-25, 41.2 minutes on 8 cores). Its sign-off of
-signoff/gwarm.toml ended SIGNOFF OPEN, with only the rows of signoff/pending
-failing, and its sign-off of signoff/gwarm_array.toml ended SIGNOFF PASS.
+commit 44cff98 (2026-12-25, 36.3 minutes on 8 cores). Its sign-off of
+signoff/gwarm.toml and of signoff/gwarm_array.toml both ended SIGNOFF PASS.
 The array is simulated as extracted from its drawn layout (capacitance
 only) in every bench of the macro, and every other block from its
 schematic. signoff labels such a figure "on the schematic", because not
 every cell is extracted. The read SNM is from the bitcell's schematic, as
-the specification asks. All margins and the sense differential are at trim
-code 0.
+the specification asks. The model, logic and flow rows are figures of the
+real-number model, of Icarus and of the OpenROAD flow. All margins and the
+sense differential are at trim code 0.
 
 | Row                   | Figure                             | Limit            | Result                          | Corner |
 |-----------------------|------------------------------------|------------------|---------------------------------|--------|
@@ -151,16 +151,23 @@ code 0.
 | read_snm              | snm.rsnm_mv, mean - 3 sigma of 200 | at least 100 mV  | 123.2 mV (worst, ff), 128.8 mV (fs) | every corner, 1.08 V, 125 C |
 | standby_leakage       | leakage.i_leak_ua                  | at most 4.0 uA   | 3.54 uA                         | ff, 1.32 V, 125 C |
 | array_leakage         | array_leakage.i_leak_ua            | at most 4.0 uA   | 1.85 uA (ff), 0.31 uA (tt), 0.03 uA (ss) | gwarm_array alone, 125 C |
+| model_access_error    | model.access_error_pct             | at most 10%      | 1.81% (tt), 3.99% (ss), 0.74% (ff) | tt ss ff |
+| logic_bench           | logic.failures                     | 0                | 0                               | Icarus |
+| logic_reset           | logic.unknown_outputs              | 0                | 0                               | Icarus |
+| logic_slack_slow      | flow.slack_slow_ns                 | at least 0       | 0.109 ns                        | slow Liberty, 5% derate |
+| logic_slack_fast      | flow.slack_fast_ns                 | at least 0       | 0.126 ns                        | fast Liberty, 5% derate |
+| logic_route           | flow.route_violations              | 0                | 0                               | routed sequencer |
 | array_area            | gwarm_array.area_um2               | printed          | 1,457 um2                       | drawn |
 
 In the same run the drawn array had no DRC error in the kit's KLayout deck
 and matched its netlist in LVS (1,536 devices), the rule script found no
-LU.b or wide-metal violation, and both planted faults were caught. The
-bitcell fault (pull-downs of 0.30 um) fails read_snm, and the layout fault
-(a bit-line via drawn without its mirror flag) fails LVS of the array. The
-rows model_access_error, logic_bench, logic_reset, logic_slack_slow,
-logic_slack_fast and logic_route had no bench in that run and stood in
-signoff/pending. The three flow rows have been met since (section 12). The Monte Carlo rows draw every device of the write bench
+LU.b or wide-metal violation, and the four planted faults were caught. The
+bitcell fault (pull-downs of 0.30 um) fails read_snm (81.4 mV at ff), the
+pulse-stage fault (code-0 delay stages left out of the pulse) fails
+bitline_differential (-4.2 mV at ss, -40 C), the sequencer fault (RD
+decoded from the WE pin) fails logic_bench (4,169 failures), and the
+layout fault (a bit-line via drawn without its mirror flag) fails LVS of
+the array. The Monte Carlo rows draw every device of the write bench
 from the kit's mismatch models (threshold, mobility, width and length),
 while the MPV vector moves only the thresholds of the critical cell.
 
@@ -178,7 +185,7 @@ is 40 ps, which adds about 10% for the spread of a 50-sample sigma.
 The code-0 delay is two inverters of 0.19 um length, chosen in steps of
 0.01 um. The following table gives the figures at sf, -40 C, 1.08 V from
 `signoff sim` runs of the write_mpv and write benches on the final cells
-(2026-12-25, extracted array). The CI run of commit bf887cd gave the same
+(2026-12-25, extracted array). The CI run of section 4 gave the same
 margins and Monte Carlo figures.
 
 | Figure                                   | Value    |
@@ -250,7 +257,7 @@ The drawn outline is 32.64 um by 44.64 um (1,457 um2, gwarm_array.area_um2).
 The word lines are unstrapped poly. The extraction (capacitance only) gives
 3.7 fF on each word line, 7.0 fF on each BL and 10.4 fF on each BLB, whose
 neighbours in the mirrored columns run closer (the extracted netlist of the
-CI run of bf887cd). Each
+CI run of commit bf887cd, whose array is that of section 4). Each
 word line is therefore one node, so the write bench's word-line fall at
 WL15 is the fall at the far cell. The poly resistance of the word line is
 not simulated, and signoff/pending says so.
@@ -276,29 +283,34 @@ are in GWARM corner crossings, section 2.
 ## 9. Run time
 
 The following table gives the run time of every bench of signoff/gwarm.toml
-in the same CI run, with eight runs at a time on 8 cores. The pattern bench
-at five corners runs longest, and the unique-word bench runs last because
-its row is the configuration's own and follows the locked rows.
+in the CI run of section 4, with eight runs at a time on 8 cores. The
+pattern bench at five corners runs longest, and the unique-word bench
+starts late because its row is the configuration's own and follows the
+locked rows.
 
 | Bench          | Runs | Longest run (min) | Core time (min) | Span in the run (min) |
 |----------------|------|-------------------|-----------------|-----------------------|
-| pattern        |    5 |   25.6 |   122.3 |   0.0 to  25.6 |
-| sense          |   90 |    0.9 |    58.2 |  14.0 to  28.6 |
-| write          |   50 |    0.7 |    30.1 |   0.0 to  14.0 |
-| pattern_unique |    1 |   10.3 |    10.3 |  29.5 to  39.8 |
-| snm            | 1000 |    0.0 |     9.0 |  28.0 to  29.5 |
-| write_mpv      |    1 |    5.8 |     5.8 |   0.0 to   5.8 |
-| power          |    1 |    5.2 |     5.2 |   0.0 to   5.2 |
-| read           |    2 |    2.4 |     4.7 |  13.6 to  16.1 |
-| leakage        |    1 |    1.6 |     1.6 |  29.5 to  31.1 |
+| pattern        |    5 |   20.0 |    95.5 |   0.0 to  20.0 |
+| sense          |   90 |    0.7 |    46.9 |  10.5 to  22.3 |
+| write          |   50 |    0.5 |    22.7 |   0.0 to  10.5 |
+| model          |    3 |    3.9 |    11.2 |  22.0 to  26.0 |
+| pattern_unique |    1 |    8.7 |     8.7 |  23.5 to  32.3 |
+| snm            | 1000 |    0.0 |     6.2 |  22.1 to  23.6 |
+| write_mpv      |    1 |    4.3 |     4.3 |   0.0 to   4.3 |
+| read           |    2 |    2.0 |     3.9 |  10.1 to  12.2 |
+| power          |    1 |    3.8 |     3.8 |   0.0 to   3.8 |
+| flow           |    1 |    1.4 |     1.4 |  23.5 to  25.0 |
+| leakage        |    1 |    1.3 |     1.3 |  23.5 to  24.8 |
+| logic          |    1 |    0.3 |     0.3 |  23.5 to  23.9 |
 
-The planted bitcell fault took 56 s, and the build, the layout, the tcltest
-suites, the rule script and the whole of signoff/gwarm_array.toml take
-about a minute together. The run used about 250 core-minutes, against the
-plan's budget of 180. The pattern bench takes 3 minutes longer a run than
-with the schematic array, and the sense bench a third longer, because each
-of its runs now lasts 2.5 ns beyond SAE so that a latch close to its offset
-resolves.
+The spec check took 32.3 minutes and the three planted faults of
+signoff/gwarm.toml 3.6 minutes, most of it the pulse-stage fault's two
+read runs at ss. The build, the layout, the test suites, the rule script
+and the whole of signoff/gwarm_array.toml take about a minute together.
+The benches used about 206 core-minutes, against the plan's budget of 180.
+An earlier CI run on this machine, with fewer benches but other work
+beside it, took 41 minutes, so the time of a run depends on the machine's
+load.
 
 ## 10. MPV tool
 
@@ -471,9 +483,9 @@ in tests/cases/model_*.log.
 
 ### 11.4 Figures
 
-The following table gives the model bench's figures from
-`signoff sim signoff/gwarm.toml model --corner CORNER`, one run at each
-corner, on 2026-12-25. The parameters come from block decks with the array
+The following table gives the model bench's figures from the CI run of
+section 4, the same as those of `signoff sim` runs of the bench at each
+corner while it was built. The parameters come from block decks with the array
 extracted from its layout and the other blocks from their schematics. The
 transistor figures are the whole macro's read on the same netlists.
 
@@ -493,8 +505,9 @@ the far cell less the nominal write time, so it carries no mismatch and no
 The logic bench with the typical parameters of the tt run printed
 failures = 0 (1,958 reads, 1,572 writes, 327 standby cycles, 312 with CLK
 stopped, no write failure) and the reset test unknown_outputs = 0
-(benches/logic/run_logic.tcl run by hand). The planted sequencer fault
-(RD decoded from the WE pin) gave failures = 4,169 on a patched copy.
+(benches/logic/run_logic.tcl run by hand, and the same in the CI run of
+section 4). The planted sequencer fault (RD decoded from the WE pin) gave
+failures = 4,169 on a patched copy, there too.
 
 The planted pulse-stage fault (tests/faults/pulse_stages.patch) joins the
 code-0 input of the first trim multiplexer to SU2, so the two code-0 delay
@@ -545,9 +558,9 @@ the slow corner. Its clock-to-output delay is 1.06 ns to PCH_N and START and
 builds for the six registers (the flow's slow-corner report, and WDE timed
 by hand in OpenROAD on the same final database).
 
-The figures below come from `signoff sim signoff/gwarm.toml flow --corner tt`
-on commit 4bbfac7 (2026-12-25). The stock flow ran for 93 s on one thread.
-`make flow` on the same commit gave the same figures in 97 s.
+The figures below come from the CI run of section 4, where the stock flow
+ran for 1.4 minutes on one thread. `signoff sim` and `make flow` runs of
+commit 4bbfac7 gave the same figures.
 
 | Row              | Figure                | Limit     | Result |
 |------------------|-----------------------|-----------|--------|
