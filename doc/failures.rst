@@ -14,9 +14,9 @@ deck in a scratch folder, or Icarus on the real-number model. Notes 1 to
 10 and 13 to 17 are from the schematic, with the array from its generated
 netlist. Notes 11, 18 and 19 are from the drawn layout, or from benches
 with the array extracted from it, as each says. Notes 21 and 22 are from
-the OpenROAD flow of the sequencer. The figures of the finished design are
-those of the README,
-from the CI run.
+the OpenROAD flow of the sequencer, and note 23 also quotes the CI run.
+The figures of the finished design are those of the README, from the CI
+run.
 
 1. Word-line enable of inverted polarity
 ========================================
@@ -27,7 +27,7 @@ by reading the netlist before the first simulation. The NOR output now goes
 through two inverters to WLEN.
 
 2. Operating point stalled on the array
-========================================
+=======================================
 
 The first write bench spent 34 s of 53 s in the operating point (1,809
 iterations) because each of the 256 cross-coupled cells settles at its
@@ -272,7 +272,7 @@ gives 336.2 ps against 293.5 ps (write_mpv bench, sf, extracted array,
 final cells).
 
 19. No read waveform in the sign-off run
-==========================
+========================================
 
 The read bench saved its nodes but wrote no data file, so the run folder
 of the read at ss, 125 C in the sign-off run of commit bf887cd holds only
@@ -323,3 +323,18 @@ the register and the 60 fF load. The output delay is now based on the
 and a worst setup slack of 0.238 ns (flow bench, commit 4bbfac7). The
 step 1 budget of 0.75 ns is still not met by the routed sequencer, as
 GWARM, section 11, says.
+
+23. A wrong read voided the read bench's run
+============================================
+
+The read bench printed its read checks as lines starting with "error:", so
+a read that went wrong voided the whole run, and its bit-line differential
+was lost with the access time. With the code-0 delay stages left out of the
+pulse generator (the pulse-stage fault), the read at ss gave
+dv_bl_mv = -3.1 mV at 125 C, but signoff reported no value for
+bitline_differential rather than a miss (`signoff sim` of the read bench on
+a patched copy). The checks now print "read check failed" and withhold
+t_access_ns, and the bench lists tq1 and tq0, which find no Q edge after a
+wrong read, in may_fail. A wrong read still fails access_time, now with no
+value, and the differential is judged on its figure (-4.2 mV at -40 C and
+-3.1 mV at 125 C in the fault run of the CI run of commit 44cff98).
