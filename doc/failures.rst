@@ -338,3 +338,17 @@ t_access_ns, and the bench lists tq1 and tq0, which find no Q edge after a
 wrong read, in may_fail. A wrong read still fails access_time, now with no
 value, and the differential is judged on its figure (-4.2 mV at -40 C and
 -3.1 mV at 125 C in the fault run of the CI run of commit 44cff98).
+
+24. Model bench measures named like the nodes they read
+========================================================
+
+The first run of the model bench at tt found no clock, START, SAE or DONE
+edge in its ctrl and path decks, and the cell deck no end state, so every
+dependent parameter came out as -1 and the bench stopped. The measures were
+named clk, start, sae and done, the names under which ngspice keeps the
+saved node voltages, and the cell deck's final `find` asked for the very
+last time point of the run. The measures now carry a t_ or m_ prefix, each
+is printed under its own event name once, and the cell deck reads its
+current and state 50 ps before the end (`signoff sim` of the model bench at
+tt, 2026-12-25). The bench reads every event it needs and stops on a
+missing one, so no -1 reached a parameter.

@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------
 
 set bench_folder [file dirname [file normalize [info script]]]
-source [file join $bench_folder .. .. mpv mpv.tcl]
 source [file join $bench_folder model.tcl]
 
 set log_path    ""
@@ -134,7 +133,7 @@ proc main {} {
     set header  [mpv::absolute_includes [mpv::read_text [environment SIGNOFF_HEADER] header] $root]
     set netlist [mpv::absolute_includes [mpv::read_text [environment SIGNOFF_NETLIST] netlist] $root]
     set vdd [environment SIGNOFF_VDD]
-    if {![model::is_number $vdd] || $vdd <= 0} {
+    if {![mpv::is_finite $vdd] || $vdd <= 0} {
         model::fail "SIGNOFF_VDD is '$vdd'"
     }
     set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "unnamed"}]

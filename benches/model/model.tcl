@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] .. .. mpv mpv.tcl]
 
 namespace eval model {
     variable parameter_names {
@@ -20,16 +21,6 @@ proc model::fail {message} {
     return -code error -errorcode {MODEL} $message
 }
 
-proc model::is_number {value} {
-    if {![string is double -strict $value]} {
-        return 0
-    }
-    if {[catch {expr {abs($value) < 1e300}} inside]} {
-        return 0
-    }
-    return $inside
-}
-
 # ------------------------------------------------------------------------------
 # Logs
 # ------------------------------------------------------------------------------
@@ -42,7 +33,7 @@ proc model::figures {log source} {
         if {![regexp {^\s*([A-Za-z][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
             continue
         }
-        if {![is_number $value]} {
+        if {![mpv::is_finite $value]} {
             fail "$source: '$name' is '$value', not a number"
         }
         dict lappend result $name $value
@@ -239,25 +230,10 @@ proc model::subcircuit_devices {body} {
             regexp {^l=(.+)$} $word -> l
         }
         if {$kind ne "" && $w ne "" && $l ne ""} {
-            dict set devices $name [list $kind [expr {1e6 * [spice_number $w]}] [expr {1e6 * [spice_number $l]}]]
+            dict set devices $name [list $kind [expr {1e6 * [mpv::spice_number $w]}] [expr {1e6 * [mpv::spice_number $l]}]]
         }
     }
     return $devices
-}
-
-proc model::spice_number {text} {
-    set text [string tolower [string trim $text "{}'\" "]]
-    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$} $text -> mantissa suffix]} {
-        fail "cannot read the number '$text'"
-    }
-    set scale 1.0
-    foreach {prefix factor} {meg 1e6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18} {
-        if {[string match $prefix* $suffix]} {
-            set scale $factor
-            break
-        }
-    }
-    return [expr {$mantissa * $scale}]
 }
 
 # ------------------------------------------------------------------------------
