@@ -347,7 +347,7 @@ edge in its ctrl and path decks, and the cell deck no end state, so every
 dependent parameter came out as -1 and the bench stopped. The measures were
 named clk, start, sae and done, the names under which ngspice keeps the
 saved node voltages, and the cell deck's final `find` asked for the very
-last time point of the run. The measures now carry a t_ or m_ prefix, each
+last time point of the run. The measures now carry a ``t_`` or ``m_`` prefix, each
 is printed under its own event name once, and the cell deck reads its
 current and state 50 ps before the end (`signoff sim` of the model bench at
 tt, 2026-12-25). The bench reads every event it needs and stops on a
