@@ -56,72 +56,7 @@ The column control (gwarm_colctl) is drawn once for the 16 columns. It
 buffers the precharge, forms the write enable and the isolation control,
 and drives the clock of the data-in latches.
 
-## 2. Pins
-
-The macro pins are listed in the following table. A, WE and CE are
-registered, and D is latched, at the rising edge of CLK.
-
-| Pin       | Direction | Function |
-|-----------|-----------|----------|
-| CLK       | input     | Clock. A cycle starts at the rising edge when CE is high. CLK must stay high until the write has ended, because the data-in latches are transparent while CLK is low |
-| RST_N     | input     | Asynchronous reset, active low. Clears the sequencer and sets Q to 0 |
-| CE        | input     | Cycle enable |
-| WE        | input     | Write (1) or read (0) |
-| A[3:0]    | input     | Word address |
-| D[15:0]   | input     | Write data |
-| TRIM[1:0] | input     | Word-line pulse trim. Code 0 is the signed-off setting, and codes 1 to 3 lengthen the pulse in equal steps |
-| Q[15:0]   | output    | Read data. Q changes only on reads |
-| VDD, VSS  | supply    | 1.08 to 1.32 V |
-
-Standby is CLK and CE held low.
-
-## 3. Building and checking
-
-The macro is checked with the commands in the following table, run from the
-repository root.
-
-| Command          | What it does |
-|------------------|--------------|
-| `make typical`   | Builds everything, runs the pattern, unique-word, power, read, model and logic benches side by side at the typical corner (about 17 minutes on 8 cores), and prints their figures against the limits |
-| `make check`     | Builds everything, runs the tcltest suites and the rule script, then `signoff run` on every configuration in signoff/, and prints the pending list |
-| `make rules`     | Measures LU.b and the wide-metal spacings on build/layout/gwarm_array.gds with layout/rules.py, and fails on any violation |
-| `make crossings` | Runs the shortest bench of each block once, without mismatch, at the crossings of the supply, temperature and passive corners, and writes build/crossings/summary.md |
-| `make leakage-blocks` | Runs the per-block standby bench at ff, 1.32 V, 125 C |
-| `make layout-plot` | Draws the array and writes doc/gwarm_array.png |
-| `make plots`     | Draws the datasheet's read, SNM and write-margin plots into doc/ from a finished sign-off run (PLOT_BUILD, default build/signoff/gwarm), with the Python named by PLOT_PYTHON, which must have matplotlib |
-| `make model-params` | Runs the model bench at tt and copies its parameters into rtl/gwarm_tt.params |
-| `make flow`      | Runs the stock OpenROAD flow on the sequencer into build/flow and prints its slack and route figures (section 12) |
-
-The build netlists the xschem leaf cells (cells/*.sch) into build/xschem/,
-synthesises the sequencer (rtl/gwarm_ctrl.sv) with Yosys to the kit's
-standard cells and writes it as SPICE into build/rtl/, and checks that the
-committed array netlist, its initial state and the macro wiring equal what
-macro/gen_array.tcl types out. It then draws the bitcell array with Magic
-(layout/gwarm_array.tcl) into build/layout/. Every bench simulates the
-array as extracted from that layout, and every other block from its
-schematic. CI runs `bash .ci/run`, which installs what is missing and runs
-`make check`. The schematics were typed out once from the first SPICE
-subcircuits of the cells by a conversion script, matched to them with
-netgen, and have been edited as schematics since, so the script is not
-kept.
-
-Two configurations are signed off. signoff/gwarm.toml (kind models) holds
-every row of the specification on the macro's benches. signoff/gwarm_array.toml
-(kind analog) holds the drawn array alone to zero DRC errors in the kit's
-KLayout deck, an LVS match against the array netlist, and its standby
-current (array_leakage).
-
-The project needs these tools, as installed on the design machines: the IHP
-SG13G2 kit under PDK_ROOT, ngspice 45 with the kit's OSDI models, Yosys,
-xschem, Magic, Icarus Verilog 13, OpenROAD with its flow scripts under
-FLOW_HOME and KLayout, Python with the klayout module (PYTHON_EXE), Tcl 8.6
-with tcllib and tcltest, and `signoff`, the sign-off command that holds every
-figure to the specification's limits. Only a run whose last line is
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-stands in signoff/pending, which CI prints. `make plots` also needs
-matplotlib, which CI does not use.
-
-## 4. Results
+## 2. Results
 
 The figures below come from one run of `bash .ci/run` on a clean clone of
 commit 44cff98 (2026-12-25, 36.3 minutes on 8 cores). Its sign-off of
@@ -171,6 +106,71 @@ the array. The Monte Carlo rows draw every device of the write bench
 from the kit's mismatch models (threshold, mobility, width and length),
 while the MPV vector moves only the thresholds of the critical cell.
 
+## 3. Pins
+
+The macro pins are listed in the following table. A, WE and CE are
+registered, and D is latched, at the rising edge of CLK.
+
+| Pin       | Direction | Function |
+|-----------|-----------|----------|
+| CLK       | input     | Clock. A cycle starts at the rising edge when CE is high. CLK must stay high until the write has ended, because the data-in latches are transparent while CLK is low |
+| RST_N     | input     | Asynchronous reset, active low. Clears the sequencer and sets Q to 0 |
+| CE        | input     | Cycle enable |
+| WE        | input     | Write (1) or read (0) |
+| A[3:0]    | input     | Word address |
+| D[15:0]   | input     | Write data |
+| TRIM[1:0] | input     | Word-line pulse trim. Code 0 is the signed-off setting, and codes 1 to 3 lengthen the pulse in equal steps |
+| Q[15:0]   | output    | Read data. Q changes only on reads |
+| VDD, VSS  | supply    | 1.08 to 1.32 V |
+
+Standby is CLK and CE held low.
+
+## 4. Building and checking
+
+The macro is checked with the commands in the following table, run from the
+repository root.
+
+| Command          | What it does |
+|------------------|--------------|
+| `make typical`   | Builds everything, runs the pattern, unique-word, power, read, model and logic benches side by side at the typical corner (about 17 minutes on 8 cores), and prints their figures against the limits |
+| `make check`     | Builds everything, runs the tcltest suites and the rule script, then `signoff run` on every configuration in signoff/, and prints the pending list |
+| `make rules`     | Measures LU.b and the wide-metal spacings on build/layout/gwarm_array.gds with layout/rules.py, and fails on any violation |
+| `make crossings` | Runs the shortest bench of each block once, without mismatch, at the crossings of the supply, temperature and passive corners, and writes build/crossings/summary.md |
+| `make leakage-blocks` | Runs the per-block standby bench at ff, 1.32 V, 125 C |
+| `make layout-plot` | Draws the array and writes doc/gwarm_array.png |
+| `make plots`     | Draws the datasheet's read, SNM and write-margin plots into doc/ from a finished sign-off run (PLOT_BUILD, default build/signoff/gwarm), with the Python named by PLOT_PYTHON, which must have matplotlib |
+| `make model-params` | Runs the model bench at tt and copies its parameters into rtl/gwarm_tt.params |
+| `make flow`      | Runs the stock OpenROAD flow on the sequencer into build/flow and prints its slack and route figures (section 12) |
+
+The build netlists the xschem leaf cells (cells/*.sch) into build/xschem/,
+synthesises the sequencer (rtl/gwarm_ctrl.sv) with Yosys to the kit's
+standard cells and writes it as SPICE into build/rtl/, and checks that the
+committed array netlist, its initial state and the macro wiring equal what
+macro/gen_array.tcl types out. It then draws the bitcell array with Magic
+(layout/gwarm_array.tcl) into build/layout/. Every bench simulates the
+array as extracted from that layout, and every other block from its
+schematic. CI runs `bash .ci/run`, which installs what is missing and runs
+`make check`. The schematics were typed out once from the first SPICE
+subcircuits of the cells by a conversion script, matched to them with
+netgen, and have been edited as schematics since, so the script is not
+kept.
+
+Two configurations are signed off. signoff/gwarm.toml (kind models) holds
+every row of the specification on the macro's benches. signoff/gwarm_array.toml
+(kind analog) holds the drawn array alone to zero DRC errors in the kit's
+KLayout deck, an LVS match against the array netlist, and its standby
+current (array_leakage).
+
+The project needs these tools, as installed on the design machines: the IHP
+SG13G2 kit under PDK_ROOT, ngspice 45 with the kit's OSDI models, Yosys,
+xschem, Magic, Icarus Verilog 13, OpenROAD with its flow scripts under
+FLOW_HOME and KLayout, Python with the klayout module (PYTHON_EXE), Tcl 8.6
+with tcllib and tcltest, and `signoff`, the sign-off command that holds every
+figure to the specification's limits. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+stands in signoff/pending, which CI prints. `make plots` also needs
+matplotlib, which CI does not use.
+
 ## 5. Word-line pulse
 
 The code-0 pulse is set from the MPV tool's shortest pulse on the extracted
@@ -185,7 +185,7 @@ is 40 ps, which adds about 10% for the spread of a 50-sample sigma.
 The code-0 delay is two inverters of 0.19 um length, chosen in steps of
 0.01 um. The following table gives the figures at sf, -40 C, 1.08 V from
 `signoff sim` runs of the write_mpv and write benches on the final cells
-(2026-12-25, extracted array). The CI run of section 4 gave the same
+(2026-12-25, extracted array). The CI run of section 2 gave the same
 margins and Monte Carlo figures.
 
 | Figure                                   | Value    |
@@ -257,7 +257,7 @@ The drawn outline is 32.64 um by 44.64 um (1,457 um2, gwarm_array.area_um2).
 The word lines are unstrapped poly. The extraction (capacitance only) gives
 3.7 fF on each word line, 7.0 fF on each BL and 10.4 fF on each BLB, whose
 neighbours in the mirrored columns run closer (the extracted netlist of the
-CI run of commit bf887cd, whose array is that of section 4). Each
+CI run of commit bf887cd, whose array is that of section 2). Each
 word line is therefore one node, so the write bench's word-line fall at
 WL15 is the fall at the far cell. The poly resistance of the word line is
 not simulated, and signoff/pending says so.
@@ -283,7 +283,7 @@ are in GWARM corner crossings, section 2.
 ## 9. Run time
 
 The following table gives the run time of every bench of signoff/gwarm.toml
-in the CI run of section 4, with eight runs at a time on 8 cores. The
+in the CI run of section 2, with eight runs at a time on 8 cores. The
 pattern bench at five corners runs longest, and the unique-word bench
 starts late because its row is the configuration's own and follows the
 locked rows.
@@ -339,7 +339,7 @@ vector of a sensitivity file.
 ## 11. Real-number model and logic bench
 
 The real-number model (rtl/gwarm.sv, module gwarm) has the pins of
-section 2 without the supplies. It instantiates the sequencer
+section 3 without the supplies. It instantiates the sequencer
 (rtl/gwarm_ctrl.sv) as it is synthesised, so the chip-level view runs the
 real sequencer, and models the analog blocks behaviourally with `real`
 variables and delays. The following table gives the model of each block.
@@ -461,7 +461,7 @@ following table gives the decks and what each one sets.
 | path.sp         | Pulse generator, row decoder, array, column control, 16 column cells and 16 sense amplifiers, START, PCH_N and WDE from standard-cell buffers, word 15 written with 1, read, written with 0 and read | t_setup_ns, t_wl_rise_ns, t_wl_fall_ns, t_sae_ns, t_done_ns, dv_ref_mv, t_q_rise_ns, t_q_fall_ns, c_bl_ff, t_write_ns, t_precharge_ns |
 | sense_delay.sp  | One column of the sense bench, SAE to Q with BLB stepped 100 mV and 200 mV down | tau_sense_ns |
 | cell.sp         | One bitcell holding 0, both bit lines and the word line at the supply | i_cell_ua |
-| benches/read.sp | The whole macro, the transistor read of section 4 | the transistor access time |
+| benches/read.sp | The whole macro, the transistor read of section 2 | the transistor access time |
 
 Where the two reads or the two writes of path.sp give two values of one
 delay, the longer is kept. The sense delays are referred to the smaller
@@ -484,7 +484,7 @@ in tests/cases/model_*.log.
 ### 11.4 Figures
 
 The following table gives the model bench's figures from the CI run of
-section 4, the same as those of `signoff sim` runs of the bench at each
+section 2, the same as those of `signoff sim` runs of the bench at each
 corner while it was built. The parameters come from block decks with the array
 extracted from its layout and the other blocks from their schematics. The
 transistor figures are the whole macro's read on the same netlists.
@@ -506,7 +506,7 @@ The logic bench with the typical parameters of the tt run printed
 failures = 0 (1,958 reads, 1,572 writes, 327 standby cycles, 312 with CLK
 stopped, no write failure) and the reset test unknown_outputs = 0
 (benches/logic/run_logic.tcl run by hand, and the same in the CI run of
-section 4). The planted sequencer fault (RD decoded from the WE pin) gave
+section 2). The planted sequencer fault (RD decoded from the WE pin) gave
 failures = 4,169 on a patched copy, there too.
 
 The planted pulse-stage fault (tests/faults/pulse_stages.patch) joins the
@@ -558,7 +558,7 @@ the slow corner. Its clock-to-output delay is 1.06 ns to PCH_N and START and
 builds for the six registers (the flow's slow-corner report, and WDE timed
 by hand in OpenROAD on the same final database).
 
-The figures below come from the CI run of section 4, where the stock flow
+The figures below come from the CI run of section 2, where the stock flow
 ran for 1.4 minutes on one thread. `signoff sim` and `make flow` runs of
 commit 4bbfac7 gave the same figures.
 
