@@ -43,7 +43,7 @@ xarray LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO
 .include macro/gwarm_array_ic.spice
 xrowdec LO LO LO LO LO WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12
 + WL13 WL14 WL15 vr VSS gwarm_rowdec
-xpulse  LO HI LO LO WLEN SAE DONE vp VSS gwarm_pulsegen
+xpulse  LO HI LO LO WLEN SAE ISOE DONE vp VSS gwarm_pulsegen
 xcolctl LO LO LO LO PCL WENB WEN ISOG CKB vk VSS gwarm_colctl
 xcolio  BL BLB PCL WEN WENB LO LO CKB LO vc VSS gwarm_colio
 xsense  BL BLB LO ISOG HI Q vs VSS gwarm_sense

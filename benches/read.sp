@@ -107,7 +107,7 @@ xcq14 Q14 VSS cparasitic C=10f
 xlq15 ql15 Q15 VDDIO VSS sg13g2_inv_1
 xcq15 Q15 VSS cparasitic C=10f
 
-.save v(CLK) v(WL15) v(SAE) v(BL15) v(BLB15) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) 
+.save v(CLK) v(WL15) v(SAE) v(ISOG) v(BL15) v(BLB15) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) 
 
 * ------------------------------------------------------------------ measures
 .control
@@ -194,6 +194,24 @@ if ts3 gt 0
   if ts5 gt 0
     echo "dv_bl_mv = $&dvmin"
   end
+end
+
+* isolation lead, ISOG ahead of SAE at half supply, within each read cycle
+let tck4 = first + 4*period
+let ti3 = -1
+let ti5 = -1
+meas tran ti3 when v(ISOG)=vhalf rise=1 from=$&tck3 to=$&tck4
+meas tran ti5 when v(ISOG)=vhalf rise=1 from=$&tck5 to=$&tstop
+if (ts3 gt 0) and (ts5 gt 0) and (ti3 gt 0) and (ti5 gt 0)
+  let lead1 = (ts3 - ti3)*1e12
+  let lead0 = (ts5 - ti5)*1e12
+  let lead = lead1
+  if lead0 lt lead1
+    let lead = lead0
+  end
+  echo "isolation_lead_ps = $&lead"
+else
+  echo "read check failed: an SAE or ISOG edge is missing, isolation lead withheld"
 end
 
 if ok eq 1

@@ -6,7 +6,7 @@ S {}
 E {}
 C {devices/ipin.sym} 240 200 0 0 {name=p_PCH_N lab=PCH_N}
 C {devices/ipin.sym} 240 240 0 0 {name=p_WDE lab=WDE}
-C {devices/ipin.sym} 240 280 0 0 {name=p_SAE lab=SAE}
+C {devices/ipin.sym} 240 280 0 0 {name=p_ISOE lab=ISOE}
 C {devices/ipin.sym} 240 320 0 0 {name=p_CLK lab=CLK}
 C {devices/opin.sym} 240 360 0 0 {name=p_PCL lab=PCL}
 C {devices/opin.sym} 240 400 0 0 {name=p_WENB lab=WENB}
@@ -170,23 +170,24 @@ C {devices/lab_pin.sym} 1270 320 0 1 {name=l_PE1_B sig_type=std_logic lab=VDD}
 T {long, off in standby, supplies
 the driver gates of 16 columns} 1100 394 0 0 0.25 0.25 {layer=11}
 T {isolation control,
-open while SAE and
+open while ISOE and
 WDE are low} 1380 130 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 320 0 0 {name=NI1
 l=0.13u
-w=2.00u
+w=2.50u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 1440 320 0 0 {name=l_NI1_G sig_type=std_logic lab=SAE}
+C {devices/lab_pin.sym} 1440 320 0 0 {name=l_NI1_G sig_type=std_logic lab=ISOE}
 N 1480 290 1480 260 {lab=ISOO}
 C {devices/lab_pin.sym} 1480 260 0 1 {name=l_NI1_D sig_type=std_logic lab=ISOO}
 N 1480 350 1480 380 {lab=VSS}
 C {devices/lab_pin.sym} 1480 380 0 1 {name=l_NI1_S sig_type=std_logic lab=VSS}
 N 1480 320 1570 320 {lab=VSS}
 C {devices/lab_pin.sym} 1570 320 0 1 {name=l_NI1_B sig_type=std_logic lab=VSS}
-T {closes the isolation on SAE} 1400 394 0 0 0.25 0.25 {layer=11}
+T {closes the isolation on ISOE,
+ahead of SAE} 1400 394 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 520 0 0 {name=NI2
 l=0.13u
 w=0.50u
@@ -203,21 +204,24 @@ N 1480 520 1570 520 {lab=VSS}
 C {devices/lab_pin.sym} 1570 520 0 1 {name=l_NI2_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 720 0 0 {name=PI1
 l=0.13u
-w=3.00u
+w=1.50u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 1440 720 0 0 {name=l_PI1_G sig_type=std_logic lab=SAE}
+C {devices/lab_pin.sym} 1440 720 0 0 {name=l_PI1_G sig_type=std_logic lab=ISOE}
 N 1480 690 1480 660 {lab=VDD}
 C {devices/lab_pin.sym} 1480 660 0 1 {name=l_PI1_S sig_type=std_logic lab=VDD}
 N 1480 750 1480 780 {lab=ISOM}
 C {devices/lab_pin.sym} 1480 780 0 1 {name=l_PI1_D sig_type=std_logic lab=ISOM}
 N 1480 720 1570 720 {lab=VDD}
 C {devices/lab_pin.sym} 1570 720 0 1 {name=l_PI1_B sig_type=std_logic lab=VDD}
+T {reopening is not timed,
+small to keep ISOE and
+ISOO light} 1400 794 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 920 0 0 {name=PI2
 l=0.13u
-w=3.00u
+w=1.50u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -231,7 +235,7 @@ N 1480 920 1570 920 {lab=VDD}
 C {devices/lab_pin.sym} 1570 920 0 1 {name=l_PI2_B sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1120 0 0 {name=NI3
 l=0.13u
-w=2.00u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -243,6 +247,8 @@ N 1480 1150 1480 1180 {lab=VSS}
 C {devices/lab_pin.sym} 1480 1180 0 1 {name=l_NI3_S sig_type=std_logic lab=VSS}
 N 1480 1120 1570 1120 {lab=VSS}
 C {devices/lab_pin.sym} 1570 1120 0 1 {name=l_NI3_B sig_type=std_logic lab=VSS}
+T {reopens the isolation after
+the read, small so ISOO is light} 1400 1194 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 320 0 0 {name=PI3
 l=0.25u
 w=9.00u

@@ -21,9 +21,9 @@ T {PCH_N} -55 -56 0 0 0.25 0.25 {}
 B 5 -82.5 -32.5 -77.5 -27.5 {name=WDE dir=in}
 L 4 -80 -30 -60 -30 {}
 T {WDE} -55 -36 0 0 0.25 0.25 {}
-B 5 -82.5 -12.5 -77.5 -7.5 {name=SAE dir=in}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=ISOE dir=in}
 L 4 -80 -10 -60 -10 {}
-T {SAE} -55 -16 0 0 0.25 0.25 {}
+T {ISOE} -55 -16 0 0 0.25 0.25 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=CLK dir=in}
 L 4 -80 10 -60 10 {}
 T {CLK} -55 4 0 0 0.25 0.25 {}

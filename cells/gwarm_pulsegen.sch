@@ -10,9 +10,10 @@ C {devices/ipin.sym} 240 280 0 0 {name=p_TRIM0 lab=TRIM0}
 C {devices/ipin.sym} 240 320 0 0 {name=p_TRIM1 lab=TRIM1}
 C {devices/opin.sym} 240 360 0 0 {name=p_WLEN lab=WLEN}
 C {devices/opin.sym} 240 400 0 0 {name=p_SAE lab=SAE}
-C {devices/opin.sym} 240 440 0 0 {name=p_DONE lab=DONE}
-C {devices/iopin.sym} 240 480 0 0 {name=p_VDD lab=VDD}
-C {devices/iopin.sym} 240 520 0 0 {name=p_VSS lab=VSS}
+C {devices/opin.sym} 240 440 0 0 {name=p_ISOE lab=ISOE}
+C {devices/opin.sym} 240 480 0 0 {name=p_DONE lab=DONE}
+C {devices/iopin.sym} 240 520 0 0 {name=p_VDD lab=VDD}
+C {devices/iopin.sym} 240 560 0 0 {name=p_VSS lab=VSS}
 T {ports} 180 130 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 320 0 0 {name=NS0
 l=0.13u
@@ -362,7 +363,7 @@ C {devices/lab_pin.sym} 2410 1120 0 1 {name=l_PW0_B sig_type=std_logic lab=VDD}
 T {word-line enable, SU2 and not PE} 1920 130 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 320 0 0 {name=NE1
 l=0.13u
-w=0.60u
+w=1.20u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -374,6 +375,8 @@ N 2620 350 2620 380 {lab=SAEX}
 C {devices/lab_pin.sym} 2620 380 0 1 {name=l_NE1_S sig_type=std_logic lab=SAEX}
 N 2620 320 2710 320 {lab=VSS}
 C {devices/lab_pin.sym} 2710 320 0 1 {name=l_NE1_B sig_type=std_logic lab=VSS}
+T {wide on RD, so SAEB falls
+soon after PE, which stays unloaded} 2540 394 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 520 0 0 {name=NE2
 l=0.13u
 w=0.60u
@@ -431,7 +434,7 @@ C {devices/lab_pin.sym} 2620 1180 0 1 {name=l_NE3_S sig_type=std_logic lab=VSS}
 N 2620 1120 2710 1120 {lab=VSS}
 C {devices/lab_pin.sym} 2710 1120 0 1 {name=l_NE3_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 320 0 0 {name=PE3
-l=0.18u
+l=0.35u
 w=1.20u
 ng=1
 m=1
@@ -444,6 +447,8 @@ N 2920 350 2920 380 {lab=SAEC}
 C {devices/lab_pin.sym} 2920 380 0 1 {name=l_PE3_D sig_type=std_logic lab=SAEC}
 N 2920 320 3010 320 {lab=VDD}
 C {devices/lab_pin.sym} 3010 320 0 1 {name=l_PE3_B sig_type=std_logic lab=VDD}
+T {long, off in standby, and its
+length holds SAE behind ISOG} 2840 394 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 520 0 0 {name=NE4
 l=0.13u
 w=1.20u
@@ -599,6 +604,40 @@ N 3600 720 3690 720 {lab=VDD}
 C {devices/lab_pin.sym} 3690 720 0 1 {name=l_PD3_B sig_type=std_logic lab=VDD}
 T {done, after the sense latch resolves, cleared with
 START} 3120 130 0 0 0.4 0.4 {}
-L 4 0 0 3880 0 {}
-L 4 0 60 3880 60 {}
+T {isolation enable, from SAEB
+ahead of the SAE drivers} 3800 130 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3880 320 0 0 {name=NI1
+l=0.13u
+w=0.30u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 3860 320 0 0 {name=l_NI1_G sig_type=std_logic lab=SAEB}
+N 3900 290 3900 260 {lab=ISOE}
+C {devices/lab_pin.sym} 3900 260 0 1 {name=l_NI1_D sig_type=std_logic lab=ISOE}
+N 3900 350 3900 380 {lab=VSS}
+C {devices/lab_pin.sym} 3900 380 0 1 {name=l_NI1_S sig_type=std_logic lab=VSS}
+N 3900 320 3990 320 {lab=VSS}
+C {devices/lab_pin.sym} 3990 320 0 1 {name=l_NI1_B sig_type=std_logic lab=VSS}
+T {falling edge not timed} 3820 394 0 0 0.25 0.25 {layer=11}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3880 520 0 0 {name=PI1
+l=0.13u
+w=1.20u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 3860 520 0 0 {name=l_PI1_G sig_type=std_logic lab=SAEB}
+N 3900 490 3900 460 {lab=VDD}
+C {devices/lab_pin.sym} 3900 460 0 1 {name=l_PI1_S sig_type=std_logic lab=VDD}
+N 3900 550 3900 580 {lab=ISOE}
+C {devices/lab_pin.sym} 3900 580 0 1 {name=l_PI1_D sig_type=std_logic lab=ISOE}
+N 3900 520 3990 520 {lab=VDD}
+C {devices/lab_pin.sym} 3990 520 0 1 {name=l_PI1_B sig_type=std_logic lab=VDD}
+T {wire to gwarm_colctl and
+its NOR input, as small
+as the SAEB load allows} 3820 594 0 0 0.25 0.25 {layer=11}
+L 4 0 0 4180 0 {}
+L 4 0 60 4180 60 {}
 T {gwarm_pulsegen.sch  self-timed word-line pulse and sense enable} 20 12 0 0 0.6 0.6 {}

@@ -33,9 +33,12 @@ T {WLEN} 55 -56 0 1 0.25 0.25 {}
 B 5 77.5 -32.5 82.5 -27.5 {name=SAE dir=out}
 L 4 60 -30 80 -30 {}
 T {SAE} 55 -36 0 1 0.25 0.25 {}
-B 5 77.5 -12.5 82.5 -7.5 {name=DONE dir=out}
+B 5 77.5 -12.5 82.5 -7.5 {name=ISOE dir=out}
 L 4 60 -10 80 -10 {}
-T {DONE} 55 -16 0 1 0.25 0.25 {}
+T {ISOE} 55 -16 0 1 0.25 0.25 {}
+B 5 77.5 7.5 82.5 12.5 {name=DONE dir=out}
+L 4 60 10 80 10 {}
+T {DONE} 55 4 0 1 0.25 0.25 {}
 B 5 -82.5 27.5 -77.5 32.5 {name=VDD dir=inout}
 L 4 -80 30 -60 30 {}
 T {VDD} -55 24 0 0 0.25 0.25 {}

@@ -9,6 +9,10 @@ set columns 16
 # estimated load of a control wire across the columns, fF
 set control_wire_ff   16
 
+# ISOE runs only from the pulse generator to the column control beside it,
+# about half the run of a line across the columns, fF
+set isolation_wire_ff 8
+
 set here [file dirname [file normalize [info script]]]
 if {[llength $argv] > 0} {
     set here [lindex $argv 0]
@@ -83,14 +87,14 @@ puts $out "* sequencer"
 puts $out "xctrl CLK RST_N CE WE A0 A1 A2 A3 DONE START RD PCH_N WDE AQ0 AQ1 AQ2 AQ3 VDD VSS gwarm_ctrl"
 puts $out ""
 puts $out "* pulse generator and row decoder"
-puts $out "xpulse START RD TRIM0 TRIM1 WLEN SAE DONE VDD VSS gwarm_pulsegen"
+puts $out "xpulse START RD TRIM0 TRIM1 WLEN SAE ISOE DONE VDD VSS gwarm_pulsegen"
 puts $out [wrap [concat xrowdec AQ0 AQ1 AQ2 AQ3 WLEN [range WL $rows] VDD VSS gwarm_rowdec]]
 puts $out ""
 puts $out "* array"
 puts $out [wrap [concat xarray $ports gwarm_array]]
 puts $out ""
 puts $out "* column control, once for the 16 columns"
-puts $out "xcolctl PCH_N WDE SAE CLK PCL WENB WEN ISOG CKB VDD VSS gwarm_colctl"
+puts $out "xcolctl PCH_N WDE ISOE CLK PCL WENB WEN ISOG CKB VDD VSS gwarm_colctl"
 puts $out ""
 puts $out "* columns"
 for {set c 0} {$c < $columns} {incr c} {
@@ -102,4 +106,7 @@ puts $out "* control wire across the columns"
 foreach net {PCH_N WDE SAE CLK WLEN PCL WENB WEN ISOG CKB} {
     puts $out "xcw_[string tolower $net] $net VSS cparasitic C=${control_wire_ff}f"
 }
+puts $out ""
+puts $out "* isolation enable, pulse generator to column control"
+puts $out "xcw_isoe ISOE VSS cparasitic C=${isolation_wire_ff}f"
 close $out

@@ -9,7 +9,7 @@
 xctrl CLK RST_N CE WE A0 A1 A2 A3 DONE START RD PCH_N WDE AQ0 AQ1 AQ2 AQ3 VDD VSS gwarm_ctrl
 
 * pulse generator and row decoder
-xpulse START RD TRIM0 TRIM1 WLEN SAE DONE VDD VSS gwarm_pulsegen
+xpulse START RD TRIM0 TRIM1 WLEN SAE ISOE DONE VDD VSS gwarm_pulsegen
 xrowdec AQ0 AQ1 AQ2 AQ3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10
 + WL11 WL12 WL13 WL14 WL15 VDD VSS gwarm_rowdec
 
@@ -20,7 +20,7 @@ xarray WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + BLB15 VDD VSS gwarm_array
 
 * column control, once for the 16 columns
-xcolctl PCH_N WDE SAE CLK PCL WENB WEN ISOG CKB VDD VSS gwarm_colctl
+xcolctl PCH_N WDE ISOE CLK PCL WENB WEN ISOG CKB VDD VSS gwarm_colctl
 
 * columns
 xcolio_0 BL0 BLB0 PCL WEN WENB WDE CLK CKB D0 VDD VSS gwarm_colio
@@ -67,3 +67,6 @@ xcw_wenb WENB VSS cparasitic C=16f
 xcw_wen WEN VSS cparasitic C=16f
 xcw_isog ISOG VSS cparasitic C=16f
 xcw_ckb CKB VSS cparasitic C=16f
+
+* isolation enable, pulse generator to column control
+xcw_isoe ISOE VSS cparasitic C=8f

@@ -63,10 +63,10 @@ xbd15 D15 lo_s VDDIO VSS sg13g2_buf_2
 * decoder, the column control and the sixteen column cells. The bit lines
 * carry a wire and junction estimate in place of the array.
 xctrl CLK RST_N CE WE A0 A1 A2 A3 DONE START RD PCH_N WDE AQ0 AQ1 AQ2 AQ3 VDD VSS gwarm_ctrl
-xpulse START RD TRIM0 TRIM1 WLEN SAE DONE VDD VSS gwarm_pulsegen
+xpulse START RD TRIM0 TRIM1 WLEN SAE ISOE DONE VDD VSS gwarm_pulsegen
 xrowdec AQ0 AQ1 AQ2 AQ3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10
 + WL11 WL12 WL13 WL14 WL15 VDD VSS gwarm_rowdec
-xcolctl PCH_N WDE SAE CLK PCL WENB WEN ISOG CKB VDD VSS gwarm_colctl
+xcolctl PCH_N WDE ISOE CLK PCL WENB WEN ISOG CKB VDD VSS gwarm_colctl
 xcolio_0  BL0  BLB0  PCL WEN WENB WDE CLK CKB D0  VDD VSS gwarm_colio
 xcolio_1  BL1  BLB1  PCL WEN WENB WDE CLK CKB D1  VDD VSS gwarm_colio
 xcolio_2  BL2  BLB2  PCL WEN WENB WDE CLK CKB D2  VDD VSS gwarm_colio
@@ -126,6 +126,7 @@ xcw_wenb  WENB  VSS cparasitic C=16f
 xcw_wen   WEN   VSS cparasitic C=16f
 xcw_isog  ISOG  VSS cparasitic C=16f
 xcw_ckb   CKB   VSS cparasitic C=16f
+xcw_isoe  ISOE  VSS cparasitic C=8f
 
 .option method=gear
 .save v(CLK) v(START) v(WLEN) v(DONE)

@@ -58,14 +58,14 @@ xba3  AQ3   hi_s  VDDIO VSS sg13g2_buf_2
 xbd   DIN   dat_s VDDIO VSS sg13g2_buf_8
 
 * ------------------------------------------------------------------ blocks
-xpulse START RD TRIM0 TRIM1 WLEN SAE DONE VDD VSS gwarm_pulsegen
+xpulse START RD TRIM0 TRIM1 WLEN SAE ISOE DONE VDD VSS gwarm_pulsegen
 xrowdec AQ0 AQ1 AQ2 AQ3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10
 + WL11 WL12 WL13 WL14 WL15 VDD VSS gwarm_rowdec
 xarray WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0
 + BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14
 + BLB15 VDD VSS gwarm_array
-xcolctl PCH_N WDE SAE CLK PCL WENB WEN ISOG CKB VDD VSS gwarm_colctl
+xcolctl PCH_N WDE ISOE CLK PCL WENB WEN ISOG CKB VDD VSS gwarm_colctl
 xcolio_0  BL0  BLB0  PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
 xcolio_1  BL1  BLB1  PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
 xcolio_2  BL2  BLB2  PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
@@ -110,6 +110,7 @@ xcw_wenb  WENB  VSS cparasitic C=16f
 xcw_wen   WEN   VSS cparasitic C=16f
 xcw_isog  ISOG  VSS cparasitic C=16f
 xcw_ckb   CKB   VSS cparasitic C=16f
+xcw_isoe  ISOE  VSS cparasitic C=8f
 
 * output loads, a gate input and wire, as in the macro benches
 xlq0  ql0  Q0  VDDIO VSS sg13g2_inv_1
