@@ -18,6 +18,9 @@ VDDI  vddi  0 {vdd}
 * released at 0.4 ns and SAE fires at 1.0 ns, with CLK high and WDE low.
 VRST  rst_s  0 PWL(0 0    0.2n 0    0.25n {vdd})
 VPCH  pch_s  0 PWL(0 0    0.4n 0    0.45n {vdd})
+* ISOE steps 0.21 ns ahead of SAE, as ISOE leads SAE at half supply in the
+* read bench at tt, 27 C
+VISOE isoe_s 0 PWL(0 0    0.79n 0   0.84n {vdd})
 VSAE  sae_s  0 PWL(0 0    1.0n 0    1.05n {vdd})
 VWDE  wde_s  0 0
 VCLK  clk_s  0 {vdd}
@@ -25,6 +28,7 @@ VD    d_s    0 0
 
 XBRST rst_n rst_s vddi 0 sg13g2_buf_2
 XBPCH pch_n pch_s vddi 0 sg13g2_buf_2
+XBISO isoe  isoe_s vddi 0 sg13g2_buf_2
 XBSAE sae   sae_s vddi 0 sg13g2_buf_2
 XBWDE wde   wde_s vddi 0 sg13g2_buf_2
 XBCLK clk   clk_s vddi 0 sg13g2_buf_2
@@ -40,18 +44,19 @@ RBL   bl_s  bl    1k
 RBLB  blb_s blb   1k
 
 * ---------------------------------------------------------------- column
-XCTL  pch_n wde sae clk pcl wenb wen isog ckb vdd 0 gwarm_colctl
+XCTL  pch_n wde isoe clk pcl wenb wen isog ckb vdd 0 gwarm_colctl
 XCOL  bl blb pcl wen wenb wde clk ckb d vdd 0 gwarm_colio
 XSA   bl blb sae isog rst_n q vdd 0 gwarm_sense
 XQL   q_load q vdd 0 sg13g2_buf_1
 
-XC1   bl  0 cparasitic C=8f
-XC2   blb 0 cparasitic C=8f
+XC1   bl  0 cparasitic C=7.0f
+XC2   blb 0 cparasitic C=10.4f
 XCW1  pcl  0 cparasitic C=16f
 XCW2  wenb 0 cparasitic C=16f
 XCW3  wen  0 cparasitic C=16f
 XCW4  isog 0 cparasitic C=16f
 XCW5  ckb  0 cparasitic C=16f
+XCW6  isoe 0 cparasitic C=8f
 
 XWL   wl 0 vdd 0 sg13g2_buf_4
 XCELL0  wl bl blb vdd 0 gwarm_bitcell
