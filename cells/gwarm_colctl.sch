@@ -187,7 +187,7 @@ C {devices/lab_pin.sym} 1480 380 0 1 {name=l_NI1_S sig_type=std_logic lab=VSS}
 N 1480 320 1570 320 {lab=VSS}
 C {devices/lab_pin.sym} 1570 320 0 1 {name=l_NI1_B sig_type=std_logic lab=VSS}
 T {closes the isolation on ISOE,
-ahead of SAE} 1400 394 0 0 0.25 0.25 {layer=11}
+wide for the lead over SAE} 1400 394 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 520 0 0 {name=NI2
 l=0.13u
 w=0.50u

@@ -100,8 +100,10 @@ foreach step -0.1 -0.2
     let t_sae = -1
     let t_q = -1
     let dv = -1
-    meas tran t_sae when v(sae)=vhalf rise=1
-    meas tran t_q when v(q)=vhalf rise=1
+    * Searched from 0.5 ns, past the power-up glitch of the buffers under uic,
+    * which lifts the lightly loaded SAE above half supply at time zero.
+    meas tran t_sae when v(sae)=vhalf rise=1 from=0.5e-9
+    meas tran t_q when v(q)=vhalf rise=1 from=0.5e-9
     if t_sae gt 0
         let dbl = v(bl) - v(blb)
         meas tran dv find dbl at=$&t_sae
