@@ -26,12 +26,12 @@ build/rtl/gwarm_ctrl.spice: rtl/gwarm_ctrl.sv rtl/synth.tcl rtl/netlist_spice.tc
 schematics:
 	sh cells/netlist.sh
 
-# The array netlist, its initial state and the macro wiring are committed.
+# The array netlist, its initial states and the macro wiring are committed.
 # The build types them out again and fails if they differ.
 array:
 	@mkdir -p build/array
 	tclsh macro/gen_array.tcl build/array
-	@for file in gwarm_array.spice gwarm_array_ic.spice gwarm_wiring.spice; do \
+	@for file in gwarm_array.spice gwarm_array_ic.spice gwarm_array_ic_write.spice gwarm_wiring.spice; do \
 	    cmp -s build/array/$$file macro/$$file || \
 	        { echo "macro/$$file differs from what gen_array.tcl types out"; exit 1; }; \
 	done

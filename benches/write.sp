@@ -1,4 +1,4 @@
-GWARM write bench, critical cell flipped from 0 to 1
+GWARM write bench, critical cell written against the other columns
 * ------------------------------------------------------------------------------
 * write.sp  dynamic write margin of the critical cell
 * ------------------------------------------------------------------------------
@@ -16,6 +16,12 @@ GWARM write bench, critical cell flipped from 0 to 1
 .csparam vref = {vdd}
 .csparam tstop = {tend}
 
+* data pattern, the least margin of the four at sf, -40 C, 1.08 V
+.param data_cell = 0
+.param data_rest = 1
+.csparam pattern_cell = {data_cell}
+.csparam pattern_rest = {data_rest}
+
 * ------------------------------------------------------------------ supplies
 vdd  VDD   0 {vdd}
 vss  VSS   0 0
@@ -29,6 +35,8 @@ vclk  clk_in  0 pwl(0 0 tclk 0 {tclk+edge} {vdd})
 vst   st_in   0 pwl(0 0 {tclk+100p} 0 {tclk+100p+edge} {vdd})
 vhi   hi_in   0 {vdd}
 vlo   lo_in   0 0
+vdc   dc_in   0 {data_cell*vdd}
+vdr   dr_in   0 {data_rest*vdd}
 
 xbrst RST_N rst_in VDDIO VSS sg13g2_buf_2
 xbclk CLK   clk_in VDDIO VSS sg13g2_buf_8
@@ -42,7 +50,8 @@ xba0  AQ0   hi_in  VDDIO VSS sg13g2_buf_2
 xba1  AQ1   hi_in  VDDIO VSS sg13g2_buf_2
 xba2  AQ2   hi_in  VDDIO VSS sg13g2_buf_2
 xba3  AQ3   hi_in  VDDIO VSS sg13g2_buf_2
-xbd   DIN   hi_in  VDDIO VSS sg13g2_buf_8
+xbdc  DCELL dc_in  VDDIO VSS sg13g2_buf_2
+xbdr  DREST dr_in  VDDIO VSS sg13g2_buf_8
 
 * ------------------------------------------------------------------ macro blocks
 xpulse START RD TRIM0 TRIM1 WLEN SAE DONE VDD VSS gwarm_pulsegen
@@ -53,22 +62,22 @@ xarray WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14
 + BLB15 VDD VSS gwarm_array
 xcolctl PCH_N WDE SAE CLK PCL WENB WEN ISOG CKB VDD VSS gwarm_colctl
-xcolio_0  BL0  BLB0  PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
-xcolio_1  BL1  BLB1  PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
-xcolio_2  BL2  BLB2  PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
-xcolio_3  BL3  BLB3  PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
-xcolio_4  BL4  BLB4  PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
-xcolio_5  BL5  BLB5  PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
-xcolio_6  BL6  BLB6  PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
-xcolio_7  BL7  BLB7  PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
-xcolio_8  BL8  BLB8  PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
-xcolio_9  BL9  BLB9  PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
-xcolio_10 BL10 BLB10 PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
-xcolio_11 BL11 BLB11 PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
-xcolio_12 BL12 BLB12 PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
-xcolio_13 BL13 BLB13 PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
-xcolio_14 BL14 BLB14 PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
-xcolio_15 BL15 BLB15 PCL WEN WENB WDE CLK CKB DIN VDD VSS gwarm_colio
+xcolio_0  BL0  BLB0  PCL WEN WENB WDE CLK CKB DREST VDD VSS gwarm_colio
+xcolio_1  BL1  BLB1  PCL WEN WENB WDE CLK CKB DREST VDD VSS gwarm_colio
+xcolio_2  BL2  BLB2  PCL WEN WENB WDE CLK CKB DREST VDD VSS gwarm_colio
+xcolio_3  BL3  BLB3  PCL WEN WENB WDE CLK CKB DREST VDD VSS gwarm_colio
+xcolio_4  BL4  BLB4  PCL WEN WENB WDE CLK CKB DREST VDD VSS gwarm_colio
+xcolio_5  BL5  BLB5  PCL WEN WENB WDE CLK CKB DREST VDD VSS gwarm_colio
+xcolio_6  BL6  BLB6  PCL WEN WENB WDE CLK CKB DREST VDD VSS gwarm_colio
+xcolio_7  BL7  BLB7  PCL WEN WENB WDE CLK CKB DREST VDD VSS gwarm_colio
+xcolio_8  BL8  BLB8  PCL WEN WENB WDE CLK CKB DREST VDD VSS gwarm_colio
+xcolio_9  BL9  BLB9  PCL WEN WENB WDE CLK CKB DREST VDD VSS gwarm_colio
+xcolio_10 BL10 BLB10 PCL WEN WENB WDE CLK CKB DREST VDD VSS gwarm_colio
+xcolio_11 BL11 BLB11 PCL WEN WENB WDE CLK CKB DREST VDD VSS gwarm_colio
+xcolio_12 BL12 BLB12 PCL WEN WENB WDE CLK CKB DREST VDD VSS gwarm_colio
+xcolio_13 BL13 BLB13 PCL WEN WENB WDE CLK CKB DREST VDD VSS gwarm_colio
+xcolio_14 BL14 BLB14 PCL WEN WENB WDE CLK CKB DREST VDD VSS gwarm_colio
+xcolio_15 BL15 BLB15 PCL WEN WENB WDE CLK CKB DCELL VDD VSS gwarm_colio
 xsense_0  BL0  BLB0  SAE ISOG RST_N Q0  VDD VSS gwarm_sense
 xsense_1  BL1  BLB1  SAE ISOG RST_N Q1  VDD VSS gwarm_sense
 xsense_2  BL2  BLB2  SAE ISOG RST_N Q2  VDD VSS gwarm_sense
@@ -98,14 +107,21 @@ xcw_wen   WEN   VSS cparasitic C=16f
 xcw_isog  ISOG  VSS cparasitic C=16f
 xcw_ckb   CKB   VSS cparasitic C=16f
 
-* every cell starts at 0, which the write flips in the critical one
-.include macro/gwarm_array_ic.spice
+* every cell of row 15 starts opposite to the data written into it
+.include macro/gwarm_array_ic_write.spice
 
 .option method=gear
 .save v(WL15) v(xarray.xcell_15_15.q) v(xarray.xcell_15_15.qb)
 
 * ------------------------------------------------------------------ measures
 .control
+if (pattern_cell ne 0 & pattern_cell ne 1) | (pattern_rest ne 0 & pattern_rest ne 1)
+  echo "error: data_cell and data_rest must each be 0 or 1"
+  quit 1
+end
+echo "pattern_data_cell = $&pattern_cell"
+echo "pattern_data_rest = $&pattern_rest"
+
 tran 20p $&tstop 0 20p uic
 let vhalf = 0.5*vref
 let vrise = 0.7*vref
@@ -114,7 +130,13 @@ let twlf = -1
 let tflip = -1
 meas tran twlr when v(WL15)=vhalf rise=1
 meas tran twlf when v(WL15)=vhalf fall=1
-meas tran tflip when v(xarray.xcell_15_15.q)=vrise rise=1
+
+* the node that rises is q for a 1 and qb for a 0
+if pattern_cell eq 1
+  meas tran tflip when v(xarray.xcell_15_15.q)=vrise rise=1
+else
+  meas tran tflip when v(xarray.xcell_15_15.qb)=vrise rise=1
+end
 if twlf < 0
   echo "error: the word line never fell"
   quit 1

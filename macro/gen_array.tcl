@@ -70,6 +70,29 @@ for {set r 0} {$r < $rows} {incr r} {
 }
 close $out
 
+# ------------------------------------------------------------------ write initial state
+# Row 15 starts opposite to what the write bench writes into it: the critical
+# cell xcell_15_15 from data_cell, the other columns from data_rest, so that
+# every written cell flips. The two parameters come from the deck.
+set out [open [file join $here gwarm_array_ic_write.spice] w]
+puts $out "* ------------------------------------------------------------------------------"
+puts $out "* gwarm_array_ic_write.spice  initial state of the write bench"
+puts $out "* ------------------------------------------------------------------------------"
+puts $out "* Typed out by macro/gen_array.tcl. Do not edit by hand."
+set written [expr {$rows - 1}]
+for {set r 0} {$r < $rows} {incr r} {
+    for {set c 0} {$c < $columns} {incr c} {
+        set cell xarray.xcell_${r}_${c}
+        if {$r != $written} {
+            puts $out ".ic v($cell.q)=0 v($cell.qb)=\{vdd\}"
+            continue
+        }
+        set data [expr {$c == $columns - 1 ? "data_cell" : "data_rest"}]
+        puts $out ".ic v($cell.q)=\{vdd*(1-$data)\} v($cell.qb)=\{vdd*$data\}"
+    }
+}
+close $out
+
 # ------------------------------------------------------------------ wiring
 set out [open [file join $here gwarm_wiring.spice] w]
 puts $out "* ------------------------------------------------------------------------------"

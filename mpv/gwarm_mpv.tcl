@@ -19,16 +19,24 @@ proc environment {name} {
     return $::env($name)
 }
 
-# Runs one batch of {label folder shifts stage} and returns label -> result.
+# Runs one batch of {label folder shifts stage ?variant?} and returns
+# label -> result. A variant {deck pattern} takes the place of the context's.
 proc run_batch {specs context} {
     dict with context {}
     set jobs {}
     set alters [dict create]
+    set patterns [dict create]
     foreach spec $specs {
-        lassign $spec label folder shifts stage
+        lassign $spec label folder shifts stage variant
+        set run_deck $deck
+        dict set patterns $folder $pattern
+        if {$variant ne ""} {
+            set run_deck [dict get $variant deck]
+            dict set patterns $folder [dict get $variant pattern]
+        }
         set lines [mpv::alter_lines $devices $shifts]
         dict set alters $folder $lines
-        lappend jobs [list $folder [mpv::compose $header $netlist $deck $lines]]
+        lappend jobs [list $folder [mpv::compose $header $netlist $run_deck $lines]]
     }
 
     set logs [mpv::simulate $jobs 2]
@@ -38,6 +46,7 @@ proc run_batch {specs context} {
         lassign $spec label folder shifts stage
         set log [dict get $logs $folder]
         mpv::check_log $log [dict get $alters $folder] $folder
+        mpv::check_pattern $log [dict get $patterns $folder] [file join $folder run.log]
         set result [mpv::read_result $log $stage [file join $folder run.log]]
         mpv::note [format "%-24s wm %10.3f ps  flipped %s  pulse %9.3f ps" $label \
             [dict get $result wm_ps] [dict get $result flipped] [dict get $result wl_pulse_ps]]
@@ -74,6 +83,7 @@ proc main {arguments} {
     set netlist   [mpv::absolute_includes [mpv::read_text [environment SIGNOFF_NETLIST] netlist] $start]
     set deck_text [mpv::read_text [lindex $arguments 0] "write deck"]
     set constants [mpv::mismatch_constants [mpv::kit_mismatch_library]]
+    mpv::pattern_lines $deck_text
 
     set corner {}
     foreach name {CORNER PROCESS VDD TEMP SEED} {
@@ -90,18 +100,42 @@ proc main {arguments} {
     set cell [mpv::critical_cell $netlist $constants]
     set devices [dict get $cell devices]
     set extracted [expr {[dict get $cell mode] eq "extracted"}]
-    set deck [mpv::prepare_deck $deck_text $extracted [list $start [file dirname [lindex $arguments 0]]]]
+    set folders [list $start [file dirname [lindex $arguments 0]]]
     mpv::note "critical cell from the [dict get $cell mode] netlist"
     foreach device $devices {
         mpv::note [format "  %-32s %-9s %s w %.3f um  l %.3f um  sigma %.3f mV" \
             [dict get $device path] [dict get $device role] [dict get $device kind] \
             [dict get $device w] [dict get $device l] [expr {1e3 * [dict get $device sigma]}]]
     }
-    set context [dict create header $header netlist $netlist deck $deck devices $devices]
+    set context [dict create header $header netlist $netlist deck {} pattern {} devices $devices]
 
-    # nominal
-    set nominal [dict get [run_batch [list [list nominal $folder/nominal {} nominal]] $context] nominal]
+    # nominal write of every pattern, the least margin taken
+    set specs {}
+    set variants [dict create]
+    foreach pattern [mpv::candidate_patterns] {
+        set label [format "nominal_cell%s_rest%s" [dict get $pattern data_cell] [dict get $pattern data_rest]]
+        set deck [mpv::prepare_deck [mpv::set_pattern $deck_text $pattern] $extracted $folders]
+        dict set variants $label [dict create deck $deck pattern $pattern]
+        lappend specs [list $label $folder/$label {} "nominal ($label)" [dict get $variants $label]]
+    }
+    set candidates [run_batch $specs $context]
+    set margins {}
+    foreach label [dict keys $variants] {
+        lappend margins [list $label [dict get $candidates $label wm_ps]]
+    }
+    set label [lindex [mpv::worst_pattern $margins] 0]
+    set pattern [dict get $variants $label pattern]
+    mpv::note [format "pattern data_cell %s, data_rest %s (%s) has the least nominal margin" \
+        [dict get $pattern data_cell] [dict get $pattern data_rest] $label]
+    figure pattern_data_cell [dict get $pattern data_cell]
+    figure pattern_data_rest [dict get $pattern data_rest]
+    dict set context deck [dict get $variants $label deck]
+    dict set context pattern $pattern
+
+    set nominal [dict get $candidates $label]
     set wm_nominal [dict get $nominal wm_ps]
+    mpv::note [format "%-24s wm %10.3f ps  flipped %s  pulse %9.3f ps" nominal \
+        $wm_nominal [dict get $nominal flipped] [dict get $nominal wl_pulse_ps]]
     figure wm_nominal_ps $wm_nominal
 
     # one sigma each way

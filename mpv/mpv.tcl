@@ -13,6 +13,7 @@ namespace eval mpv {
     variable sensitivity_columns {device kind w_um l_um sigma_v wm_plus_ps wm_minus_ps gradient_ps_per_v}
     variable osdi_models         {mosvar psp103 psp103_nqs r3_cmc}
     variable log_path            ""
+    variable pattern_names       {data_cell data_rest}
 
     # ngspice reports these and still exits 0
     variable fatal_patterns {
@@ -346,6 +347,115 @@ proc mpv::prepare_deck {text extracted {folders .}} {
         set body [rename_probes $body]
     }
     return [dict create title $title body $body]
+}
+
+# ------------------------------------------------------------------------------
+# Data pattern
+# ------------------------------------------------------------------------------
+
+# Finds the deck's two pattern lines (.param data_cell = 0|1 and
+# .param data_rest = 0|1) and returns their values as a dict. Any other .param
+# line that assigns either parameter counts as garbled.
+proc mpv::pattern_lines {text} {
+    variable pattern_names
+    set found [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {![regexp -nocase {^\s*\.param\s} $line]} {
+            continue
+        }
+        foreach name $pattern_names {
+            if {![regexp -nocase "\\m$name\\s*=(?!=)" $line]} {
+                continue
+            }
+            if {![regexp -nocase "^\\s*\\.param\\s+$name\\s*=\\s*(\\S+)\\s*\$" $line -> value]
+                    || $value ni {0 1}} {
+                fail "write deck, line $number: '[string trim $line]' is not '.param $name = 0' or '= 1'"
+            }
+            if {[dict exists $found $name]} {
+                fail "write deck, line $number: $name is set twice"
+            }
+            dict set found $name $value
+        }
+    }
+    foreach name $pattern_names {
+        if {![dict exists $found $name]} {
+            fail "the write deck has no '.param $name = ' line"
+        }
+    }
+    return $found
+}
+
+# Rewrites the two pattern lines to the values of pattern (a dict).
+proc mpv::set_pattern {text pattern} {
+    variable pattern_names
+    pattern_lines $text
+    set lines {}
+    foreach line [split $text \n] {
+        foreach name $pattern_names {
+            if {[regexp -nocase "^(\\s*\\.param\\s+$name\\s*=\\s*)\\S+(\\s*)\$" $line -> head tail]} {
+                set value [dict get $pattern $name]
+                if {$value ni {0 1}} {
+                    fail "$name must be 0 or 1, not '$value'"
+                }
+                set line $head$value$tail
+            }
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+# Every candidate pattern: the critical cell written with 0 or 1, the other
+# columns with the same data or the opposite.
+proc mpv::candidate_patterns {} {
+    set patterns {}
+    foreach cell {0 1} {
+        foreach rest {0 1} {
+            lappend patterns [dict create data_cell $cell data_rest $rest]
+        }
+    }
+    return $patterns
+}
+
+# margins: list of {pattern margin}. Returns the pair with the least margin,
+# the first of equal ones.
+proc mpv::worst_pattern {margins} {
+    if {[llength $margins] == 0} {
+        fail "no pattern was simulated"
+    }
+    set worst {}
+    foreach entry $margins {
+        if {[llength $entry] != 2} {
+            fail "'$entry' is not a pattern and its margin"
+        }
+        lassign $entry pattern margin
+        if {![is_finite $margin]} {
+            fail "the margin '$margin' of pattern $pattern is not a number"
+        }
+        if {$worst eq "" || $margin < [lindex $worst 1]} {
+            set worst $entry
+        }
+    }
+    return $worst
+}
+
+# Checks that a run's log reports the pattern that its deck was given. A
+# .param of the same name ahead of the deck's, as signoff writes for
+# --at data_cell=1, would win over the rewritten line.
+proc mpv::check_pattern {log pattern source} {
+    variable pattern_names
+    foreach name $pattern_names {
+        set values [regexp -all -line -inline "^\\s*pattern_$name\\s*=\\s*(\\S*)\\s*\$" $log]
+        if {[llength $values] != 2} {
+            fail "no single 'pattern_$name = ' line in $source"
+        }
+        set reported [lindex $values 1]
+        if {![is_finite $reported] || $reported != [dict get $pattern $name]} {
+            fail "$source ran with pattern_$name = $reported, [dict get $pattern $name] was set"
+        }
+    }
 }
 
 # xarray.xcell_15_15.q becomes xarray.xcell_15_15_q

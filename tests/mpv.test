@@ -391,6 +391,79 @@ test mpv-deck-control {a deck without its control section fails} -body {
 } -returnCodes error -match glob -result {*0 .control lines*}
 
 # ------------------------------------------------------------------------------
+# Data pattern
+# ------------------------------------------------------------------------------
+
+set pattern_deck "title\n.param tclk = 1.5n\n.param data_cell = 0\n.param data_rest = 1\nv1 a 0 {data_cell*vdd}\n.control\n.endc\n"
+
+test mpv-pattern-read {the two pattern lines are read} -body {
+    mpv::pattern_lines "title\n.PARAM Data_Rest=0\n.param  data_cell =  1 \n"
+} -result {data_rest 0 data_cell 1}
+
+foreach {name change pattern} {
+    missing_cell  {{.param data_cell = 0} {}}                            {the write deck has no '.param data_cell = ' line}
+    missing_rest  {{.param data_rest = 1} {* data_rest 1}}               {the write deck has no '.param data_rest = ' line}
+    repeated      {{.param data_rest = 1} ".param data_rest = 1\n.param data_rest = 0"} {*line 5: data_rest is set twice}
+    half          {{.param data_cell = 0} {.param data_cell = 0.5}}      {*line 3: '.param data_cell = 0.5' is not*}
+    word          {{.param data_cell = 0} {.param data_cell = low}}      {*line 3: '.param data_cell = low' is not*}
+    no_value      {{.param data_cell = 0} {.param data_cell =}}          {*line 3: '.param data_cell =' is not*}
+    expression    {{.param data_cell = 0} {.param data_cell = {1-0}}}    {*line 3:*is not*}
+    shared_line   {{.param tclk = 1.5n} {.param tclk = 1.5n data_rest = 0}} {*line 2:*is not*}
+} {
+    test mpv-pattern-bad-$name "a deck whose pattern lines are wrong fails ($name)" -body {
+        mpv::pattern_lines [string map $change $pattern_deck]
+    } -returnCodes error -match glob -result $pattern
+}
+
+test mpv-pattern-rewrite {the rewritten deck holds the chosen values and nothing else changes} -body {
+    set text [mpv::set_pattern $pattern_deck {data_cell 1 data_rest 0}]
+    list [mpv::pattern_lines $text] [string map {{data_cell = 1} {data_cell = 0} {data_rest = 0} {data_rest = 1}} $text]
+} -result [list {data_cell 1 data_rest 0} $pattern_deck]
+
+test mpv-pattern-rewrite-bad {a deck with garbled pattern lines is not rewritten} -body {
+    mpv::set_pattern [string map {{data_rest = 1} {data_rest = 2}} $pattern_deck] {data_cell 1 data_rest 0}
+} -returnCodes error -match glob -result {*'.param data_rest = 2' is not*}
+
+test mpv-pattern-candidates {four candidates, both polarities against equal and opposite columns} -body {
+    mpv::candidate_patterns
+} -result {{data_cell 0 data_rest 0} {data_cell 0 data_rest 1} {data_cell 1 data_rest 0} {data_cell 1 data_rest 1}}
+
+foreach {order margins expected} {
+    first_least  {{a 122.2} {b 135.4} {c 130.9} {d 139.3}} {a 122.2}
+    last_least   {{d 139.3} {c 130.9} {b 135.4} {a 122.2}} {a 122.2}
+    middle_least {{b 135.4} {a -12.5} {c 130.9}}           {a -12.5}
+    tie          {{c 130.9} {b 130.9}}                     {c 130.9}
+} {
+    test mpv-pattern-worst-$order "the pattern with the least margin is taken ($order)" -body {
+        mpv::worst_pattern $margins
+    } -result $expected
+}
+
+foreach {name margins pattern} {
+    empty     {}                  {no pattern was simulated}
+    not_value {{a 122.2} {b nan}} {*margin 'nan' of pattern b*}
+    short     {{a 122.2} {b}}     {'b' is not a pattern and its margin}
+} {
+    test mpv-pattern-worst-bad-$name "garbled margins fail ($name)" -body {
+        mpv::worst_pattern $margins
+    } -returnCodes error -match glob -result $pattern
+}
+
+test mpv-pattern-log {a run that reports its pattern passes} -body {
+    mpv::check_pattern "pattern_data_cell = 0\npattern_data_rest = 1\n" {data_cell 0 data_rest 1} case
+} -result {}
+
+foreach {name log pattern} {
+    other_value "pattern_data_cell = 1\npattern_data_rest = 1\n" {case ran with pattern_data_cell = 1, 0 was set}
+    missing     "pattern_data_cell = 0\n"                         {no single 'pattern_data_rest = ' line in case}
+    twice       "pattern_data_cell = 0\npattern_data_cell = 0\npattern_data_rest = 1\n" {no single 'pattern_data_cell = ' line in case}
+} {
+    test mpv-pattern-log-$name "a run that did not report the set pattern fails ($name)" -body {
+        mpv::check_pattern $log {data_cell 0 data_rest 1} case
+    } -returnCodes error -result $pattern
+}
+
+# ------------------------------------------------------------------------------
 # Missing inputs of the command
 # ------------------------------------------------------------------------------
 
@@ -427,6 +500,16 @@ test mpv-input-ngspice {ngspice missing from PATH fails} -body {
     list [expr {$status != 0}] $output [string match {*ngspice is not on PATH*} $errors]
 } -result {1 {} 1}
 
+test mpv-input-pattern {a deck without its pattern lines fails before any run} -body {
+    set folder [file join $scratch nopattern]
+    set inputs [signoff_inputs $folder $cases/mpv_array_one.spice]
+    set deck [spill $folder/nopattern.sp [regsub -all -line {^\.param data_(cell|rest) = .*$} \
+        [string map [list {.include mpv_} ".include $cases/mpv_"] [slurp $cases/mpv_write_deck.sp]] {}]]
+    lassign [run_tool [list $deck] $inputs] status output errors
+    list [expr {$status != 0}] $output [string match {*no '.param data_cell = ' line*} $errors] \
+        [file exists [file join [dict get $inputs SIGNOFF_DIR] nominal_cell0_rest0]]
+} -result {1 {} 1 0}
+
 test mpv-input-usage {a call without a deck fails} -body {
     lassign [run_tool {}] status output errors
     list [expr {$status != 0}] [string match {*usage*} $errors]
@@ -441,7 +524,8 @@ proc one_run {folder shifts} {
     set inputs [signoff_inputs $folder $cases/mpv_array_one.spice]
     set netlist [slurp [dict get $inputs SIGNOFF_NETLIST]]
     set cell [mpv::critical_cell $netlist [mpv::mismatch_constants [mpv::kit_mismatch_library]]]
-    set deck [mpv::prepare_deck [slurp $cases/mpv_write_deck.sp] 0 [list $cases]]
+    set text [mpv::set_pattern [slurp $cases/mpv_write_deck.sp] {data_cell 0 data_rest 0}]
+    set deck [mpv::prepare_deck $text 0 [list $cases]]
     set alters [mpv::alter_lines [dict get $cell devices] $shifts]
     set text [mpv::compose [slurp [dict get $inputs SIGNOFF_HEADER]] $netlist $deck $alters]
     set log [dict get [mpv::simulate [list [list $folder/run $text]]] $folder/run]
@@ -461,6 +545,7 @@ proc check_figures {output} {
     set names [dict keys $values]
     set result [list $names]
     dict with values {
+        lappend result $pattern_data_cell $pattern_data_rest
         lappend result [expr {$wm_mpv4_ps < $wm_nominal_ps}] [expr {$wm_mpv45_ps < $wm_mpv4_ps}]
         lappend result [within $wl_pulse_min_ps [expr {$wl_pulse_ps - ($wm_mpv4_ps - 50.0)}] 1e-4]
     }
@@ -476,10 +561,14 @@ test mpv-run-schematic {the whole tool on the one-cell deck through ngspice} -bo
         dict set gradients [dict get $row path] [dict get $row gradient]
     }
     # the left pass gate sits on the falling node, so a weaker one lowers the margin
+    set k4_deck [slurp [file join [dict get $inputs SIGNOFF_DIR] k4 deck.sp]]
     list $status {*}[check_figures $output] [llength $rows] \
         [expr {[dict get $gradients xarray.xcell_15_15.xpgl] < 0}] \
-        [file exists [file join [dict get $inputs SIGNOFF_DIR] k45 .spiceinit]]
-} -result {0 {wm_nominal_ps wm_mpv4_ps wl_pulse_ps wl_pulse_min_ps wm_mpv45_ps} 1 1 1 6 1 1}
+        [file exists [file join [dict get $inputs SIGNOFF_DIR] k45 .spiceinit]] \
+        [mpv::pattern_lines $k4_deck] \
+        [string match {*pattern data_cell 0, data_rest 1 (nominal_cell0_rest1) has the least*} \
+            [slurp [file join [dict get $inputs SIGNOFF_DIR] mpv.log]]]
+} -result {0 {pattern_data_cell pattern_data_rest wm_nominal_ps wm_mpv4_ps wl_pulse_ps wl_pulse_min_ps wm_mpv45_ps} 0.000 1.000 1 1 1 6 1 1 {data_cell 0 data_rest 1} 1}
 
 test mpv-run-extracted {the whole tool on an extracted-style array through ngspice} -body {
     set inputs [signoff_inputs [file join $scratch extracted] $cases/mpv_array_extracted.spice]
@@ -490,7 +579,7 @@ test mpv-run-extracted {the whole tool on an extracted-style array through ngspi
         lappend names [dict get $row path]
     }
     list $status {*}[check_figures $output] $names
-} -result {0 {wm_nominal_ps wm_mpv4_ps wl_pulse_ps wl_pulse_min_ps wm_mpv45_ps} 1 1 1 {xarray.x1 xarray.x2 xarray.x4 xarray.x6 xarray.x7 xarray.x9}}
+} -result {0 {pattern_data_cell pattern_data_rest wm_nominal_ps wm_mpv4_ps wl_pulse_ps wl_pulse_min_ps wm_mpv45_ps} 0.000 1.000 1 1 1 {xarray.x1 xarray.x2 xarray.x4 xarray.x6 xarray.x7 xarray.x9}}
 
 test mpv-run-nominal-noflip {a write too short to flip at nominal stops the tool} -body {
     set folder [file join $scratch short]
