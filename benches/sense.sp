@@ -95,122 +95,217 @@ XCELL15 wl bl blb vdd 0 gwarm_bitcell
 * ---------------------------------------------------------------- offset search
 * The offset is BL minus BLB where Q turns from 0 to 1. Only the step sources
 * are altered between runs, with alter and no reset, so the netlist is never
-* parsed again and one mismatch draw serves the whole search. Two full
-* searches must agree.
+* parsed again and one mismatch draw serves the whole search.
 .control
 set noaskquit
-save q
-let tstop    = 3.5e-9
-let lowest   = -0.160
-let highest  = 0.160
-let width    = 0.0005
-let passes   = 2
-let offsets  = vector(passes)
-let pass     = 0
-let failed   = 0
+save q sae xsa.sl xsa.slb
+let tstop     = 3.5e-9
+let lowest    = -0.160
+let highest   = 0.160
+let width     = 0.0005
+let saturated = 0.9 * supply
+let half      = 0.5 * supply
+let delays    = 50e-12 * 2^vector(4)
+let observed  = 0 * vector(4)
+let at_low    = 0 * vector(4)
+let at_high   = 0 * vector(4)
+let low       = lowest
+let high      = highest
+let stage     = 0
+let runs      = 0
+let bisect    = 0
+let guessed   = 0
+let failed    = 0
 
-* ---------------------------------------------------------------- one pass
-while pass lt passes
-    let low  = lowest
-    let high = highest
-    let probe = 0
-    let finding = 1
+* Stage 0 probes the low end of the range and stage 1 the high end. Stage 2
+* narrows the bracket, and stages 3 and 4 run its two ends again, which must
+* resolve Q as before.
+while stage lt 5
+    if stage eq 0
+        let dv = lowest
+    end
+    if stage eq 1
+        let dv = highest
+    end
+    if stage eq 3
+        let dv = low
+    end
+    if stage eq 4
+        let dv = high
+    end
 
-    * Both ends first, then bisection. Probe 0 is the low end, probe 1 the
-    * high end, and every later probe is the middle of the bracket.
-    while finding
-        if probe eq 0
-            let dv = low
-        else
-            if probe eq 1
-                let dv = high
-            else
-                let dv = (low + high) / 2
+    * ------------------------------------------------------------ next probe
+    * SL minus SLB, a set time after SAE, is close to linear in the input
+    * near the offset. The latest of four times at which neither bracket end
+    * is near a rail places the probe where the line through the two ends
+    * crosses zero, moved a little towards the longer side so that the next
+    * bracket is likely the short one. Bisection takes over when every time
+    * is saturated, the signs disagree with Q, or the last placed probe did
+    * not halve the bracket.
+    if stage eq 2
+        let dv = (low + high) / 2
+        let guessed = 0
+        if bisect eq 0
+            let k = 3
+            while k ge 0
+                let ylow  = at_low[k]
+                let yhigh = at_high[k]
+                if (ylow lt 0) and (yhigh gt 0) and (ylow gt -saturated) and (yhigh lt saturated)
+                    let root = low + (high - low) * ylow / (ylow - yhigh)
+                    let lean = 0.3 * width
+                    if (root - low) lt (high - root)
+                        let dv = root + lean
+                    else
+                        let dv = root - lean
+                    end
+                    * A bracket under two widths closes at once if neither
+                    * part of it is left wider than the width
+                    if (high - low) lt (1.9 * width)
+                        if dv lt (high - 0.95 * width)
+                            let dv = high - 0.95 * width
+                        end
+                        if dv gt (low + 0.95 * width)
+                            let dv = low + 0.95 * width
+                        end
+                    end
+                    if dv lt (low + 0.1 * width)
+                        let dv = low + 0.1 * width
+                    end
+                    if dv gt (high - 0.1 * width)
+                        let dv = high - 0.1 * width
+                    end
+                    let guessed = 1
+                    break
+                end
+                let k = k - 1
             end
         end
+    end
 
-        if dv gt 0
-            let fall_bl  = 0
-            let fall_blb = -dv
-        else
-            let fall_bl  = dv
-            let fall_blb = 0
+    * ------------------------------------------------------------ one run
+    if dv gt 0
+        let fall_bl  = 0
+        let fall_blb = -dv
+    else
+        let fall_bl  = dv
+        let fall_blb = 0
+    end
+    set step_bl  = "$&fall_bl"
+    set step_blb = "$&fall_blb"
+    alter @vstl[pwl] = [ 0 0 0.65e-9 0 0.7e-9 $step_bl ]
+    alter @vstb[pwl] = [ 0 0 0.65e-9 0 0.7e-9 $step_blb ]
+
+    tran 10p $&tstop
+    let runs    = runs + 1
+    let run_end = time[length(time) - 1]
+    let q_end   = v(q)[length(time) - 1]
+
+    * SAE rises once and stays high, so the points below half supply come
+    * before its crossing. The latch is read by interpolation, since meas
+    * prints lines that look like figures.
+    let y = 0 * vector(4)
+    let i = floor(mean(v(sae) lt half) * length(time) + 0.5)
+    if (i gt 0) and (i lt length(time))
+        let t_sae = time[i-1] + (half - v(sae)[i-1]) / (v(sae)[i] - v(sae)[i-1]) * (time[i] - time[i-1])
+        let differential = v(xsa.sl) - v(xsa.slb)
+        let k = 0
+        while k lt 4
+            let t_look = t_sae + delays[k]
+            let j = floor(mean(time lt t_look) * length(time) + 0.5)
+            if (j gt 0) and (j lt length(time))
+                let part = (t_look - time[j-1]) / (time[j] - time[j-1])
+                let y[k] = differential[j-1] + part * (differential[j] - differential[j-1])
+            end
+            let k = k + 1
         end
-        set step_bl  = "$&fall_bl"
-        set step_blb = "$&fall_blb"
-        alter @vstl[pwl] = [ 0 0 0.65e-9 0 0.7e-9 $step_bl ]
-        alter @vstb[pwl] = [ 0 0 0.65e-9 0 0.7e-9 $step_blb ]
+    end
+    set run_end_s = "$&run_end"
+    set q_end_s   = "$&q_end"
+    let y0 = y[0]
+    let y1 = y[1]
+    let y2 = y[2]
+    let y3 = y[3]
+    set y0_s = "$&y0"
+    set y1_s = "$&y1"
+    set y2_s = "$&y2"
+    set y3_s = "$&y3"
+    destroy $curplot
+    setplot const
+    let run_end = $run_end_s
+    let q_end   = $q_end_s
+    let observed[0] = $y0_s
+    let observed[1] = $y1_s
+    let observed[2] = $y2_s
+    let observed[3] = $y3_s
 
-        tran 10p $&tstop
-        let run_end = time[length(time) - 1]
-        let q_end   = v(q)[length(time) - 1]
-        set run_end_s = "$&run_end"
-        set q_end_s   = "$&q_end"
-        destroy $curplot
-        setplot const
-        let run_end = $run_end_s
-        let q_end   = $q_end_s
+    if run_end lt (tstop * 0.999)
+        echo "ERROR: sense transient stopped at $&run_end s"
+        let failed = 1
+        break
+    end
+    * Q must end at a rail at every step, however close to the offset
+    if (q_end gt (0.1 * supply)) and (q_end lt (0.9 * supply))
+        echo "ERROR: Q ended between the rails at $&q_end V for dV = $&dv V"
+        let failed = 1
+        break
+    end
+    let q_high = q_end gt (0.5 * supply)
 
-        if run_end lt (tstop * 0.999)
-            echo "ERROR: sense transient stopped at $&run_end s"
-            let failed = 1
-            break
-        end
-        * Q must end at a rail at every step, however close to the offset
-        if (q_end gt (0.1 * supply)) and (q_end lt (0.9 * supply))
-            echo "ERROR: Q ended between the rails at $&q_end V for dV = $&dv V"
-            let failed = 1
-            break
-        end
-        let q_high = q_end gt (0.5 * supply)
-
-        if (probe eq 0) and (q_high ne 0)
+    * ------------------------------------------------------------ decision
+    if stage eq 0
+        if q_high ne 0
             echo "ERROR: Q is 1 at the low end of the search, dV = $&dv V"
             let failed = 1
             break
         end
-        if (probe eq 1) and (q_high eq 0)
+        let at_low = observed
+    end
+    if stage eq 1
+        if q_high eq 0
             echo "ERROR: Q is 0 at the high end of the search, dV = $&dv V"
             let failed = 1
             break
         end
-        if probe gt 1
-            if q_high ne 0
-                let high = dv
-            else
-                let low = dv
-            end
+        let at_high = observed
+    end
+    if stage eq 2
+        let before = high - low
+        if q_high ne 0
+            let high = dv
+            let at_high = observed
+        else
+            let low = dv
+            let at_low = observed
         end
-
-        let probe = probe + 1
-        if (probe gt 1) and ((high - low) lt width)
-            let finding = 0
+        let bisect = guessed and ((high - low) gt (0.5 * before))
+    end
+    if stage eq 3
+        if q_high ne 0
+            echo "ERROR: Q is 1 when the low end of the bracket, dV = $&dv V, runs again"
+            let failed = 1
+            break
+        end
+    end
+    if stage eq 4
+        if q_high eq 0
+            echo "ERROR: Q is 0 when the high end of the bracket, dV = $&dv V, runs again"
+            let failed = 1
+            break
         end
     end
 
-    if failed
-        break
+    if (stage ne 2) or ((high - low) lt width)
+        let stage = stage + 1
     end
-    let offsets[pass] = 1000 * (low + high) / 2
-    let found = offsets[pass]
-    echo "search $&pass found $&found mV after $&probe runs"
-    let pass = pass + 1
 end
 
 * ---------------------------------------------------------------- figure
-if failed eq 0
-    let spread = abs(offsets[0] - offsets[1])
-    if spread le (1000 * width)
-        let offset_mv = (offsets[0] + offsets[1]) / 2
-        echo "offset_mv = $&offset_mv"
-    else
-        echo "ERROR: the two searches differ by $&spread mV"
-        let failed = 1
-    end
-end
 if failed
     quit 1
 end
+let offset_mv = 1000 * (low + high) / 2
+echo "search found $&offset_mv mV after $&runs runs"
+echo "offset_mv = $&offset_mv"
 quit 0
 .endc
 
