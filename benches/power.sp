@@ -14,7 +14,7 @@ GWARM power bench, alternating writes and reads at 100 MHz
 
 .param tcyc   = 10n
 .param tfirst = 3n
-.param tsetup = 4n
+.param tsetup = {tcyc/2}
 .param edge   = 50p
 .csparam vref   = {vdd}
 .csparam period = {tcyc}
@@ -108,7 +108,7 @@ xcq14 Q14 VSS cparasitic C=10f
 xlq15 ql15 Q15 VDDIO VSS sg13g2_inv_1
 xcq15 Q15 VSS cparasitic C=10f
 
-.save i(vdd) v(Q0) v(Q1)
+.save i(vdd)
 
 * ------------------------------------------------------------------ measures
 .control

@@ -13,7 +13,7 @@ GWARM read bench, critical word read as 1 and as 0
 
 .param tcyc   = 10n
 .param tfirst = 3n
-.param tsetup = 4n
+.param tsetup = {tcyc/2}
 .param edge   = 50p
 .csparam vref   = {vdd}
 .csparam period = {tcyc}
