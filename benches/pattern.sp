@@ -13,7 +13,7 @@ GWARM pattern bench, checkerboard and inverse at 100 MHz
 
 .param tcyc   = 10n
 .param tfirst = 3n
-.param tsetup = 4n
+.param tsetup = {tcyc/2}
 .param edge   = 50p
 .param cycles = 64
 .csparam vref   = {vdd}
@@ -27,24 +27,43 @@ vss  VSS   0 0
 vio  VDDIO 0 {vdd}
 
 * ------------------------------------------------------------------ sequence
-* Cycle n rises at tfirst + n*tcyc. Cycles 0-15 write the checkerboard, 16-31
-* read it, 32-47 write the inverse and 48-63 read it. Inputs change tsetup
-* before each rising edge.
+* Cycle n rises at tfirst + n*tcyc. Cycles 0-15 write the checkerboard to
+* every word. Cycles 16-47 take the words in turn, reading word w in cycle
+* 16+2w and writing its inverse in cycle 17+2w, and cycles 48-63 read the
+* sixteen inverse words. A decoder that opens two rows of equal parity
+* together then reads back the inverse of an earlier word, which the plain
+* checkerboard order cannot show. Inputs change at the falling edge of CLK.
 vclk  clk_s 0 pulse(0 {vdd} {tfirst} {edge} {edge} {tcyc/2-edge} {tcyc})
 vrst  rst_s 0 pwl(0 0 {tfirst-1n} 0 {tfirst-1n+edge} {vdd})
 vce   ce_s  0 {vdd}
-vwe   we_s  0 pulse({vdd} 0 {tfirst+16*tcyc-tsetup} {edge} {edge} {16*tcyc-edge} {32*tcyc})
-va0   a0_s  0 pulse(0 {vdd} {tfirst+1*tcyc-tsetup} {edge} {edge} {1*tcyc-edge} {2*tcyc})
-va1   a1_s  0 pulse(0 {vdd} {tfirst+2*tcyc-tsetup} {edge} {edge} {2*tcyc-edge} {4*tcyc})
-va2   a2_s  0 pulse(0 {vdd} {tfirst+4*tcyc-tsetup} {edge} {edge} {4*tcyc-edge} {8*tcyc})
-va3   a3_s  0 pulse(0 {vdd} {tfirst+8*tcyc-tsetup} {edge} {edge} {8*tcyc-edge} {16*tcyc})
-vinv  inv_s 0 pwl(0 0 {tfirst+32*tcyc-tsetup} 0 {tfirst+32*tcyc-tsetup+edge} {vdd})
 vtrim trim_s 0 0
 
+* write enable, every cycle to 15, then every odd cycle to 47
+vwew  we_s  we_p  pwl(0 {vdd} {tfirst+16*tcyc-tsetup} {vdd} {tfirst+16*tcyc-tsetup+edge} 0)
+vwep  we_p  0     pulse(0 {vdd} {tfirst+17*tcyc-tsetup} {edge} {edge} {tcyc-edge} {2*tcyc} 16)
+
+* address, a sum of three pulse trains: the address counts once a cycle in
+* cycles 0-15 and 48-63, and once every two cycles in cycles 16-47
+va0w  a0_s  a0_w  pulse(0 {vdd} {tfirst+1*tcyc-tsetup}  {edge} {edge} {1*tcyc-edge}  {2*tcyc}  8)
+va0p  a0_w  a0_p  pulse(0 {vdd} {tfirst+18*tcyc-tsetup} {edge} {edge} {2*tcyc-edge}  {4*tcyc}  8)
+va0r  a0_p  0     pulse(0 {vdd} {tfirst+49*tcyc-tsetup} {edge} {edge} {1*tcyc-edge}  {2*tcyc}  8)
+va1w  a1_s  a1_w  pulse(0 {vdd} {tfirst+2*tcyc-tsetup}  {edge} {edge} {2*tcyc-edge}  {4*tcyc}  4)
+va1p  a1_w  a1_p  pulse(0 {vdd} {tfirst+20*tcyc-tsetup} {edge} {edge} {4*tcyc-edge}  {8*tcyc}  4)
+va1r  a1_p  0     pulse(0 {vdd} {tfirst+50*tcyc-tsetup} {edge} {edge} {2*tcyc-edge}  {4*tcyc}  4)
+va2w  a2_s  a2_w  pulse(0 {vdd} {tfirst+4*tcyc-tsetup}  {edge} {edge} {4*tcyc-edge}  {8*tcyc}  2)
+va2p  a2_w  a2_p  pulse(0 {vdd} {tfirst+24*tcyc-tsetup} {edge} {edge} {8*tcyc-edge}  {16*tcyc} 2)
+va2r  a2_p  0     pulse(0 {vdd} {tfirst+52*tcyc-tsetup} {edge} {edge} {4*tcyc-edge}  {8*tcyc}  2)
+va3w  a3_s  a3_w  pulse(0 {vdd} {tfirst+8*tcyc-tsetup}  {edge} {edge} {8*tcyc-edge}  {16*tcyc} 1)
+va3p  a3_w  a3_p  pulse(0 {vdd} {tfirst+32*tcyc-tsetup} {edge} {edge} {16*tcyc-edge} {32*tcyc} 1)
+va3r  a3_p  0     pulse(0 {vdd} {tfirst+56*tcyc-tsetup} {edge} {edge} {8*tcyc-edge}  {16*tcyc} 1)
+
+* inverse data from the first inverse write on
+vinv  inv_s 0 pwl(0 0 {tfirst+17*tcyc-tsetup} 0 {tfirst+17*tcyc-tsetup+edge} {vdd})
+
 * write data
-* The checkerboard bit is column parity xor A0, inverted in cycles 32-63. The
-* source is a product of ramps that share their edges, so each data edge is a
-* clean 50 ps ramp.
+* The checkerboard bit is column parity xor A0, inverted from cycle 17 on.
+* The source is a product of ramps that never share an edge time, so each
+* data edge is a clean 50 ps ramp.
 bcb   cb_s  0 v = v(a0_s) + v(inv_s) - 2*v(a0_s)*v(inv_s)/{vdd}
 bcbn  cbn_s 0 v = {vdd} - v(cb_s)
 
@@ -121,21 +140,23 @@ xcq15 Q15 VSS cparasitic C=10f
 tran 100p $&tstop 0 1n uic
 
 * Q is sampled 2 ns before each following edge. A bit is correct when it
-* sits within 20% of the expected rail.
+* sits within 20% of the expected rail. The even cycles 16 to 46 read word
+* (n-16)/2 as written, and cycles 48-63 read word n-48 inverted.
 let correct = 0
 let n = 16
 while n < 64
-  let phase = floor(n/16)
-  if phase eq 2
-    let n = 48
-    continue
+  if n < 48
+    let w = (n - 16)/2
+    let inverted = 0
+  else
+    let w = n - 48
+    let inverted = 1
   end
-  let w = n - 16*phase
   let tsample = first + n*period + period - 2e-9
   foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let c = $col
     let bit = (c + w - 2*floor((c + w)/2))
-    if phase eq 3
+    if inverted eq 1
       let bit = 1 - bit
     end
     let qv = 0.5*vref
@@ -152,7 +173,11 @@ while n < 64
     end
     let correct = correct + good
   end
-  let n = n + 1
+  if n < 48
+    let n = n + 2
+  else
+    let n = n + 1
+  end
 end
 
 echo "bits_correct = $&correct"
