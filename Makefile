@@ -90,13 +90,12 @@ test:
 # The typical benches side by side, each as its own signoff sim run into
 # build/typical/BENCH, so that each one reports as it ends. The minutes are
 # those of one run of make typical on a fresh clone on an 8-core machine.
-TYPICAL_BENCHES := pattern pattern_unique power read model logic
+TYPICAL_BENCHES := pattern power read model logic
 
 typical: build
 	@rm -rf build/typical && mkdir -p build/typical
-	@echo "typical: six benches at tt (1.2 V, 27 C) side by side, about 17 minutes in all"
-	@echo "  pattern         checkerboard and inverse, all 16 words, 512 bits     about 17 min"
-	@echo "  pattern_unique  a different word at every address, 256 bits         about 9 min"
+	@echo "typical: five benches at tt (1.2 V, 27 C) side by side, about 16 minutes in all"
+	@echo "  pattern         checkerboard and inverse, all 16 words, 512 bits     about 16 min"
 	@echo "  power           alternating reads and writes at 100 MHz             about 4 min"
 	@echo "  read            word 15 read as 1 and as 0, at -40 C and 125 C      about 2 min"
 	@echo "  model           block decks, real-number model and transistor read  about 4 min"

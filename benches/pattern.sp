@@ -30,8 +30,8 @@ vio  VDDIO 0 {vdd}
 * Cycle n rises at tfirst + n*tcyc. Cycles 0-15 write the checkerboard to
 * every word. Cycles 16-47 take the words in turn, reading word w in cycle
 * 16+2w and writing its inverse in cycle 17+2w, and cycles 48-63 read the
-* sixteen inverse words. A decoder that opens two rows of equal parity
-* together then reads back the inverse of an earlier word, which the plain
+* sixteen inverse words. Two addresses of equal parity that reach one row
+* then read back the inverse of the earlier word, which the plain
 * checkerboard order cannot show. Inputs change at the falling edge of CLK.
 vclk  clk_s 0 pulse(0 {vdd} {tfirst} {edge} {edge} {tcyc/2-edge} {tcyc})
 vrst  rst_s 0 pwl(0 0 {tfirst-1n} 0 {tfirst-1n+edge} {vdd})

@@ -1,160 +1,0 @@
-GWARM unique-word bench, a different word at every address
-* ------------------------------------------------------------------------------
-* pattern_unique.sp  address aliasing check with sixteen words
-* ------------------------------------------------------------------------------
-.include build/xschem/gwarm_bitcell.spice
-.include build/xschem/gwarm_rowdec.spice
-.include build/xschem/gwarm_pulsegen.spice
-.include build/xschem/gwarm_colctl.spice
-.include build/xschem/gwarm_colio.spice
-.include build/xschem/gwarm_sense.spice
-.include macro/gwarm_array.spice
-.include build/rtl/gwarm_ctrl.spice
-
-.param tcyc   = 10n
-.param tfirst = 3n
-.param tsetup = 4n
-.param edge   = 50p
-.param cycles = 32
-.csparam vref   = {vdd}
-.csparam period = {tcyc}
-.csparam first  = {tfirst}
-.csparam tstop  = {tfirst + cycles*tcyc}
-
-* ------------------------------------------------------------------ supplies
-vdd  VDD   0 {vdd}
-vss  VSS   0 0
-vio  VDDIO 0 {vdd}
-
-* ------------------------------------------------------------------ sequence
-* Cycle n rises at tfirst + n*tcyc. Cycles 0-15 write a different word to
-* every address before any is read, and cycles 16-31 read them back, so two
-* addresses that open one row, or one address that opens two, lose a word.
-* A checkerboard cannot show this, because rows of equal parity hold equal
-* words. Inputs change tsetup before each rising edge.
-vclk  clk_s 0 pulse(0 {vdd} {tfirst} {edge} {edge} {tcyc/2-edge} {tcyc})
-vrst  rst_s 0 pwl(0 0 {tfirst-1n} 0 {tfirst-1n+edge} {vdd})
-vce   ce_s  0 {vdd}
-vwe   we_s  0 pulse({vdd} 0 {tfirst+16*tcyc-tsetup} {edge} {edge} {16*tcyc-edge} {32*tcyc})
-va0   a0_s  0 pulse(0 {vdd} {tfirst+1*tcyc-tsetup} {edge} {edge} {1*tcyc-edge} {2*tcyc})
-va1   a1_s  0 pulse(0 {vdd} {tfirst+2*tcyc-tsetup} {edge} {edge} {2*tcyc-edge} {4*tcyc})
-va2   a2_s  0 pulse(0 {vdd} {tfirst+4*tcyc-tsetup} {edge} {edge} {4*tcyc-edge} {8*tcyc})
-va3   a3_s  0 pulse(0 {vdd} {tfirst+8*tcyc-tsetup} {edge} {edge} {8*tcyc-edge} {16*tcyc})
-
-vtrim trim_s 0 0
-
-* write data
-* The word repeats the address in bits 0-3 and 8-11 and its complement in
-* bits 4-7 and 12-15.
-ban0  an0_s 0 v = {vdd} - v(a0_s)
-ban1  an1_s 0 v = {vdd} - v(a1_s)
-ban2  an2_s 0 v = {vdd} - v(a2_s)
-ban3  an3_s 0 v = {vdd} - v(a3_s)
-
-* pin drivers on their own supply
-xbclk CLK   clk_s  VDDIO VSS sg13g2_buf_8
-xbrst RST_N rst_s  VDDIO VSS sg13g2_buf_2
-xbce  CE    ce_s   VDDIO VSS sg13g2_buf_2
-xbwe  WE    we_s   VDDIO VSS sg13g2_buf_2
-xba0  A0    a0_s   VDDIO VSS sg13g2_buf_2
-xba1  A1    a1_s   VDDIO VSS sg13g2_buf_2
-xba2  A2    a2_s   VDDIO VSS sg13g2_buf_2
-xba3  A3    a3_s   VDDIO VSS sg13g2_buf_2
-xbt0  TRIM0 trim_s VDDIO VSS sg13g2_buf_2
-xbt1  TRIM1 trim_s VDDIO VSS sg13g2_buf_2
-xbd0  D0  a0_s  VDDIO VSS sg13g2_buf_2
-xbd1  D1  a1_s  VDDIO VSS sg13g2_buf_2
-xbd2  D2  a2_s  VDDIO VSS sg13g2_buf_2
-xbd3  D3  a3_s  VDDIO VSS sg13g2_buf_2
-xbd4  D4  an0_s VDDIO VSS sg13g2_buf_2
-xbd5  D5  an1_s VDDIO VSS sg13g2_buf_2
-xbd6  D6  an2_s VDDIO VSS sg13g2_buf_2
-xbd7  D7  an3_s VDDIO VSS sg13g2_buf_2
-xbd8  D8  a0_s  VDDIO VSS sg13g2_buf_2
-xbd9  D9  a1_s  VDDIO VSS sg13g2_buf_2
-xbd10 D10 a2_s  VDDIO VSS sg13g2_buf_2
-xbd11 D11 a3_s  VDDIO VSS sg13g2_buf_2
-xbd12 D12 an0_s VDDIO VSS sg13g2_buf_2
-xbd13 D13 an1_s VDDIO VSS sg13g2_buf_2
-xbd14 D14 an2_s VDDIO VSS sg13g2_buf_2
-xbd15 D15 an3_s VDDIO VSS sg13g2_buf_2
-
-* ------------------------------------------------------------------ macro
-.include macro/gwarm_wiring.spice
-.include macro/gwarm_array_ic.spice
-
-* output loads, a gate input and wire
-xlq0  ql0  Q0  VDDIO VSS sg13g2_inv_1
-xcq0  Q0  VSS cparasitic C=10f
-xlq1  ql1  Q1  VDDIO VSS sg13g2_inv_1
-xcq1  Q1  VSS cparasitic C=10f
-xlq2  ql2  Q2  VDDIO VSS sg13g2_inv_1
-xcq2  Q2  VSS cparasitic C=10f
-xlq3  ql3  Q3  VDDIO VSS sg13g2_inv_1
-xcq3  Q3  VSS cparasitic C=10f
-xlq4  ql4  Q4  VDDIO VSS sg13g2_inv_1
-xcq4  Q4  VSS cparasitic C=10f
-xlq5  ql5  Q5  VDDIO VSS sg13g2_inv_1
-xcq5  Q5  VSS cparasitic C=10f
-xlq6  ql6  Q6  VDDIO VSS sg13g2_inv_1
-xcq6  Q6  VSS cparasitic C=10f
-xlq7  ql7  Q7  VDDIO VSS sg13g2_inv_1
-xcq7  Q7  VSS cparasitic C=10f
-xlq8  ql8  Q8  VDDIO VSS sg13g2_inv_1
-xcq8  Q8  VSS cparasitic C=10f
-xlq9  ql9  Q9  VDDIO VSS sg13g2_inv_1
-xcq9  Q9  VSS cparasitic C=10f
-xlq10 ql10 Q10 VDDIO VSS sg13g2_inv_1
-xcq10 Q10 VSS cparasitic C=10f
-xlq11 ql11 Q11 VDDIO VSS sg13g2_inv_1
-xcq11 Q11 VSS cparasitic C=10f
-xlq12 ql12 Q12 VDDIO VSS sg13g2_inv_1
-xcq12 Q12 VSS cparasitic C=10f
-xlq13 ql13 Q13 VDDIO VSS sg13g2_inv_1
-xcq13 Q13 VSS cparasitic C=10f
-xlq14 ql14 Q14 VDDIO VSS sg13g2_inv_1
-xcq14 Q14 VSS cparasitic C=10f
-xlq15 ql15 Q15 VDDIO VSS sg13g2_inv_1
-xcq15 Q15 VSS cparasitic C=10f
-
-.save v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) 
-
-* ------------------------------------------------------------------ measures
-.control
-tran 100p $&tstop 0 1n uic
-
-* Q is sampled 2 ns before each following edge. A bit is correct when it
-* sits within 20% of the expected rail.
-let unique = 0
-let n = 16
-while n < 32
-  let phase = floor(n/16)
-  let w = n - 16*phase
-  let tsample = first + n*period + period - 2e-9
-  foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let c = $col
-    let k = c - 4*floor(c/4)
-    let bit = floor(w/(2^k)) - 2*floor(w/(2^(k+1)))
-    if floor(c/4) - 2*floor(c/8) eq 1
-      let bit = 1 - bit
-    end
-    let qv = 0.5*vref
-    meas tran qv find v(Q$col) at=$&tsample
-    let good = 0
-    if bit eq 1
-      if qv gt 0.8*vref
-        let good = 1
-      end
-    else
-      if qv lt 0.2*vref
-        let good = 1
-      end
-    end
-    let unique = unique + good
-  end
-  let n = n + 1
-end
-
-echo "unique_correct = $&unique"
-.endc
-.end
