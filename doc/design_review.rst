@@ -122,7 +122,8 @@ would test a different amplifier at each step. It did not hold here: a
 mismatch sample of one sg13_lv_nmos (0.15/0.13 um, seed 7, tt) drew
 7.176 uA before and after alterparam and reset, against 6.675 uA without
 mismatch (ngspice 45, run by hand). The sense bench searches with alter and
-no reset in any case, and runs its search twice. The second case held and is
+no reset in any case, and runs the two ends of its final bracket again,
+which must resolve as they did in the search. The second case held and is
 given in the following table.
 
 .. list-table::
@@ -138,10 +139,14 @@ given in the following table.
      - A checkerboard holds two words chosen by row parity, so a row
        decoder that opens rows 0 and 8 together reads back all 512 bits.
      - serious
-     - A bench of its own (pattern_unique) writes a different word to
-       every address before reading any, and the configuration holds it
-       to a row of its own (function_unique, 256 of 256 bits at tt).
-     - Row function_unique.
+     - The pattern bench writes the checkerboard to every word, then
+       reads each word and writes its inverse in turn, then reads the
+       inverse words. Two addresses of equal parity sent to one row then
+       lose bits (384 of 512 at tt on a patched copy, against 512 in the
+       old order). A bench of different words with a row of its own
+       served first and was folded into the pattern bench (GWARM design
+       failures, note 30).
+     - Rows function and function_typical, now at every corner.
 
 3. Review of the first delivery
 ===============================
@@ -237,3 +242,114 @@ unless the row says otherwise.
        models and the standard cells.
      - A search of benches/ and tests/cases/ for /opt and the kit's
        folder, which finds nothing.
+
+4. Review of the second delivery
+================================
+
+The signed-off macro with its array drawn was read as a design review: its
+netlists, a read waveform at ss, 1.08 V, 125 C with the sense and column
+nodes saved, the extracted array's coupling capacitors, four writes at sf,
+-40 C, 1.08 V with other data patterns, and the plan of the drawn periphery
+and the assembled macro. The findings and what answers each are given in
+the following table. Figures are from `signoff sim` runs of the named bench
+made on 2026-12-25 while the fixes were built, with the array extracted
+from its drawn layout and the other blocks from their schematics, unless
+the row names the CI run of the README's section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D7
+     - ISOG was formed from SAE, so at ss, 1.08 V, 125 C it crossed half
+       supply 0.25 ns after SAE and the sense latch fired into both bit
+       lines.
+     - serious
+     - The pulse generator gives ISOE from the NAND of RD and the pulse
+       end, ahead of SAE's driver stages, and the column control forms
+       ISOG from it. ISOG led SAE by 63 ps (ff, -40 C) to 118 ps (sf,
+       125 C) in the nine read runs over the five corners. The sense
+       bench drives ISOE ahead of SAE and loads the latch with the
+       extracted 7.0 fF and 10.4 fF bit lines.
+     - Rows isolation_lead (ss, -40 C and 125 C) and isolation_lead_fast
+       (ff), from the read bench, and the planted fault isolation_late,
+       which feeds ISOE from SAE's last driver and must fail
+       isolation_lead_fast. Row sense_offset.
+   * - E1
+     - BLB14 and BLB15 couple 5.7 fF, and the write bench never drove
+       them apart. Writing 0 into xcell_15_15 while column 14 writes 1
+       gave 122.2 ps at sf, -40 C, 1.08 V without mismatch, against
+       139.3 ps for the write of 1 that was signed off.
+     - serious
+     - The write bench takes the critical cell's data and that of the
+       other columns as parameters, and its default is the worst of the
+       four patterns at sf (0 against 1). The MPV tool runs the four
+       patterns at nominal and builds the vector on the least margin. The
+       code-0 delay was lengthened from 0.19 to 0.30 um (GWARM design
+       failures, notes 27 and 28). The cell of column 14, which has a
+       coupled neighbour on both sides, gave 142.5 ps under the 4-sigma
+       vector against 147.3 ps for xcell_15_15 (MPV tool on an edited
+       copy, outside sign-off), so the signed-off critical cell stays the
+       far one and that difference is stated in the README.
+     - Rows write_margin_mpv, write_margin_mpv45 and the Monte Carlo rows
+       on the worst pattern. The MPV tool's tests of the pattern choice.
+   * - E2
+     - The routed sequencer (clock buffer, hold cells, 1.06 ns from CLK
+       to PCH_N at the slow corner) is not the one that the benches
+       simulate, and its block does not fit the macro outline.
+     - serious
+     - Answered by the step that assembles the macro, which routes the
+       sequencer in its slot and simulates the routed netlist in every
+       bench. Until then the README and the datasheet say that the
+       benches simulate the synthesised netlist.
+     - Pending row gwarm_macro.
+   * - E3
+     - The CI run took 106 minutes on two cores against CI's limit of 120,
+       before the periphery is extracted.
+     - serious
+     - The sense search places its probes from the latch's differential
+       and checks its final bracket in place of a second search, the
+       whole-macro decks change their inputs at the falling edge of CLK,
+       and the pattern bench reads each word before writing its inverse,
+       which folds the different-word bench into it (GWARM design
+       failures, notes 29 and 30). No corner, sample count, figure,
+       tolerance or limit changed.
+     - The run-time table of the README, from a CI run on two cores.
+   * - E4
+     - A layout key on the whole macro would change nothing for the
+       benches, which include the wiring file at their top level, and
+       would hide every child's layout.
+     - serious
+     - Answered by the steps that draw the periphery and the wiring cell
+       gwarm_wires as leaf cells with layout keys. Their locked limits are
+       copied now.
+     - Pending rows gwarm_colio, gwarm_sense, gwarm_rowdec,
+       gwarm_pulsegen, gwarm_colctl and gwarm_wires.
+   * - E5
+     - Block leakage rows locked at 4.0 uA could not fail.
+     - minor
+     - The locked rows are each block's share of the 4.0 uA, and the
+       array's configuration holds it to its 1.95 uA share (1.85 uA at
+       ff, 125 C). The other blocks get their configurations when drawn.
+     - Row array_leakage, and the pending rows of the undrawn blocks.
+   * - E6
+     - The least write margin lies at the ff, 1.32 V, -40 C crossing with
+       wcs wires.
+     - minor
+     - The write crossings were run again on the worst pattern. At ff_wcs
+       the 0.30 um delay gives 87.3 ps without mismatch and 36.4 ps under
+       the 4-sigma vector, which misses 50 ps and stands in the pending
+       list with its attempts (GWARM design failures, note 28).
+     - The crossings document, and the pending row write_crossing_ff_wcs.
+   * - E7
+     - LU.b is measured on the array alone, while column 15 of the column
+       strip would lie about 28 um from the column control's ties.
+     - minor
+     - Answered by the step that assembles the macro, which runs the rule
+       script on the macro's GDS.
+     - Pending row gwarm_macro.

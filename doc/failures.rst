@@ -15,8 +15,9 @@ deck in a scratch folder, or Icarus on the real-number model. Notes 1 to
 netlist. Notes 11, 18 and 19 are from the drawn layout, or from benches
 with the array extracted from it, as each says. Notes 21 and 22 are from
 the OpenROAD flow of the sequencer, and note 23 also quotes the CI run.
-The figures of the finished design are those of the README, from the CI
-run.
+Notes 24 to 30 are from benches with the array extracted from its drawn
+layout and the other blocks from their schematics. The figures of the
+finished design are those of the README, from the CI run.
 
 1. Word-line enable of inverted polarity
 ========================================
@@ -352,3 +353,103 @@ is printed under its own event name once, and the cell deck reads its
 current and state 50 ps before the end (`signoff sim` of the model bench at
 tt, 2026-12-25). The bench reads every event it needs and stops on a
 missing one, so no -1 reached a parameter.
+
+25. Sense latch fired into the bit lines
+========================================
+
+ISOG was formed from SAE in gwarm_colctl, so at ss, 1.08 V, 125 C it
+crossed half supply 0.25 ns after SAE, and for that time the latch's tail
+pulled both bit lines through the open isolation. The pulse generator now
+gives ISOE, an inverter from the NAND of RD and the pulse end, and the
+column control forms ISOG from it. ISOE alone was not enough: the column
+control's NOR and inverter took 230 ps from ISOE to ISOG, and ISOG still
+came 23 ps after SAE at ss, 125 C (read deck run by hand in a scratch
+folder). The NOR's pull-down on ISOE was widened to 2.5 um, its PMOS
+narrowed to 1.5 um and the inverter's NMOS to 0.6 um, since the reopening
+is not timed, the RD side of the NAND was widened to 1.2 um, and the PMOS
+of SAE's first inverter was lengthened from 0.18 to 0.35 um to hold SAE
+behind. A first fix with two more inverters in the SAE chain gave a lead
+of 142 ps, but put the pulse generator at 0.290 uA and the column control
+at 0.098 uA in standby against their shares of 0.30 and 0.10 uA, so it
+was dropped. ISOG now leads SAE by 115 ps at ss, 125 C and by 63 ps at
+ff, -40 C, the least of the nine cases run, and access at ss, 125 C grew
+from 2.68 to 2.83 ns (read bench at every corner, 0.19 um code-0 delay).
+SAE to Q is 30 to 40 ps longer with the early isolation than with the late
+one, which no run has explained.
+
+26. Model bench timed a power-up glitch on SAE
+==============================================
+
+Once the column control's NOR no longer loaded SAE, the sense-delay deck
+of the model bench stopped at tt with two equal differentials (72.91 mV),
+because the start-up glitch of SAE's buffer lifted it to 0.63 V at time
+zero and the deck timed that glitch. The deck now looks for the SAE and Q
+edges from 0.5 ns on (`signoff sim` of the model bench at tt).
+
+27. The worst write pattern took the pulse guard
+================================================
+
+The write bench wrote 1 in every column, so every BLB fell together, while
+BLB14 and BLB15 run side by side in the mirrored column pair and couple
+5.7 fF in the extracted array. At sf, -40 C, 1.08 V without mismatch,
+writing 0 into xcell_15_15 while the other columns write 1 gave 122.2 ps,
+against 139.3 ps for the write of 1 that was signed off, and under the
+4-sigma vector the shortest pulse for 50 ps rose from 293.5 to 318.6 ps,
+so the 0.19 um code-0 delay kept only 17.6 ps of guard. The write bench
+now takes the data pattern as two parameters, the MPV tool runs all four
+patterns and keeps the least nominal margin, and the rule of the README's
+section 5 asked for 0.23 um (pulse 363.1 ps, guard 47.2 ps; write and
+write_mpv benches at sf).
+
+28. Write crossing at ff, 1.32 V, -40 C with wcs wires
+======================================================
+
+With the worst pattern the ff_wcs crossing lost 44 ps of margin against
+17 ps at sf. With the 0.23 um delay of the rule it gave 48.0 ps without
+mismatch and 16.6 ps under the 4-sigma vector (write and write_mpv
+benches of the crossing configuration). The code-0 delay was lengthened in
+steps: 0.26 um gave 66.0 ps and 0.28 um 75.8 ps without mismatch, and
+0.30 um 87.3 ps without mismatch and 36.4 ps under the vector, at a cost of
+about 0.07 ns of access at ss. Each 0.07 um buys only about 20 ps under
+the vector there, so the pulse alone is a poor fix. The likely cause is
+the coupled-down floating BLB15 that the fast pass gate of the written
+cell follows, which no run has separated. The 0.30 um delay was kept, and
+the ff_wcs case under the vector stands in the pending list. Shielding the
+facing BLB14 and BLB15 lines in the array is the fix left to the drawn
+periphery.
+
+29. CI over its budget on two cores
+===================================
+
+The CI run of commit e301d67 took 106 minutes on two cores, of which the
+pattern bench used 95 core-minutes and the sense search 47. The sense
+search ran two full bisections of 12 transients each. It now places each
+probe from the latch's differential shortly after SAE, which is close to
+linear in the input near the offset, falls back to bisection where that
+differential is saturated, and runs the final bracket's two ends again in
+place of the second search. On the same ten samples at tt and at ss the
+offsets moved by 0.27 mV at most, within the 0.5 mV bracket, and a sample
+took 9.7 transients against 24. The whole-macro decks changed their inputs
+4 ns before each edge, an event of its own that cost about 18 timepoints a
+cycle, and now change them at the falling edge of CLK, which saved 7% to
+10% of a run. The different-word bench was folded into the pattern bench
+(note 30). KLU took more Newton iterations than the default solver on the
+pattern deck here (8,967 against 5,430 on eight cycles at tt) and was
+slower, so no solver option changed.
+
+30. Address aliasing in the pattern bench
+=========================================
+
+Note 10 found that a checkerboard written to every word before any is
+read cannot see two rows of equal parity opened together. The pattern
+bench now writes the checkerboard to all 16 words, then reads each word
+and writes its inverse in turn, then reads the 16 inverse words, which
+keeps 64 cycles and 512 bits. On a patched copy where the decoder sends
+addresses w and w + 8 to row w + 8 (the A3 inputs of two predecoder gates
+tied low and of the other two tied high), the old order read 512 of 512
+bits and the new order 384 (pattern bench at tt), so the different-word
+bench and its row were removed. The fault of note 10, the A3 inputs tied
+high, now reads only 256 of 512 bits in the new order, because two rows
+open on every write pull both bit lines of a written column to 0 V and no
+cell flips. The old order was not run on that copy, and note 10's figures
+came from the 96-cycle deck of the time.

@@ -15,9 +15,10 @@ inverter chain ends the word-line pulse and fires the sense amplifiers, and
 the end of the chain hands the cycle back to the sequencer, which turns the
 precharge on again. The pulse width is set by most-probable-vector (MPV)
 margining of the dynamic write margin at the slow-NMOS fast-PMOS corner,
--40 C and 1.08 V. On a write the driver holds the falling bit line low and
-leaves the other floating at its precharge level, with the sense amplifier
-isolated from both.
+-40 C and 1.08 V, on the worst data pattern. On a write the driver holds the
+falling bit line low and leaves the other floating at its precharge level,
+with the sense amplifier isolated from both. On a read the sense amplifier
+is isolated from the bit lines before it fires.
 
 ## 1. Block diagram
 
@@ -32,7 +33,7 @@ isolated from both.
  +--v------v-------------------------------------------+      |
  |  gwarm_pulsegen                                     |------+
  +--+----------------+---------------------------------+<-- TRIM[1:0]
-   WLEN             SAE
+   WLEN             SAE  ISOE
  +--v----------------|------+
  |  gwarm_rowdec     |      |<-- AQ[3:0]
  +--+----------------|------+
@@ -42,7 +43,7 @@ isolated from both.
  +--+----------------|-----------------------------+
     | BL[15:0] BLB[15:0]
  +--v----------------|-----------------------------+
- |  gwarm_colctl     |                             |<-- PCH_N WDE SAE CLK
+ |  gwarm_colctl     |                             |<-- PCH_N WDE ISOE CLK
  +--+----------------|-----------------------------+
    PCL WEN WENB ISOG CKB
  +--v----------------|-----------------------------+
@@ -54,7 +55,10 @@ isolated from both.
 
 The column control (gwarm_colctl) is drawn once for the 16 columns. It
 buffers the precharge, forms the write enable and the isolation control,
-and drives the clock of the data-in latches.
+and drives the clock of the data-in latches. The isolation control ISOG is
+formed from ISOE, which the pulse generator takes from its SAE chain ahead
+of SAE's drivers, so the isolation closes before the sense latch's tail
+turns on.
 
 ## 2. Results
 
@@ -132,7 +136,7 @@ repository root.
 
 | Command          | What it does |
 |------------------|--------------|
-| `make typical`   | Builds everything, runs the pattern, unique-word, power, read, model and logic benches side by side at the typical corner (about 17 minutes on 8 cores), and prints their figures against the limits |
+| `make typical`   | Builds everything, runs the pattern, power, read, model and logic benches side by side at the typical corner (about 16 minutes on 8 cores, from single runs of each bench), and prints their figures against the limits |
 | `make check`     | Builds everything, runs the tcltest suites and the rule script, then `signoff run` on every configuration in signoff/, and prints the pending list |
 | `make rules`     | Measures LU.b and the wide-metal spacings on build/layout/gwarm_array.gds with layout/rules.py, and fails on any violation |
 | `make crossings` | Runs the shortest bench of each block once, without mismatch, at the crossings of the supply, temperature and passive corners, and writes build/crossings/summary.md |
@@ -156,10 +160,15 @@ netgen, and have been edited as schematics since, so the script is not
 kept.
 
 Two configurations are signed off. signoff/gwarm.toml (kind models) holds
-every row of the specification on the macro's benches. signoff/gwarm_array.toml
-(kind analog) holds the drawn array alone to zero DRC errors in the kit's
-KLayout deck, an LVS match against the array netlist, and its standby
-current (array_leakage).
+every row of the specification on the macro's benches, and the project's
+own rows on the isolation lead. signoff/gwarm_array.toml (kind analog)
+holds the drawn array alone to zero DRC errors in the kit's KLayout deck,
+an LVS match against the array netlist, and its share of the standby limit
+(array_leakage, 1.95 uA). The locked limits of the five periphery blocks,
+the wiring cell and the assembled macro are copied into signoff/ already.
+Their blocks are not drawn yet, so each stands in signoff/pending as a row
+of its own, and every bench simulates those blocks from their schematics
+with estimated wire loads between blocks.
 
 The project needs these tools, as installed on the design machines: the IHP
 SG13G2 kit under PDK_ROOT, ngspice 45 with the kit's OSDI models, Yosys,
@@ -177,37 +186,65 @@ The code-0 pulse is set from the MPV tool's shortest pulse on the extracted
 array, plus a guard for what the vector leaves out. The vector moves only
 the six thresholds of the critical cell, while a write under mismatch also
 varies the pulse generator, the row driver, the write driver and mobility.
-Before the pulse was cut, the 50-sample Monte Carlo of the write bench at
-sf, -40 C, 1.08 V gave a sigma of 18.4 ps on the extracted array, so its
-mean less four sigma lay 27 ps below the margin under the vector. The guard
-is 40 ps, which adds about 10% for the spread of a 50-sample sigma.
+With the 0.19 um delay and the worst pattern, the 50-sample Monte Carlo of
+the write bench at sf, -40 C, 1.08 V gave a mean of 121.6 ps and a sigma
+of 18.6 ps, so its mean less four sigma lay 20.6 ps below the margin under
+the vector. With 10% for the spread of a 50-sample sigma that asks for a
+guard of 28 ps, and the guard is held at no less than the 40 ps used
+before, so the rule gives a code-0 delay of 0.23 um (pulse 363.1 ps
+against a shortest pulse of 315.9 ps).
 
-The code-0 delay is two inverters of 0.19 um length, chosen in steps of
-0.01 um. The following table gives the figures at sf, -40 C, 1.08 V from
-`signoff sim` runs of the write_mpv and write benches on the final cells
-(2026-12-25, extracted array). The CI run of section 2 gave the same
-margins and Monte Carlo figures.
+The write is taken on the worst data pattern. BLB14 and BLB15 run side by
+side in the mirrored column pair of the drawn array and couple 5.7 fF, so
+a driven BLB14 pulls the floating BLB15 of the critical cell down. The
+following table gives the nominal margins of the four patterns at sf,
+-40 C, 1.08 V with the 0.19 um delay (`signoff sim` runs of the write
+bench, 2026-12-25, extracted array). The critical cell's value is written
+into column 15, and the other value into columns 0 to 14.
+
+| Critical cell writes | Other columns write | Margin   |
+|----------------------|---------------------|----------|
+| 0                    | 0                   | 134.9 ps |
+| 0                    | 1                   | 122.2 ps |
+| 1                    | 0                   | 130.9 ps |
+| 1                    | 1                   | 139.3 ps |
+
+The write bench's default pattern is 0 against 1, and the MPV tool runs all
+four at nominal before it builds the vector on the least. The cell of
+column 14 in the same row, whose BL lies next to BL13 and whose BLB next to
+BLB15, gave 119.4 ps nominal and 142.5 ps under the 4-sigma vector at the
+final delay, 2.8 ps and 4.8 ps below xcell_15_15 (the write bench and the
+MPV tool on edited copies, outside sign-off). The signed-off critical cell
+stays xcell_15_15, the cell farthest from the row decoder and the column
+circuits, and its figure is that much above the least of the row.
+
+The code-0 delay is two inverters of 0.30 um length, longer than the rule
+asks. At the crossing of ff, 1.32 V and -40 C with wcs wires, the worst
+pattern left 48.0 ps without mismatch and 16.6 ps under the 4-sigma vector
+with the 0.23 um delay, and 87.3 ps and 36.4 ps with 0.30 um (GWARM design
+failures, note 28). The following table gives the figures at sf, -40 C,
+1.08 V from `signoff sim` runs of the write_mpv and write benches on the
+final cells (2026-12-25, extracted array).
 
 | Figure                                   | Value    |
 |------------------------------------------|----------|
-| Shortest pulse for 50 ps at 4 sigma      | 293.5 ps |
-| Code-0 pulse                             | 336.2 ps |
-| Guard                                    | 42.7 ps  |
-| Margin, nominal                          | 139.3 ps |
-| Margin under the 4-sigma vector          | 92.7 ps  |
-| Margin under the 4.5-sigma vector        | 84.6 ps  |
-| Monte Carlo mean, 50 samples             | 136.9 ps |
-| Monte Carlo sigma, 50 samples            | 16.6 ps  |
-| Monte Carlo mean less four sigma         | 70.7 ps  |
+| Shortest pulse for 50 ps at 4 sigma      | 312.7 ps |
+| Code-0 pulse                             | 410.0 ps |
+| Guard                                    | 97.3 ps  |
+| Margin, nominal                          | 199.3 ps |
+| Margin under the 4-sigma vector          | 147.3 ps |
+| Margin under the 4.5-sigma vector        | 137.6 ps |
+| Monte Carlo mean, 50 samples             | 198.8 ps |
+| Monte Carlo sigma, 50 samples            | 17.9 ps  |
+| Monte Carlo mean less four sigma         | 127.4 ps |
 
-The pulse was 465 ps before (MPV tool, schematic array). The shorter pulse,
-the NAND row gate and a shorter address set-up delay took the access time
-at ss, 1.08 V from 3.25 ns to under 2.7 ns, so the 3.0 ns stretch row is
-met. The address set-up delay is two minimum inverters, because at ss,
-1.08 V, 125 C the predecode lines settle 0.52 ns and the far precharge gate
-0.67 ns after CLK, while WLEN rises 1.30 ns after CLK (read bench with the
-address changing, run by hand). Codes 1 to 3 add one, two and three
-0.4 um delay stages to the pulse.
+The longer pulse costs about 0.12 ns of access at ss, 1.08 V, 125 C
+against the 0.19 um delay, and the 3.0 ns stretch row is still met
+(section 2). The address set-up delay is two minimum inverters, because at
+ss, 1.08 V, 125 C the predecode lines settle 0.52 ns and the far precharge
+gate 0.67 ns after CLK, while WLEN rises 1.30 ns after CLK (read bench with
+the address changing, run by hand before the isolation change). Codes 1 to
+3 add one, two and three 0.4 um delay stages to the pulse.
 
 ## 6. Standby leakage by block
 
