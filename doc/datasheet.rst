@@ -55,7 +55,7 @@ The blocks and the signals between them are shown below.
     +--v------v-------------------------------------------+      |
     |  gwarm_pulsegen                                     |------+
     +--+----------------+---------------------------------+<-- TRIM[1:0]
-      WLEN             SAE
+      WLEN             SAE  ISOE
     +--v----------------|------+
     |  gwarm_rowdec     |      |<-- AQ[3:0]
     +--+----------------|------+
@@ -65,7 +65,7 @@ The blocks and the signals between them are shown below.
     +--+----------------|-----------------------------+
        | BL[15:0] BLB[15:0]
     +--v----------------|-----------------------------+
-    |  gwarm_colctl     |                             |<-- PCH_N WDE SAE CLK
+    |  gwarm_colctl     |                             |<-- PCH_N WDE ISOE CLK
     +--+----------------|-----------------------------+
       PCL WEN WENB ISOG CKB
     +--v----------------|-----------------------------+
@@ -95,11 +95,11 @@ The blocks are given in the following table.
        and WLEN, and a word-line driver for each row.
    * - gwarm_pulsegen
      - Address set-up delay, word-line pulse delay with two trim steps,
-       SAE on reads only, and DONE.
+       SAE on reads only, ISOE ahead of SAE for the isolation, and DONE.
    * - gwarm_colctl
      - Column control, drawn once for the 16 columns. It buffers the
-       precharge, forms the write enable and the isolation control, and
-       drives the clock of the data-in latches.
+       precharge, forms the write enable and the isolation control ISOG
+       from ISOE and WDE, and drives the clock of the data-in latches.
    * - gwarm_colio
      - Precharge and equaliser, a long-channel data-in latch transparent
        while CLK is low, and the NMOS write driver on a footer.

@@ -365,6 +365,17 @@ du_i = -k G_i s_i^2 / s_M and simulates the write at k = 4 and k = 4.5.
 It prints wm_mpv4_ps, wm_mpv45_ps, the nominal margin, the word-line pulse
 and the shortest pulse that would still give 50 ps at k = 4.
 
+The write deck holds its data pattern in two lines, `.param data_cell`
+(the value written into the critical cell) and `.param data_rest` (the
+value written into the other fifteen columns). Before anything else the
+tool runs the nominal write for the four patterns, each with those two
+lines rewritten, keeps the one with the least margin, and prints it as
+pattern_data_cell and pattern_data_rest. The perturbed and vector runs use
+that pattern. A pattern line that is missing, repeated or not a plain 0 or
+1 stops the tool, and so does a run whose log reports another pattern than
+its deck was given, because a `.param` of the sign-off header would
+override the deck's own line.
+
 A write that does not flip at k = 4 or 4.5 is printed as a negative margin
 (the word-line fall less the end of the run). The tool stops with an error
 for an ngspice error, a missing or garbled input, or a write that does not
