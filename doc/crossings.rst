@@ -60,12 +60,14 @@ whole macro with the sequencer the read bench.
 ==========
 
 The following table gives every run of `make crossings` on 2026-12-25, on
-the final cells, with the array extracted from its drawn layout and the
-other blocks from their schematics. Each figure is one nominal run, so it
-shows that the block works there. The rows of the specification for the
-SNM, the offset and the write margin are statistics over mismatch, and the
-limit quoted beside each figure is that row's, applied here to the nominal
-value.
+the cells with the isolation enable, the 0.30 um code-0 delay and the
+write bench on its worst data pattern (0 written into xcell_15_15 against
+1 in the other columns), with the array extracted from its drawn layout
+and the other blocks from their schematics. Each figure is one nominal
+run, so it shows that the block works there. The rows of the specification
+for the SNM, the offset and the write margin are statistics over mismatch,
+and the limit quoted beside each figure is that row's, applied here to the
+nominal value.
 
 .. list-table::
    :header-rows: 1
@@ -81,15 +83,15 @@ value.
      - rsnm_mv >= 100
    * - ss_cold
      - sense
-     - offset_mv = 0.15625
+     - offset_mv = -0.12623
      - offset_mv <= 80, offset_mv >= -80
    * - ss_cold
      - write
-     - flipped = 1, wm_ps = 193.74, wl_pulse_ps = 427.31
+     - flipped = 1, wm_ps = 261.04, wl_pulse_ps = 508.31
      - flipped >= 1, wm_ps >= 50
    * - ss_cold
      - read
-     - t_access_ns = 2.6122, dv_bl_mv = 508.61
+     - t_access_ns = 2.8098, dv_bl_mv = 768.1
      - dv_bl_mv >= 80, t_access_ns <= 4.0
    * - ff_hot_low
      - snm
@@ -97,15 +99,15 @@ value.
      - rsnm_mv >= 100
    * - ff_hot_low
      - sense
-     - offset_mv = 0.15625
+     - offset_mv = -0.48919
      - offset_mv <= 80, offset_mv >= -80
    * - ff_hot_low
      - write
-     - flipped = 1, wm_ps = 100.6, wl_pulse_ps = 267.21
+     - flipped = 1, wm_ps = 123.98, wl_pulse_ps = 364.44
      - flipped >= 1, wm_ps >= 50
    * - ff_hot_low
      - read
-     - t_access_ns = 1.7277, dv_bl_mv = 493.2
+     - t_access_ns = 1.9351, dv_bl_mv = 818.2
      - dv_bl_mv >= 80, t_access_ns <= 4.0
    * - ff_wcs
      - snm
@@ -113,15 +115,15 @@ value.
      - rsnm_mv >= 100
    * - ff_wcs
      - sense
-     - offset_mv = -0.15625
+     - offset_mv = -1.0204
      - offset_mv <= 80, offset_mv >= -80
    * - ff_wcs
      - write
-     - flipped = 1, wm_ps = 72.833, wl_pulse_ps = 180.3
+     - flipped = 1, wm_ps = 86.611, wl_pulse_ps = 232.99
      - flipped >= 1, wm_ps >= 50
    * - ff_wcs
      - read
-     - t_access_ns = 1.1223, dv_bl_mv = 630.56
+     - t_access_ns = 1.2434, dv_bl_mv = 1021.8
      - dv_bl_mv >= 80, t_access_ns <= 4.0
    * - ss_bcs
      - snm
@@ -129,23 +131,26 @@ value.
      - rsnm_mv >= 100
    * - ss_bcs
      - sense
-     - offset_mv = 0.15625
+     - offset_mv = -0.12816
      - offset_mv <= 80, offset_mv >= -80
    * - ss_bcs
      - write
-     - flipped = 1, wm_ps = 199.46, wl_pulse_ps = 431.34
+     - flipped = 1, wm_ps = 266.73, wl_pulse_ps = 512.05
      - flipped >= 1, wm_ps >= 50
    * - ss_bcs
      - read
-     - t_access_ns = 2.5949, dv_bl_mv = 545.42
+     - t_access_ns = 2.7591, dv_bl_mv = 813.86
      - dv_bl_mv >= 80, t_access_ns <= 4.0
 
-No block stopped working and no figure missed its row's limit. The write
-margin is least at ff_wcs, where the fast pulse generator gives a pulse of
-180.3 ps. The MPV tool was run there and at the locked ff corner to see
-what mismatch leaves. Under the 4-sigma vector the margin was 60.3 ps at
-ff_wcs (shortest pulse 170.1 ps) and 65.1 ps at ff, 1.32 V, -40 C
-(shortest pulse 168.0 ps), both above 50 ps (write_mpv bench, `signoff
-sim` runs on 2026-12-25, extracted array). The specification sets that row
-at sf, -40 C, 1.08 V only.
-
+No block stopped working and no nominal figure missed its row's limit. The
+write margin is least at ff_wcs, where the fast pulse generator gives a
+pulse of 233.0 ps while the wcs wires slow the write, and the worst pattern
+costs more there than at sf (GWARM design failures, notes 27 and 28). The
+MPV tool was run there to see what mismatch leaves. Under the 4-sigma
+vector the margin was 35.5 ps at ff_wcs (shortest pulse 247.5 ps), below
+the 50 ps that the specification asks at sf, -40 C, 1.08 V (write_mpv
+bench of the crossing configuration, `signoff sim` run on 2026-12-25,
+extracted array). The specification sets that row at sf only, so the miss
+stands in the pending list as a row of the project's own. Before the worst
+pattern was taken, the same case gave 72.8 ps without mismatch and 60.3 ps
+under the vector with the 0.19 um delay.

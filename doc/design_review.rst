@@ -341,10 +341,10 @@ the row names the CI run of the README's section 2.
      - The least write margin lies at the ff, 1.32 V, -40 C crossing with
        wcs wires.
      - minor
-     - The write crossings were run again on the worst pattern. At ff_wcs
-       the 0.30 um delay gives 87.3 ps without mismatch and 36.4 ps under
-       the 4-sigma vector, which misses 50 ps and stands in the pending
-       list with its attempts (GWARM design failures, note 28).
+     - The crossings were run again on the worst pattern. At ff_wcs the
+       0.30 um delay gives 86.6 ps without mismatch and 35.5 ps under the
+       4-sigma vector, which misses 50 ps and stands in the pending list
+       with its attempts (GWARM design failures, note 28).
      - The crossings document, and the pending row write_crossing_ff_wcs.
    * - E7
      - LU.b is measured on the array alone, while column 15 of the column

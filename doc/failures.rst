@@ -413,8 +413,10 @@ steps: 0.26 um gave 66.0 ps and 0.28 um 75.8 ps without mismatch, and
 about 0.07 ns of access at ss. Each 0.07 um buys only about 20 ps under
 the vector there, so the pulse alone is a poor fix. The likely cause is
 the coupled-down floating BLB15 that the fast pass gate of the written
-cell follows, which no run has separated. The 0.30 um delay was kept, and
-the ff_wcs case under the vector stands in the pending list. Shielding the
+cell follows, which no run has separated. The 0.30 um delay was kept. With
+the isolation enable of note 25 as well, the case gives 86.6 ps without
+mismatch and 35.5 ps under the vector (write_mpv bench of the crossing
+configuration), and it stands in the pending list. Shielding the
 facing BLB14 and BLB15 lines in the array is the fix left to the drawn
 periphery.
 

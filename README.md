@@ -312,10 +312,12 @@ Each block's shortest bench was run once, without mismatch, at the
 crossings of the ranges: slow and cold, fast and hot at low supply, and the
 wires and capacitors at their worst against fast transistors and at their
 best against slow ones (`make crossings`, 2026-12-25, final cells, array
-extracted). All 16 runs worked and no figure missed its row's limit. The
-least write margin was 72.8 ps nominal at ff, 1.32 V, -40 C with wcs wires,
-and 60.3 ps there under the 4-sigma MPV vector. The cases and every figure
-are in GWARM corner crossings, section 2.
+extracted, write bench on its worst pattern). All 16 runs worked and no
+nominal figure missed its row's limit. The least write margin was 86.6 ps
+nominal at ff, 1.32 V, -40 C with wcs wires, and 35.5 ps there under the
+4-sigma MPV vector, which is below 50 ps and stands in signoff/pending
+(GWARM design failures, note 28). The cases and every figure are in GWARM
+corner crossings, section 2.
 
 ## 9. Run time
 
