@@ -18,7 +18,7 @@ GWARM read bench, critical word read as 1 and as 0
 .csparam vref   = {vdd}
 .csparam period = {tcyc}
 .csparam first  = {tfirst}
-.csparam tstop  = {tfirst + 6*tcyc}
+.csparam tstop  = {tfirst + 4*tcyc}
 
 * ------------------------------------------------------------------ supplies
 vdd  VDD   0 {vdd}
@@ -26,9 +26,10 @@ vss  VSS   0 0
 vio  VDDIO 0 {vdd}
 
 * ------------------------------------------------------------------ sequence
-* Word 15 throughout. Cycle 0 writes 0, cycle 1 reads it, cycle 2 writes 1,
-* cycle 3 reads 1, cycle 4 writes 0 and cycle 5 reads 0, so Q moves at both
-* measured reads and must hold through the writes before them.
+* Word 15 throughout, which the initial state holds at 0 and reset leaves
+* Q at 0. Cycle 0 writes 1, cycle 1 reads it, cycle 2 writes 0 and cycle 3
+* reads it, so Q moves at both measured reads and must hold through the
+* writes before them.
 vclk  clk_s 0 pulse(0 {vdd} {tfirst} {edge} {edge} {tcyc/2-edge} {tcyc})
 vrst  rst_s 0 pwl(0 0 {tfirst-1n} 0 {tfirst-1n+edge} {vdd})
 vce   ce_s  0 {vdd}
@@ -38,8 +39,7 @@ va1   a1_s  0 {vdd}
 va2   a2_s  0 {vdd}
 va3   a3_s  0 {vdd}
 vtrim trim_s 0 0
-vdat  dat_s 0 pwl(0 0 {tfirst+2*tcyc-tsetup} 0 {tfirst+2*tcyc-tsetup+edge} {vdd}
-+                     {tfirst+4*tcyc-tsetup} {vdd} {tfirst+4*tcyc-tsetup+edge} 0)
+vdat  dat_s 0 pwl(0 {vdd} {tfirst+2*tcyc-tsetup} {vdd} {tfirst+2*tcyc-tsetup+edge} 0)
 
 * pin drivers on their own supply
 xbclk CLK   clk_s  VDDIO VSS sg13g2_buf_8
@@ -123,13 +123,13 @@ let ok = 1
 
 * A failed check withholds t_access_ns and leaves the run standing, so that
 * the bit-line differential of a read that went wrong is still printed.
-* Q must hold 0 through the write of cycle 2 and 1 through the write of cycle 4
+* Q must hold 0 through the write of cycle 0 and 1 through the write of cycle 2
+let t0 = first
 let t2 = first + 2*period
-let t4 = first + 4*period
+let t0e = t0 + period
 let t2e = t2 + period
-let t4e = t4 + period
-meas tran qlo_max max v(Q15) from=$&t2 to=$&t2e
-meas tran qhi_min min v(Q15) from=$&t4 to=$&t4e
+meas tran qlo_max max v(Q15) from=$&t0 to=$&t0e
+meas tran qhi_min min v(Q15) from=$&t2 to=$&t2e
 if qlo_max gt 0.2*vref
   echo "read check failed: Q followed the write of 1"
   let ok = 0
@@ -140,17 +140,17 @@ if qhi_min lt 0.8*vref
 end
 
 * every bit of the word read back
+let t1s = first + 2*period - 2e-9
 let t3s = first + 4*period - 2e-9
-let t5s = first + 6*period - 2e-9
 foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let qv = vhalf
-  meas tran qv find v(Q$col) at=$&t3s
+  meas tran qv find v(Q$col) at=$&t1s
   if qv lt 0.8*vref
     echo "read check failed: bit $col read 1 wrong"
     let ok = 0
   end
   let qv = vhalf
-  meas tran qv find v(Q$col) at=$&t5s
+  meas tran qv find v(Q$col) at=$&t3s
   if qv gt 0.2*vref
     echo "read check failed: bit $col read 0 wrong"
     let ok = 0
@@ -158,53 +158,59 @@ foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 
 * access times from the CLK pin to Q15
+let tck1 = first + 1*period
 let tck3 = first + 3*period
-let tck5 = first + 5*period
 let tq1 = -1
 let tq0 = -1
-meas tran tq1 when v(Q15)=vhalf rise=1 from=$&tck3
-meas tran tq0 when v(Q15)=vhalf fall=1 from=$&tck5
+meas tran tq1 when v(Q15)=vhalf rise=1 from=$&tck1
+meas tran tq0 when v(Q15)=vhalf fall=1 from=$&tck3
+let tck1e = tck1 - 1e-9
 let tck3e = tck3 - 1e-9
-let tck5e = tck5 - 1e-9
-meas tran tc3 when v(CLK)=vhalf rise=1 from=$&tck3e
-meas tran tc5 when v(CLK)=vhalf rise=1 from=$&tck5e
+let tc1 = -1
+let tc0 = -1
+meas tran tc1 when v(CLK)=vhalf rise=1 from=$&tck1e
+meas tran tc0 when v(CLK)=vhalf rise=1 from=$&tck3e
 if tq1 lt 0
   let ok = 0
 end
 if tq0 lt 0
   let ok = 0
 end
+if (tc1 lt 0) or (tc0 lt 0)
+  echo "read check failed: a CLK edge of a measured read is missing"
+  let ok = 0
+end
 
 * bit-line differential as SAE crosses half supply
-let ts3 = -1
-let ts5 = -1
-meas tran ts3 when v(SAE)=vhalf rise=1 from=$&tck3
-meas tran ts5 when v(SAE)=vhalf rise=1 from=$&tck5
+let ts1 = -1
+let ts0 = -1
+meas tran ts1 when v(SAE)=vhalf rise=1 from=$&tck1
+meas tran ts0 when v(SAE)=vhalf rise=1 from=$&tck3
 let dbl = v(BL15) - v(BLB15)
 let dv1 = -1
 let dvr0 = 1
-meas tran dv1 find dbl at=$&ts3
-meas tran dvr0 find dbl at=$&ts5
+meas tran dv1 find dbl at=$&ts1
+meas tran dvr0 find dbl at=$&ts0
 let dv0 = -dvr0
 let dvmin = dv1*1e3
 if dv0 lt dv1
   let dvmin = dv0*1e3
 end
-if ts3 gt 0
-  if ts5 gt 0
+if ts1 gt 0
+  if ts0 gt 0
     echo "dv_bl_mv = $&dvmin"
   end
 end
 
 * isolation lead, ISOG ahead of SAE at half supply, within each read cycle
-let tck4 = first + 4*period
-let ti3 = -1
-let ti5 = -1
-meas tran ti3 when v(ISOG)=vhalf rise=1 from=$&tck3 to=$&tck4
-meas tran ti5 when v(ISOG)=vhalf rise=1 from=$&tck5 to=$&tstop
-if (ts3 gt 0) and (ts5 gt 0) and (ti3 gt 0) and (ti5 gt 0)
-  let lead1 = (ts3 - ti3)*1e12
-  let lead0 = (ts5 - ti5)*1e12
+let tck2 = first + 2*period
+let ti1 = -1
+let ti0 = -1
+meas tran ti1 when v(ISOG)=vhalf rise=1 from=$&tck1 to=$&tck2
+meas tran ti0 when v(ISOG)=vhalf rise=1 from=$&tck3 to=$&tstop
+if (ts1 gt 0) and (ts0 gt 0) and (ti1 gt 0) and (ti0 gt 0)
+  let lead1 = (ts1 - ti1)*1e12
+  let lead0 = (ts0 - ti0)*1e12
   let lead = lead1
   if lead0 lt lead1
     let lead = lead0
@@ -215,8 +221,8 @@ else
 end
 
 if ok eq 1
-  let ta1 = (tq1 - tc3)*1e9
-  let ta0 = (tq0 - tc5)*1e9
+  let ta1 = (tq1 - tc1)*1e9
+  let ta0 = (tq0 - tc0)*1e9
   let ta = ta1
   if ta0 gt ta1
     let ta = ta0

@@ -10,8 +10,8 @@ GWARM write bench, critical cell written against the other columns
 .include build/xschem/gwarm_sense.spice
 .include macro/gwarm_array.spice
 
-.param tclk  = 1.5n
-.param tend  = 6.0n
+.param tclk  = 0.9n
+.param tend  = 5.4n
 .param edge  = 50p
 .csparam vref = {vdd}
 .csparam tstop = {tend}
@@ -30,7 +30,7 @@ vio  VDDIO 0 {vdd}
 * ------------------------------------------------------------------ stimulus
 * Control lines that the sequencer drives in the macro come here from
 * standard-cell buffers on their own supply.
-vrst  rst_in  0 pwl(0 0 1n 0 {1n+edge} {vdd})
+vrst  rst_in  0 pwl(0 0 0.4n 0 {0.4n+edge} {vdd})
 vclk  clk_in  0 pwl(0 0 tclk 0 {tclk+edge} {vdd})
 vst   st_in   0 pwl(0 0 {tclk+100p} 0 {tclk+100p+edge} {vdd})
 vhi   hi_in   0 {vdd}

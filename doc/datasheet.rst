@@ -182,7 +182,7 @@ The steps of a cycle and their budgets are given in the following table.
 Each budget is the design target at the slow corner, 1.08 V and 125 C. The
 measured column gives the time after CLK at which each step ended at that
 corner. The WL15 and bit-line times are read from the read bench's
-waveform, SAE from its measures ts5 and tc5 and Q from t_access_fall_ns,
+waveform, SAE from its measures ts0 and tc0 and Q from t_access_fall_ns,
 all for the read of 0 in the sign-off run.
 
 .. list-table::
@@ -543,15 +543,18 @@ line to the far cell is not simulated in any figure above.
 The word-line pulse is trimmed by TRIM[1:0]. TRIM0 adds one delay stage
 and TRIM1 two, so each code adds one stage of 0.4 um length to the code-0
 pulse. Code 0 is the signed-off setting. At sf, 1.08 V and -40 C the MPV
-tool gives 293.5 ps as the shortest pulse that keeps 50 ps of margin under
-the 4-sigma vector, and the code-0 pulse of 336.2 ps under that vector
-leaves a guard of 42.7 ps for what the vector leaves out (sign-off run,
-extracted array). The pulse and the nominal write margin of each code are
-given in the following table. They are from the write bench at sf, 1.08 V,
--40 C without mismatch: code 0 from a `signoff sim` run of commit 7a245d5
-(the circuits of the sign-off run), codes 1 to 3 from ngspice runs by hand of copies of
-its deck with the TRIM pins tied high, on 2026-12-25, array extracted,
-other blocks schematic.
+tool gives 312.7 ps as the shortest pulse that keeps 50 ps of margin under
+the 4-sigma vector on the worst data pattern, and the code-0 pulse of
+410.0 ps under that vector leaves a guard of 97.3 ps, more than the rule
+of the README's section 5 asks, because the ff, 1.32 V, -40 C crossing
+with wcs wires needs the longer pulse (`signoff sim` run of the write_mpv
+bench, extracted array). The pulse and the nominal write margin of each
+code are given in the following table. They are from the write bench at
+sf, 1.08 V, -40 C without mismatch, on the worst data pattern (0 written
+into the critical cell against 1 in the other columns): code 0 from a
+`signoff sim` run on the final cells, codes 1 to 3 from ngspice runs by
+hand of copies of its deck with the TRIM pins tied high, on 2026-12-25,
+array extracted, other blocks schematic.
 
 .. list-table::
    :header-rows: 1
@@ -565,23 +568,23 @@ other blocks schematic.
    * - 0
      - 0
      - 0
-     - 336.1
-     - 139.3
+     - 410.2
+     - 199.7
    * - 1
      - 0
      - 1
-     - 553.1
-     - 356.7
+     - 620.1
+     - 409.5
    * - 2
      - 1
      - 0
-     - 775.1
-     - 578.7
+     - 848.2
+     - 637.5
    * - 3
      - 1
      - 1
-     - 991.3
-     - 794.8
+     - 1058.2
+     - 847.5
 
 Codes 1 to 3 were not run through the read or pattern benches, so their
 access time is not given.

@@ -168,12 +168,12 @@ def load_read(build):
         "vdd": supply(run),
         "waves": table(run / "read_waves.dat", len(WAVE_COLUMNS), 100, WAVE_COLUMNS),
     }
-    for name in ("tc3", "tc5", "ts3", "ts5", "dv1", "dvr0",
+    for name in ("tc1", "tc0", "ts1", "ts0", "dv1", "dvr0",
                  "t_access_rise_ns", "t_access_fall_ns", "t_access_ns", "dv_bl_mv"):
         data[name] = figure(log, name, text)
 
     end = data["waves"][-1][0]
-    if end < data["tc5"] + READ_WINDOW_NS[1] * 1e-9:
+    if end < data["tc0"] + READ_WINDOW_NS[1] * 1e-9:
         raise InputError(f"{run / 'read_waves.dat'}: ends at {end * 1e9:.2f} ns, before the read of 0 does")
     return data
 
@@ -184,8 +184,8 @@ def draw_read(data, run, png):
     waves = data["waves"]
     time = [row[0] for row in waves]
     fig, axes = plt.subplots(3, 2, figsize=(WIDTH_IN, 4.6), sharex=True, sharey="row")
-    reads = (("read of 1", data["tc3"], data["ts3"], data["dv1"], data["t_access_rise_ns"]),
-             ("read of 0", data["tc5"], data["ts5"], data["dvr0"], data["t_access_fall_ns"]))
+    reads = (("read of 1", data["tc1"], data["ts1"], data["dv1"], data["t_access_rise_ns"]),
+             ("read of 0", data["tc0"], data["ts0"], data["dvr0"], data["t_access_fall_ns"]))
 
     for column, (label, clock, sense, differential, access) in enumerate(reads):
         shown = [index for index, value in enumerate(time)

@@ -251,21 +251,27 @@ the address changing, run by hand before the isolation change). Codes 1 to
 The following table gives each block's standby current at ff, 1.32 V and
 125 C, from the leakage_blocks bench (`make leakage-blocks`), run by hand on
 2026-12-25 with the final cells, the array extracted and the other blocks
-from their schematics. Each block has a supply of its own, and the array's
+from their schematics, beside the block's share of the 4.0 uA limit that
+the locked limits give. Each block has a supply of its own, and the array's
 figure includes the pass-gate leakage that the precharge supplies in the
 macro. The current is averaged from 150 to 200 ns, once the nodes inside
 stacks of off devices have settled.
 
-| Block                  | Current (uA) |
-|------------------------|--------------|
-| gwarm_array            | 1.85         |
-| gwarm_rowdec           | 0.24         |
-| gwarm_pulsegen         | 0.26         |
-| gwarm_colctl           | 0.08         |
-| 16 x gwarm_colio       | 0.16         |
-| 16 x gwarm_sense       | 0.24         |
-| gwarm_ctrl (kit cells) | 0.64         |
-| Sum                    | 3.48         |
+| Block                  | Current (uA) | Locked share (uA) |
+|------------------------|--------------|-------------------|
+| gwarm_array            | 1.85         | 1.95              |
+| gwarm_rowdec           | 0.24         | 0.30              |
+| gwarm_pulsegen         | 0.28         | 0.30              |
+| gwarm_colctl           | 0.08         | 0.10              |
+| 16 x gwarm_colio       | 0.16         | 0.20              |
+| 16 x gwarm_sense       | 0.24         | 0.296             |
+| gwarm_ctrl (kit cells) | 0.64         | 0.85              |
+| Sum                    | 3.50         | 4.0               |
+
+Only the array's share is judged now (array_leakage in its own
+configuration). The others are judged when their blocks are drawn. The
+isolation enable added 0.02 uA to the pulse generator and 0.004 uA to the
+column control.
 
 The leakage bench gave 3.54 uA for the whole macro in the same run
 conditions. The blocks are held in slightly different states when apart.
@@ -459,8 +465,11 @@ logic bench runs on it.
 
 ### 11.2 Benches
 
-The access testbench (benches/model/gwarm_access_tb.sv) repeats the
-sequence of the transistor read bench on word 15 at trim code 0. It prints
+The access testbench (benches/model/gwarm_access_tb.sv) runs six cycles on
+word 15 at trim code 0: a write and a read of 0, then the four cycles of
+the transistor read bench (a write and a read of 1, a write and a read of
+0), whose transistor deck leaves the first two to its reset and initial
+state to save run time. It prints
 access_rise_ns, access_fall_ns, access_ns (the worse), dv_bl_mv (the
 smaller differential of the two measured reads) and write_margin_ps (the
 least of the three writes), and exits non-zero if a bit reads wrong or
