@@ -435,9 +435,21 @@ took 9.7 transients against 24. The whole-macro decks changed their inputs
 4 ns before each edge, an event of its own that cost about 18 timepoints a
 cycle, and now change them at the falling edge of CLK, which saved 7% to
 10% of a run. The different-word bench was folded into the pattern bench
-(note 30). KLU took more Newton iterations than the default solver on the
-pattern deck here (8,967 against 5,430 on eight cycles at tt) and was
-slower, so no solver option changed.
+(note 30). A CI run of these changes on six cores still used 181
+core-minutes of processor time, so two more cuts followed. The read bench
+dropped its first write and read of 0, which reset and the array's
+initial state already give, and runs four cycles in place of six (the
+access time at ss, 125 C stayed 2.943 ns and the differential moved from
+820.88 to 820.92 mV). It runs nine times in CI, in the read rows, the
+model bench and two faults. The write bench starts its write 0.6 ns
+earlier and ends 0.6 ns earlier, so its run past the word-line fall keeps
+its length (the nominal margin at sf moved from 199.70 to 199.89 ps).
+KLU took more Newton iterations than the default solver on the pattern
+deck here (8,967 against 5,430 on eight cycles at tt) and was slower.
+Sources written as smooth functions of time, which set no breakpoints,
+cut the timepoints of four pattern cycles from 622 to 227 but raised the
+Newton iterations from 2,835 to 6,302 (ngspice on a copy of the deck), so
+neither was taken.
 
 30. Address aliasing in the pattern bench
 =========================================
