@@ -163,27 +163,32 @@ Standby is CLK and CE held low.
 ===============
 
 A read cycle at ss, 1.08 V and 125 C is drawn below, one character to
-0.1 ns. The edges are placed at half supply as the read bench gave them
-for the read of 0 of word 15 (waveform that the read bench wrote in the
-sign-off run). Q changes at the X. A write cycle has the same
-word-line pulse, with WDE high instead of SAE.
+0.1 ns. The edges are placed at half supply as the read bench gives them
+for the read of 0 of word 15, from its deck rerun by hand with ISOE, ISOG,
+WLEN, START, PCH_N and DONE saved as well (2026-12-25, final cells, array
+extracted, other blocks schematic). BL is the bit line of the stored 0. Q
+changes at the X. A write cycle has the same word-line pulse, with WDE
+high instead of SAE and ISOG high from WDE.
 
 ::
 
     time (ns)     0         1         2         3         4         5
                   |         |         |         |         |         |
     CLK         __/-------------------------------------------------\___
-    WL15        _________________/----\_________________________________
-    SAE, read   ____________________/----------------------\____________
-    BL or BLB   -----------------\______________/-----------------------
-    Q, read     =============================X==========================
+    WL15        _________________/-----\________________________________
+    ISOG, read  ______________________/------------------------------\__
+    SAE, read   _______________________/----------------------\_________
+    BL, read 0  --------------------\_____________/---------------------
+    Q, read     ===============================X======================
 
-The steps of a cycle and their budgets are given in the following table.
-Each budget is the design target at the slow corner, 1.08 V and 125 C. The
-measured column gives the time after CLK at which each step ended at that
-corner. The WL15 and bit-line times are read from the read bench's
-waveform, SAE from its measures ts0 and tc0 and Q from t_access_fall_ns,
-all for the read of 0 in the sign-off run.
+ISOE rises 1.78 ns after CLK, ISOG 1.97 ns, and SAE 2.09 ns, so the
+isolation closes 0.12 ns before the latch's tail turns on and 0.12 ns
+before the far word line has fallen. The latch therefore holds the
+differential of that moment, somewhat less than the one that the
+bitline_differential row takes at SAE on the array side. The steps of a
+cycle and their budgets are given in the following table. Each budget is
+the design target at the slow corner, 1.08 V and 125 C. The measured
+column gives the time after CLK at which each step ended in that run.
 
 .. list-table::
    :header-rows: 1
@@ -198,36 +203,36 @@ all for the read of 0 in the sign-off run.
        and WE, raises START, releases precharge and, on a write, raises
        WDE.
      - 0.75 ns
-     - not separated
+     - 0.60 ns (START)
    * - 2
      - The write driver pulls one bit line low. WLEN rises once the
        predecoded address and the far precharge gate have settled.
      - 0.35 ns
-     - not separated
+     - 1.26 ns (WLEN)
    * - 3
      - WL15 rises.
      - 0.40 ns
-     - 1.48 ns
+     - 1.49 ns
    * - 4
      - The bit lines develop a differential, or the cell writes. WLEN
-       falls after the pulse delay.
+       falls after the pulse delay, and ISOG closes the isolation.
      - 0.80 to 1.20 ns
-     - 1.84 ns (SAE)
+     - 2.09 ns (SAE)
    * - 5
      - On a read, SAE rises with the fall of WLEN, the latch resolves and
        the output latch drives Q.
      - 0.50 ns
-     - 2.68 ns (Q)
+     - 2.94 ns (Q)
    * - 6
      - DONE clears START, and precharge restores the bit lines before the
        next edge.
      - 3 ns available
-     - 3.04 ns (bit line at half supply)
+     - 3.20 ns (bit line at half supply)
 
-Step 4 takes 0.36 ns against its budget of 0.80 to 1.20 ns, because the
-word-line pulse was cut to what the write needs (section 6). Step 5 takes
-0.84 ns against its budget of 0.50 ns, which the shorter step 4 absorbs, so
-Q follows CLK by 2.68 ns against the 3.2 ns that the budgets add up to.
+Steps 1 and 2 together take 1.26 ns against their 1.10 ns. Step 4 takes 0.60 ns against its budget of 0.80
+to 1.20 ns, because the word-line pulse was cut to what the write needs
+(section 6). Step 5 takes 0.85 ns against its budget of 0.50 ns, so Q
+follows CLK by 2.94 ns against the 3.2 ns that the budgets add up to.
 
 4. Operating conditions
 =======================
