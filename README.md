@@ -62,53 +62,61 @@ turns on.
 
 ## 2. Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone of
-commit 44cff98 (2026-12-25, 36.3 minutes on 8 cores). Its sign-off of
-signoff/gwarm.toml and of signoff/gwarm_array.toml both ended SIGNOFF PASS.
-The array is simulated as extracted from its drawn layout (capacitance
-only) in every bench of the macro, and every other block from its
-schematic. signoff labels such a figure "on the schematic", because not
-every cell is extracted. The read SNM is from the bitcell's schematic, as
-the specification asks. The model, logic and flow rows are figures of the
-real-number model, of Icarus and of the OpenROAD flow. All margins and the
-sense differential are at trim code 0.
+The figures below come from one run of `taskset -c 0,1 bash .ci/run` on a
+clean clone of commit 54d53bf (2026-12-25), which took 84.7 minutes on two
+cores and exited 0. Its sign-off of signoff/gwarm.toml and of
+signoff/gwarm_array.toml both ended SIGNOFF PASS. The array is simulated as
+extracted from its drawn layout (capacitance only) in every bench of the
+macro, and every other block from its schematic. signoff labels such a
+figure "on the schematic", because not every cell is extracted. The read
+SNM is from the bitcell's schematic, as the specification asks. The model,
+logic and flow rows are figures of the real-number model, of Icarus and of
+the OpenROAD flow. All margins and the sense differential are at trim code
+0, and the write rows are on the worst data pattern (section 5). The two
+isolation rows are the project's own.
 
-| Row                   | Figure                             | Limit            | Result                          | Corner |
-|-----------------------|------------------------------------|------------------|---------------------------------|--------|
-| function              | pattern.bits_correct               | 512 of 512       | 512 at every corner             | tt ss ff sf fs |
-| function_typical      | pattern.bits_correct               | 512 of 512       | 512                             | tt |
-| function_unique       | pattern_unique.unique_correct      | 256 of 256       | 256                             | tt |
-| active_power          | power.p_active_mw                  | at most 0.5 mW   | 0.196 mW                        | tt |
-| write_margin_mpv      | write_mpv.wm_mpv4_ps               | at least 50 ps   | 92.7 ps                         | sf, -40 C, 1.08 V |
-| write_margin_mpv45    | write_mpv.wm_mpv45_ps              | stretch, above 0 | 84.6 ps                         | sf |
-| write_margin_mc_mean  | write.wm_ps, 50 samples            | printed          | 136.9 ps                        | sf |
-| write_margin_mc_sigma | write.wm_ps, 50 samples            | printed          | 16.6 ps                         | sf |
-| access_time           | read.t_access_ns                   | at most 4.0 ns   | 2.68 ns (125 C), 2.61 ns (-40 C) | ss, 1.08 V |
-| access_time_stretch   | read.t_access_ns                   | stretch, 3.0 ns  | 2.68 ns, met                    | ss |
-| bitline_differential  | read.dv_bl_mv                      | at least 80 mV   | 495 mV (125 C), 509 mV (-40 C)  | ss, 1.08 V |
-| sense_offset          | sense.offset_mv, 3 sigma of 30     | within 80 mV     | 47.3 mV (ff), 46.2 mV (tt), 44.5 mV (ss) | tt ss ff |
-| read_snm              | snm.rsnm_mv, mean - 3 sigma of 200 | at least 100 mV  | 123.2 mV (worst, ff), 128.8 mV (fs) | every corner, 1.08 V, 125 C |
-| standby_leakage       | leakage.i_leak_ua                  | at most 4.0 uA   | 3.54 uA                         | ff, 1.32 V, 125 C |
-| array_leakage         | array_leakage.i_leak_ua            | at most 4.0 uA   | 1.85 uA (ff), 0.31 uA (tt), 0.03 uA (ss) | gwarm_array alone, 125 C |
-| model_access_error    | model.access_error_pct             | at most 10%      | 1.81% (tt), 3.99% (ss), 0.74% (ff) | tt ss ff |
-| logic_bench           | logic.failures                     | 0                | 0                               | Icarus |
-| logic_reset           | logic.unknown_outputs              | 0                | 0                               | Icarus |
-| logic_slack_slow      | flow.slack_slow_ns                 | at least 0       | 0.109 ns                        | slow Liberty, 5% derate |
-| logic_slack_fast      | flow.slack_fast_ns                 | at least 0       | 0.126 ns                        | fast Liberty, 5% derate |
-| logic_route           | flow.route_violations              | 0                | 0                               | routed sequencer |
-| array_area            | gwarm_array.area_um2               | printed          | 1,457 um2                       | drawn |
+| Row                   | Figure                             | Limit             | Result                          | Corner |
+|-----------------------|------------------------------------|-------------------|---------------------------------|--------|
+| function              | pattern.bits_correct               | 512 of 512        | 512 at every corner             | tt ss ff sf fs |
+| function_typical      | pattern.bits_correct               | 512 of 512        | 512                             | tt |
+| active_power          | power.p_active_mw                  | at most 0.5 mW    | 0.201 mW                        | tt |
+| write_margin_mpv      | write_mpv.wm_mpv4_ps               | at least 50 ps    | 147.6 ps                        | sf, -40 C, 1.08 V |
+| write_margin_mpv45    | write_mpv.wm_mpv45_ps              | stretch, above 0  | 137.8 ps                        | sf |
+| write_margin_mc_mean  | write.wm_ps, 50 samples            | printed           | 199.9 ps                        | sf |
+| write_margin_mc_sigma | write.wm_ps, 50 samples            | printed           | 19.3 ps                         | sf |
+| access_time           | read.t_access_ns                   | at most 4.0 ns    | 2.94 ns (125 C), 2.81 ns (-40 C) | ss, 1.08 V |
+| access_time_stretch   | read.t_access_ns                   | stretch, 3.0 ns   | 2.94 ns, met                    | ss |
+| bitline_differential  | read.dv_bl_mv                      | at least 80 mV    | 821 mV (125 C), 769 mV (-40 C)  | ss, 1.08 V |
+| isolation_lead        | read.isolation_lead_ps             | above 0 (own row) | 118.4 ps (125 C), 80.8 ps (-40 C) | ss, 1.08 V |
+| isolation_lead_fast   | read.isolation_lead_ps             | above 0 (own row) | 66.1 ps                         | ff, 1.32 V, -40 C |
+| sense_offset          | sense.offset_mv, 3 sigma of 30     | within 80 mV      | 49.5 mV (ff), 48.1 mV (tt), 45.9 mV (ss) | tt ss ff |
+| read_snm              | snm.rsnm_mv, mean - 3 sigma of 200 | at least 100 mV   | 123.2 mV (worst, ff)            | every corner, 1.08 V, 125 C |
+| standby_leakage       | leakage.i_leak_ua                  | at most 4.0 uA    | 3.57 uA                         | ff, 1.32 V, 125 C |
+| array_leakage         | array_leakage.i_leak_ua            | at most 1.95 uA   | 1.85 uA (ff), 0.31 uA (tt), 0.03 uA (ss) | gwarm_array alone, 125 C |
+| model_access_error    | model.access_error_pct             | at most 10%       | 2.58% (tt), 4.61% (ss), 1.41% (ff) | tt ss ff |
+| logic_bench           | logic.failures                     | 0                 | 0                               | Icarus |
+| logic_reset           | logic.unknown_outputs              | 0                 | 0                               | Icarus |
+| logic_slack_slow      | flow.slack_slow_ns                 | at least 0        | 0.109 ns                        | slow Liberty, 5% derate |
+| logic_slack_fast      | flow.slack_fast_ns                 | at least 0        | 0.126 ns                        | fast Liberty, 5% derate |
+| logic_route           | flow.route_violations              | 0                 | 0                               | routed sequencer |
+| array_area            | gwarm_array.area_um2               | printed           | 1,457 um2                       | drawn |
 
 In the same run the drawn array had no DRC error in the kit's KLayout deck
 and matched its netlist in LVS (1,536 devices), the rule script found no
-LU.b or wide-metal violation, and the four planted faults were caught. The
+LU.b or wide-metal violation, and the five planted faults were caught. The
 bitcell fault (pull-downs of 0.30 um) fails read_snm (81.4 mV at ff), the
 pulse-stage fault (code-0 delay stages left out of the pulse) fails
-bitline_differential (-4.2 mV at ss, -40 C), the sequencer fault (RD
-decoded from the WE pin) fails logic_bench (4,169 failures), and the
-layout fault (a bit-line via drawn without its mirror flag) fails LVS of
-the array. The Monte Carlo rows draw every device of the write bench
-from the kit's mismatch models (threshold, mobility, width and length),
-while the MPV vector moves only the thresholds of the critical cell.
+bitline_differential (-12.4 mV at ss, -40 C), the isolation fault (ISOE
+taken from SAE's last driver) fails isolation_lead_fast (-55.6 ps at ff),
+the sequencer fault (RD decoded from the WE pin) fails logic_bench (4,169
+failures), and the layout fault (a bit-line via drawn without its mirror
+flag) fails LVS of the array. The Monte Carlo rows draw every device of
+the write bench from the kit's mismatch models (threshold, mobility, width
+and length), while the MPV vector moves only the thresholds of the
+critical cell. A run of `bash .ci/run` on six cores (`taskset -c 2-7`, a
+clean clone of commit 14c929b, before the read and write benches were
+shortened) also ended SIGNOFF PASS for both configurations, in 38
+minutes.
 
 ## 3. Pins
 
@@ -221,26 +229,28 @@ circuits, and its figure is that much above the least of the row.
 The code-0 delay is two inverters of 0.30 um length, longer than the rule
 asks. At the crossing of ff, 1.32 V and -40 C with wcs wires, the worst
 pattern left 48.0 ps without mismatch and 16.6 ps under the 4-sigma vector
-with the 0.23 um delay, and 87.3 ps and 36.4 ps with 0.30 um (GWARM design
-failures, note 28). The following table gives the figures at sf, -40 C,
-1.08 V from `signoff sim` runs of the write_mpv and write benches on the
-final cells (2026-12-25, extracted array).
+with the 0.23 um delay, and 86.6 ps and 35.5 ps with 0.30 um on the final
+cells (GWARM design failures, note 28). The following table gives the
+figures at sf, -40 C, 1.08 V from the write_mpv and write benches in the
+CI run of section 2 (extracted array). The guard is far above what the
+Monte Carlo asks at sf, and the mean less four sigma lies 25.1 ps below
+the margin under the vector.
 
 | Figure                                   | Value    |
 |------------------------------------------|----------|
-| Shortest pulse for 50 ps at 4 sigma      | 312.7 ps |
-| Code-0 pulse                             | 410.0 ps |
-| Guard                                    | 97.3 ps  |
-| Margin, nominal                          | 199.3 ps |
-| Margin under the 4-sigma vector          | 147.3 ps |
-| Margin under the 4.5-sigma vector        | 137.6 ps |
-| Monte Carlo mean, 50 samples             | 198.8 ps |
-| Monte Carlo sigma, 50 samples            | 17.9 ps  |
-| Monte Carlo mean less four sigma         | 127.4 ps |
+| Shortest pulse for 50 ps at 4 sigma      | 312.9 ps |
+| Code-0 pulse                             | 410.5 ps |
+| Guard                                    | 97.6 ps  |
+| Margin, nominal                          | 199.9 ps |
+| Margin under the 4-sigma vector          | 147.6 ps |
+| Margin under the 4.5-sigma vector        | 137.8 ps |
+| Monte Carlo mean, 50 samples             | 199.9 ps |
+| Monte Carlo sigma, 50 samples            | 19.3 ps  |
+| Monte Carlo mean less four sigma         | 122.5 ps |
 
 The longer pulse costs about 0.12 ns of access at ss, 1.08 V, 125 C
-against the 0.19 um delay, and the 3.0 ns stretch row is still met
-(section 2). The address set-up delay is two minimum inverters, because at
+against the 0.19 um delay, and the isolation enable about 0.15 ns more
+(2.94 ns in all), so the 3.0 ns stretch row is still met (section 2). The address set-up delay is two minimum inverters, because at
 ss, 1.08 V, 125 C the predecode lines settle 0.52 ns and the far precharge
 gate 0.67 ns after CLK, while WLEN rises 1.30 ns after CLK (read bench with
 the address changing, run by hand before the isolation change). Codes 1 to
@@ -328,34 +338,55 @@ corner crossings, section 2.
 ## 9. Run time
 
 The following table gives the run time of every bench of signoff/gwarm.toml
-in the CI run of section 2, with eight runs at a time on 8 cores. The
-pattern bench at five corners runs longest, and the unique-word bench
-starts late because its row is the configuration's own and follows the
-locked rows.
+in the two-core CI run of section 2 (`taskset -c 0,1 bash .ci/run` on a
+clean clone, two runs at a time), from the times of each run's files. The
+MPV command runs two simulations at a time itself, so its span also holds
+the other core. The core time is the sum of the runs' wall times.
 
 | Bench          | Runs | Longest run (min) | Core time (min) | Span in the run (min) |
 |----------------|------|-------------------|-----------------|-----------------------|
-| pattern        |    5 |   20.0 |    95.5 |   0.0 to  20.0 |
-| sense          |   90 |    0.7 |    46.9 |  10.5 to  22.3 |
-| write          |   50 |    0.5 |    22.7 |   0.0 to  10.5 |
-| model          |    3 |    3.9 |    11.2 |  22.0 to  26.0 |
-| pattern_unique |    1 |    8.7 |     8.7 |  23.5 to  32.3 |
-| snm            | 1000 |    0.0 |     6.2 |  22.1 to  23.6 |
-| write_mpv      |    1 |    4.3 |     4.3 |   0.0 to   4.3 |
-| read           |    2 |    2.0 |     3.9 |  10.1 to  12.2 |
-| power          |    1 |    3.8 |     3.8 |   0.0 to   3.8 |
-| flow           |    1 |    1.4 |     1.4 |  23.5 to  25.0 |
-| leakage        |    1 |    1.3 |     1.3 |  23.5 to  24.8 |
-| logic          |    1 |    0.3 |     0.3 |  23.5 to  23.9 |
+| pattern        |    5 |   18.0 |    86.5 |   0.0 to  51.2 |
+| write          |   50 |    0.5 |    21.8 |  46.6 to  60.0 |
+| sense          |   90 |    0.3 |    16.0 |  61.0 to  69.3 |
+| model          |    3 |    3.5 |     9.7 |  69.1 to  75.6 |
+| write_mpv      |    1 |    8.0 |     8.0 |  38.6 to  46.6 |
+| snm            | 1000 |    0.0 |     5.0 |  72.5 to  76.7 |
+| read           |    3 |    1.4 |     3.8 |  59.7 to  79.2 |
+| power          |    1 |    3.3 |     3.3 |  35.3 to  38.6 |
+| leakage        |    1 |    1.3 |     1.3 |  76.7 to  78.1 |
+| flow           |    1 |    1.3 |     1.3 |  77.0 to  78.3 |
+| logic          |    1 |    0.3 |     0.3 |  76.7 to  77.0 |
 
-The spec check took 32.3 minutes and the three planted faults of
-signoff/gwarm.toml 3.6 minutes, most of it the pulse-stage fault's two
-read runs at ss. The build, the layout, the test suites, the rule script
-and the whole of signoff/gwarm_array.toml take about a minute together.
-The benches used about 206 core-minutes, against the plan's budget of 180.
-An earlier CI run on this machine, with fewer benches but other work
-beside it, took 41 minutes, so the time of a run depends on the machine's
-load.
+The spec check took 79.3 minutes and the four planted faults of
+signoff/gwarm.toml 5.0 minutes. The build, the test suites, the rule
+script and the whole of signoff/gwarm_array.toml took the other 0.4
+minutes, 84.7 minutes in all. The benches used about 157 core-minutes
+(the sum of the table), against 206 in the CI run of commit e301d67, whose
+two-core run took 106 minutes. The run of the configuration before the
+read and write benches were shortened took 91.3 minutes on two cores
+(commit f25770d, spec 83.8 minutes, faults 6.9 minutes), with another CI
+run on six other cores of the machine for part of it. That run was in turn
+beside the run of section 2 for the first 66 minutes of the latter.
+
+Each 10 ns macro cycle costs about 115 accepted timepoints and 4.5 Newton
+iterations each over the 2,900 transistors, of which about 70 timepoints
+are the access itself (ngspice on four- and eight-cycle copies of the
+pattern deck at tt), so the pattern bench (64 cycles at five corners) is
+bound by the specification's cycles and corners rather than by the deck.
+The whole-macro decks change their inputs at the falling edge of CLK, which
+saves the separate input event, the read bench leaves its first write and
+read to the reset and the array's initial state, and the sense search
+places its probes from the latch's differential (GWARM design failures,
+notes 29 and 30). KLU and sources without breakpoints were measured and
+were slower here.
+
+The drawn periphery adds extracted capacitance to every block of every
+macro bench. When the array was first extracted, the pattern bench took
+about 15% longer and the sense bench about a third longer, so the
+extracted periphery is expected to add about 15% to 30% to the macro
+benches, some 20 to 40 core-minutes. That is not measured. It would take
+the two-core run past the 100 minutes that the next step allows unless the
+benches lose more time elsewhere.
 
 ## 10. MPV tool
 
@@ -543,23 +574,24 @@ in tests/cases/model_*.log.
 ### 11.4 Figures
 
 The following table gives the model bench's figures from the CI run of
-section 2, the same as those of `signoff sim` runs of the bench at each
-corner while it was built. The parameters come from block decks with the array
-extracted from its layout and the other blocks from their schematics. The
+section 2. The parameters come from block decks with the array extracted
+from its layout and the other blocks from their schematics. The
 transistor figures are the whole macro's read on the same netlists.
 
 | Corner           | Model access | Transistor access | Error  | Model dv | Transistor dv | Model write margin |
 |------------------|--------------|-------------------|--------|----------|---------------|--------------------|
-| tt, 1.20 V, 27 C | 1.645 ns     | 1.675 ns          | 1.81%  | 577 mV   | 614 mV        | 118 ps             |
-| ss, 1.08 V, -40 C| 2.508 ns     | 2.612 ns          | 3.99%  | 464 mV   | 509 mV        | 202 ps             |
-| ff, 1.32 V, -40 C| 1.097 ns     | 1.105 ns          | 0.74%  | 648 mV   | 654 mV        | 79 ps              |
+| tt, 1.20 V, 27 C | 1.799 ns     | 1.847 ns          | 2.58%  | 866 mV   | 953 mV        | 195 ps             |
+| ss, 1.08 V, -40 C| 2.680 ns     | 2.810 ns          | 4.61%  | 778 mV   | 769 mV        | 284 ps             |
+| ff, 1.32 V, -40 C| 1.208 ns     | 1.225 ns          | 1.41%  | 922 mV   | 1011 mV       | 131 ps             |
 
-The model is early at every corner, by 8 ps at ff to 104 ps at ss. No
+The model is early at every corner, by 17 ps at ff to 130 ps at ss. No
 run has split that difference by block. Note that ctrl.sp takes the
 clock-to-START delay with no array on the bit lines, and path.sp drives
 START from a buffer rather than from the sequencer. The model's write margin is the word line's on-time at
 the far cell less the nominal write time, so it carries no mismatch and no
-4-sigma vector, and is not the MPV figure of section 5.
+4-sigma vector, and is not the MPV figure of section 5. path.sp writes the
+same data into every column, so the write time behind it is that of the
+equal-data pattern, not of the worst pattern of section 5.
 
 The logic bench with the typical parameters of the tt run printed
 failures = 0 (1,958 reads, 1,572 writes, 327 standby cycles, 312 with CLK
@@ -571,12 +603,15 @@ failures = 4,169 on a patched copy, there too.
 The planted pulse-stage fault (tests/faults/pulse_stages.patch) joins the
 code-0 input of the first trim multiplexer to SU2, so the two code-0 delay
 inverters drop out of the pulse. The following table gives its figures at
-ss, from `signoff sim` runs on a patched copy beside the clean runs above.
+ss. The read rows are from the CI run of section 2 and its fault run. The
+model rows are from `signoff sim` runs on a patched copy of the earlier
+circuits, with the 0.19 um code-0 delay and without the isolation enable,
+and were not run again.
 
 | Figure                                   | Clean     | With the fault |
 |------------------------------------------|-----------|----------------|
-| read.dv_bl_mv, ss, 1.08 V, -40 C         | 508.6 mV  | -4.2 mV        |
-| read.dv_bl_mv, ss, 1.08 V, 125 C         | 494.9 mV  | -3.1 mV        |
+| read.dv_bl_mv, ss, 1.08 V, -40 C         | 768.6 mV  | -12.4 mV       |
+| read.dv_bl_mv, ss, 1.08 V, 125 C         | 820.9 mV  | -11.7 mV       |
 | model parameter t_pulse0_ns, ss          | 0.437 ns  | 0.179 ns       |
 | model parameter t_pulse2_ns, ss          | 0.954 ns  | 0.751 ns       |
 | model write margin, ss, t_pulse0_ns only changed | 201.8 ps | -56.2 ps, every read unknown |
