@@ -12,8 +12,9 @@ IHP SG13G2. It uses sg13_lv devices only, runs from one supply of 1.08 to
 of a 100 MHz clock.
 
 Unless a table says otherwise, every figure in this datasheet is from the
-sign-off run of commit 44cff98 in CI on 2026-12-25 (`signoff run` of
-signoff/gwarm.toml and of signoff/gwarm_array.toml, both SIGNOFF PASS). In that run the bitcell
+sign-off run of commit 54d53bf in CI on two cores on 2026-12-25 (`signoff
+run` of signoff/gwarm.toml and of signoff/gwarm_array.toml, both SIGNOFF
+PASS). In that run the bitcell
 array is simulated as extracted from its drawn layout (capacitance only) in
 every bench of the macro except the sense bench, and every other block from
 its schematic. The sequencer is simulated as the kit's standard cells at
@@ -323,49 +324,54 @@ the bitcell's schematic, and L is the drawn array alone.
      - 512 of 512 at each
      - 512
      - X
-   * - Bits read back, a different word at every address
-     - tt
-     - 256 of 256
-     - 256
-     - X
    * - Access time, CLK to Q
      - ss, 1.08 V, 125 C
-     - 2.68 ns
+     - 2.94 ns
      - 4.0 ns or less (stretch 3.0 ns)
      - X
    * - Access time, CLK to Q
      - ss, 1.08 V, -40 C
-     - 2.61 ns
+     - 2.81 ns
      - 4.0 ns or less (stretch 3.0 ns)
      - X
    * - Bit-line differential at SAE
      - ss, 1.08 V, 125 C
-     - 494.9 mV
+     - 820.9 mV
      - 80 mV or more
      - X
    * - Bit-line differential at SAE
      - ss, 1.08 V, -40 C
-     - 508.6 mV
+     - 768.6 mV
      - 80 mV or more
+     - X
+   * - Isolation lead, ISOG before SAE
+     - ss, 1.08 V, 125 C and -40 C
+     - 118.4 ps and 80.8 ps
+     - above 0 (own row)
+     - X
+   * - Isolation lead, ISOG before SAE
+     - ff, 1.32 V, -40 C
+     - 66.1 ps
+     - above 0 (own row)
      - X
    * - Write margin, 4-sigma MPV vector
      - sf, 1.08 V, -40 C
-     - 92.7 ps
+     - 147.6 ps
      - 50 ps or more
      - X
    * - Write margin, 4.5-sigma MPV vector
      - sf, 1.08 V, -40 C
-     - 84.6 ps
+     - 137.8 ps
      - above 0 (stretch)
      - X
    * - Write margin, Monte Carlo mean, 50 samples
      - sf, 1.08 V, -40 C
-     - 136.9 ps
+     - 199.9 ps
      - printed
      - X
    * - Write margin, Monte Carlo sigma, 50 samples
      - sf, 1.08 V, -40 C
-     - 16.6 ps
+     - 19.3 ps
      - printed
      - X
    * - Read SNM, mean less 3 sigma of 200 samples, worst corner
@@ -375,17 +381,17 @@ the bitcell's schematic, and L is the drawn array alone.
      - B
    * - Sense offset, 3 sigma of 30 samples, worst corner
      - ff
-     - -43.5 to 47.3 mV
+     - -49.5 to 45.1 mV
      - within 80 mV
      - S
    * - Standby current
      - ff, 1.32 V, 125 C
-     - 3.54 uA
+     - 3.57 uA
      - 4.0 uA or less
      - X
    * - Active power, alternating reads and writes at 100 MHz
      - tt
-     - 0.196 mW
+     - 0.201 mW
      - 0.5 mW or less
      - X
    * - Array area, drawn outline
@@ -400,8 +406,11 @@ decoder and the column circuits (xcell_15_15). The MPV vector moves only
 the six thresholds of that cell. The Monte Carlo draws every device of the
 write bench from the kit's mismatch models (threshold, mobility, width and
 length), so its spread includes the pulse generator, the row driver and the
-write driver. Without mismatch the margin is 139.3 ps (nominal run of the
-MPV tool in the sign-off run). The Monte Carlo margins and the MPV margins
+write driver. The write is taken on the worst data pattern, 0 written into
+the critical cell while the other columns write 1, which the MPV tool
+chooses from the nominal margins of the four patterns. Without mismatch
+the margin is 199.9 ps (nominal run of the MPV tool in the sign-off
+run). The Monte Carlo margins and the MPV margins
 are compared below.
 
 .. figure:: write_margin.png
@@ -410,12 +419,12 @@ are compared below.
    Dynamic write margin at sf, 1.08 V, -40 C. The histogram holds the 50
    Monte Carlo margins, and the lines mark the MPV margins at k = 4 and
    4.5, the nominal margin and the 50 ps limit. Sign-off run of commit
-   44cff98, array extracted (capacitance only), other blocks schematic.
+   54d53bf, array extracted (capacitance only), other blocks schematic.
    Made by doc/plots.py.
 
 The access time is the later of the read of 1 and the read of 0 of word 15,
 each after a write of the other value. At ss, 1.08 V and 125 C the read of
-1 took 2.67 ns and the read of 0 took 2.68 ns. The bit-line differential
+1 took 2.92 ns and the read of 0 took 2.94 ns. The bit-line differential
 is taken between BL15 and BLB15 on the array side of the isolation, in the
 sense of the stored value, when SAE crosses half supply, and the lesser of
 the two reads is given. The waveforms are shown below.
@@ -424,7 +433,7 @@ the two reads is given. The waveforms are shown below.
    :width: 600px
 
    Read of 1 and read of 0 of word 15 at ss, 1.08 V, 125 C, trim code 0,
-   from CLK. Read bench in the sign-off run of commit 44cff98. Array
+   from CLK. Read bench in the sign-off run of commit 54d53bf. Array
    extracted (capacitance only), other blocks schematic. Made by doc/plots.py.
 
 The read SNM is the side of the largest square in the smaller lobe of the
@@ -463,12 +472,14 @@ run printed.
    Read SNM. Left, butterfly curves of eight samples and of the sample
    with the least margin at ff, 1.08 V, 125 C, the worst corner. Right,
    the 200 samples of each corner with their mean and mean less three
-   sigma. Sign-off run of commit 44cff98, bitcell schematic. Made by
+   sigma. Sign-off run of commit 54d53bf, bitcell schematic. Made by
    doc/plots.py.
 
 The sense amplifier's input offset was searched on 30 fixed-seed mismatch
 samples at each of three corners, with the sense amplifier, its column
-cell and the column control from their schematics. The following table gives the mean less
+cell and the column control from their schematics, ISOE driven 0.21 ns
+ahead of SAE, and the latch loaded with the extracted bit lines (7.0 fF on
+BL and 10.4 fF on BLB). The following table gives the mean less
 and plus three sigma.
 
 .. list-table::
@@ -478,19 +489,19 @@ and plus three sigma.
    * - Corner
      - Offset, mean less and plus 3 sigma (mV)
    * - tt
-     - -42.0 to 46.2
+     - -48.1 to 44.6
    * - ss
-     - -40.3 to 44.5
+     - -45.9 to 43.3
    * - ff
-     - -43.5 to 47.3
+     - -49.5 to 45.1
 
 The standby current of each block at ff, 1.32 V and 125 C is given in the
 following table. It is from the leakage_blocks bench (`make
 leakage-blocks`), run by hand on 2026-12-25 with the final cells, the array
 extracted and the other blocks from their schematics, each block on a
 supply of its own. The array's figure includes the pass-gate leakage that
-the precharge supplies in the macro. The blocks sum to 3.48 uA, against
-3.54 uA for the whole macro in the sign-off run, because they are held in
+the precharge supplies in the macro. The blocks sum to 3.50 uA, against
+3.57 uA for the whole macro in the sign-off run, because they are held in
 slightly different states when apart.
 
 .. list-table::
@@ -504,7 +515,7 @@ slightly different states when apart.
    * - gwarm_rowdec
      - 0.24
    * - gwarm_pulsegen
-     - 0.26
+     - 0.28
    * - gwarm_colctl
      - 0.08
    * - 16 x gwarm_colio
@@ -514,9 +525,9 @@ slightly different states when apart.
    * - gwarm_ctrl (kit cells)
      - 0.64
    * - Sum
-     - 3.48
+     - 3.50
 
-The drawn array alone is held to the same 4.0 uA in the sign-off run of
+The drawn array alone is held to its 1.95 uA share of the 4.0 uA in the sign-off run of
 signoff/gwarm_array.toml, on its extracted netlist at 125 C. It draws
 1.85 uA at ff (1.32 V), 0.31 uA at tt (1.20 V) and 0.034 uA at ss
 (1.08 V).
@@ -656,7 +667,8 @@ decks (the sequencer with its loads, the read and write path with the
 array extracted, one sense column and one bitcell), and the bench compares
 the model's access time with the whole macro's transistor read of word 15.
 The offset bound is three sigma of the sense latch's threshold mismatch
-from the kit's constants, 47.3 mV at every corner. The following table
+from the kit's constants, 47.3 mV at every corner, which the sense bench's
+30-sample runs now exceed slightly at tt and ff (48.1 and 49.5 mV). The following table
 gives the parameters that the model bench made at the three corners in the
 sign-off run.
 
@@ -673,41 +685,41 @@ sign-off run.
      - 0.619
      - 0.248
    * - t_setup (ns)
-     - 0.395
-     - 0.606
-     - 0.262
+     - 0.401
+     - 0.616
+     - 0.267
    * - t_wl_rise (ns)
      - 0.138
-     - 0.217
+     - 0.218
      - 0.093
    * - t_pulse, codes 0 to 3 (ns)
-     - 0.279, 0.484, 0.695, 0.898
-     - 0.437, 0.691, 0.954, 1.209
-     - 0.190, 0.328, 0.471, 0.608
+     - 0.353, 0.551, 0.767, 0.966
+     - 0.516, 0.766, 1.031, 1.280
+     - 0.240, 0.372, 0.520, 0.652
    * - t_sae (ns)
-     - 0.083
-     - 0.094
-     - 0.059
+     - 0.157
+     - 0.185
+     - 0.113
    * - t_q rise, fall (ns)
-     - 0.491, 0.509
-     - 0.751, 0.752
-     - 0.325, 0.338
+     - 0.487, 0.506
+     - 0.742, 0.744
+     - 0.324, 0.339
    * - tau_sense (ns)
      - 0.026
-     - 0.036
-     - 0.017
+     - 0.038
+     - 0.016
    * - i_cell (uA)
      - 63.5
      - 36.3
      - 103.7
    * - c_bl, effective (fF)
-     - 24.7
-     - 24.6
-     - 25.0
+     - 25.8
+     - 22.5
+     - 26.8
    * - t_write (ns)
-     - 0.158
-     - 0.236
-     - 0.108
+     - 0.156
+     - 0.234
+     - 0.107
 
 The model's figures beside the transistors' are given in the following
 table, from the same run. Row model_access_error holds the access time
@@ -726,23 +738,23 @@ extracted-array figures.
      - Model dv (mV)
      - Transistor dv (mV)
    * - tt
-     - 1.645
-     - 1.675
-     - 1.81%
-     - 577
-     - 614
+     - 1.799
+     - 1.847
+     - 2.58%
+     - 866
+     - 953
    * - ss
-     - 2.508
-     - 2.612
-     - 3.99%
-     - 464
-     - 509
+     - 2.680
+     - 2.810
+     - 4.61%
+     - 778
+     - 769
    * - ff
-     - 1.097
-     - 1.105
-     - 0.74%
-     - 648
-     - 654
+     - 1.208
+     - 1.225
+     - 1.41%
+     - 922
+     - 1011
 
 The sequencer and the model pass a self-checking logic bench of 4,000
 random operations against a reference memory (failures = 0) and a reset
@@ -757,19 +769,23 @@ and no detailed-route violation. Note
 that it takes 1.06 ns from CLK to PCH_N and START at the slow corner with
 its clock tree (the flow's slow-corner report in the sign-off run), where the benches of section 5 simulate the Yosys netlist
 of rtl/synth.tcl without one. No run has put the routed sequencer's delay
-into the access times of section 5, which still have 1.3 ns in hand
+into the access times of section 5, which still have 1.06 ns in hand
 against the 4.0 ns limit.
 
 Two planted faults check that these views see a slip. A sequencer that
 decodes RD from the WE pin instead of its register fails the logic bench
 (4,169 failures in the sign-off run). A pulse generator whose code-0
 delay stages are left out of the pulse gives a transistor read with
--4.2 mV of bit-line differential at ss, -40 C and -3.1 mV at 125 C, so row
-bitline_differential fails (sign-off run). The same fault shortens the
-model bench's t_pulse0 at ss from 0.437 ns to 0.179 ns, and with that
-pulse the model gives a write margin of -56.2 ps in place of 201.8 ps and
-no read resolves (`signoff sim` of the model bench on a patched copy, and
-the access testbench by hand on the ss parameters with t_pulse0 changed).
+-12.4 mV of bit-line differential at ss, -40 C and -11.7 mV at 125 C, so
+row bitline_differential fails (sign-off run). On the earlier circuits,
+with the 0.19 um code-0 delay and without the isolation enable, the same
+fault shortened the model bench's t_pulse0 at ss from 0.437 ns to
+0.179 ns, and with that pulse the model gave a write margin of -56.2 ps in
+place of 201.8 ps and no read resolved (`signoff sim` of the model bench
+on a patched copy, and the access testbench by hand on the ss parameters
+with t_pulse0 changed). That was not run again. A column control whose
+ISOE comes from SAE's last driver gives an isolation lead of -55.6 ps at
+ff, so row isolation_lead_fast fails (sign-off run).
 With the fault the far word line never reaches half supply, so the model
 bench's path deck finds no word-line edge and the bench stops with an
 error after logging the moved pulses.
