@@ -546,8 +546,12 @@ below.
 
 Each block's shortest bench was also run once without mismatch at the
 crossings of the ranges (slow and cold, fast and hot at low supply, and the
-passives against the transistors), and every figure met its row's limit
-there (GWARM corner crossings, section 2).
+passives against the transistors), and every nominal figure met its row's
+limit there (GWARM corner crossings, section 2). Under the 4-sigma MPV
+vector the write at ff, 1.32 V, -40 C with wcs wires keeps only 35.5 ps on
+the worst data pattern, below the 50 ps that the specification asks at
+sf. That case is not a locked corner, and it stands as an open item of the
+macro.
 
 The array is extracted with capacitance only. The word lines are unstrapped
 poly, so each is one node in simulation, and the resistance of the word
