@@ -272,8 +272,11 @@ the row names the CI run of the README's section 2.
      - serious
      - The pulse generator gives ISOE from the NAND of RD and the pulse
        end, ahead of SAE's driver stages, and the column control forms
-       ISOG from it. ISOG led SAE by 63 ps (ff, -40 C) to 118 ps (sf,
-       125 C) in the nine read runs over the five corners. The sense
+       ISOG from it. ISOG led SAE by 66.1 ps at ff, -40 C and by 80.8
+       and 118.4 ps at ss, -40 C and 125 C in the CI run, and by 63 to
+       118 ps in nine read runs over the five corners with the earlier
+       0.19 um code-0 delay. ISOG now closes about 0.12 ns before SAE, so
+       the latch holds the differential of that moment. The sense
        bench drives ISOE ahead of SAE and loads the latch with the
        extracted 7.0 fF and 10.4 fF bit lines.
      - Rows isolation_lead (ss, -40 C and 125 C) and isolation_lead_fast
@@ -317,8 +320,13 @@ the row names the CI run of the README's section 2.
        whole-macro decks change their inputs at the falling edge of CLK,
        and the pattern bench reads each word before writing its inverse,
        which folds the different-word bench into it (GWARM design
-       failures, notes 29 and 30). No corner, sample count, figure,
-       tolerance or limit changed.
+       failures, notes 29 and 30). The read bench runs four cycles in
+       place of six, and the write bench starts its write earlier. No
+       corner, sample count, figure, tolerance or limit changed. The
+       two-core CI run of commit 54d53bf took 84.7 minutes, and its
+       benches 157 core-minutes against 206. The extracted periphery is
+       expected to add 20 to 40 core-minutes, which the next step must
+       find room for.
      - The run-time table of the README, from a CI run on two cores.
    * - E4
      - A layout key on the whole macro would change nothing for the

@@ -449,7 +449,9 @@ deck here (8,967 against 5,430 on eight cycles at tt) and was slower.
 Sources written as smooth functions of time, which set no breakpoints,
 cut the timepoints of four pattern cycles from 622 to 227 but raised the
 Newton iterations from 2,835 to 6,302 (ngspice on a copy of the deck), so
-neither was taken.
+neither was taken. The two-core CI run of commit 54d53bf then took 84.7
+minutes, against 91.3 minutes for commit f25770d before the read and write
+benches were shortened.
 
 30. Address aliasing in the pattern bench
 =========================================
