@@ -9,6 +9,8 @@
 # the column circuits stand below row 0, where the bit lines are labelled.
 # xcell_15_15 (top right) is therefore the cell farthest from both.
 
+source [file join [file dirname [file normalize [info script]]] tracks.tcl]
+
 set out [file normalize build/layout]
 file mkdir $out
 cd $out
@@ -18,9 +20,13 @@ set rows    16
 set columns 16
 
 # ------------------------------------------------------------------ pitch, um
-set width      1.74
+set width      $column_pitch
 set height     2.745
 set tie_width  2.40
+
+# The cell's devices are drawn in a core of 1.74 um, centred in the column,
+# and the margin on each side leaves room for the shield on the column edge.
+set inset      [expr {($width - 1.74) / 2}]
 
 # ------------------------------------------------------------------ drawing
 proc um {value} {
@@ -37,6 +43,12 @@ proc rect {layer x0 y0 x1 y1 {mirror 0}} {
     paint $layer
 }
 
+# A rectangle of the bitcell, x given in its core.
+proc core {layer x0 y0 x1 y1 mirror} {
+    global inset
+    rect $layer [expr {$x0 + $inset}] $y0 [expr {$x1 + $inset}] $y1 $mirror
+}
+
 proc mark {text layer x0 y0 x1 y1} {
     box [um $x0] [um $y0] [um $x1] [um $y1]
     paint $layer
@@ -49,40 +61,40 @@ proc mark {text layer x0 y0 x1 y1} {
 # node QB. Each half's storage node runs in Metal1 to the contact on the
 # far inverter's gate, the two tracks at different heights.
 proc half {mirror} {
-    global width height
+    global height inset
     set m $mirror
 
     # bit-line contact, shared with the cell below or above
-    rect ndiff     0.135 -0.150 0.435 0.150 $m
-    rect ndiffc    0.205 -0.080 0.365 0.080 $m
-    rect m1        0.135 -0.150 0.435 0.150 $m
-    rect m2contact 0.185 -0.100 0.385 0.100 $m
-    rect m2        0.185 -0.150 0.385 $height $m
+    core ndiff     0.135 -0.150 0.435 0.150 $m
+    core ndiffc    0.205 -0.080 0.365 0.080 $m
+    core m1        0.135 -0.150 0.435 0.150 $m
+    core m2contact 0.185 -0.100 0.385 0.100 $m
+    core m2        0.185 -0.150 0.385 $height $m
 
     # pass-gate stub and pull-down band
-    rect ndiff     0.210  0.150 0.360 0.720 $m
-    rect ndiff     0.210  0.720 0.870 1.220 $m
-    rect ndiffc    0.280  0.890 0.440 1.050 $m
-    rect ndiffc    0.790  0.890 0.950 1.050 $m
+    core ndiff     0.210  0.150 0.360 0.720 $m
+    core ndiff     0.210  0.720 0.870 1.220 $m
+    core ndiffc    0.280  0.890 0.440 1.050 $m
+    core ndiffc    0.790  0.890 0.950 1.050 $m
 
     # word line, pull-down and pull-up gate
-    rect poly      0.000  0.230 0.870 0.360 $m
-    rect poly      0.550  0.540 0.680 1.700 $m
-    rect poly      0.480  1.700 0.680 2.525 $m
+    core poly      -$inset 0.230 0.870 0.360 $m
+    core poly      0.550  0.540 0.680 1.700 $m
+    core poly      0.480  1.700 0.680 2.525 $m
 
     # pull-up band and the supply stem to the shared contact
-    rect nwell     0.000  1.810 0.870 $height $m
-    rect pdiff     0.110  2.195 0.870 2.345 $m
-    rect pdiff     0.110  2.120 0.410 2.420 $m
-    rect pdiffc    0.180  2.190 0.340 2.350 $m
-    rect pdiff     0.795  2.345 0.870 2.595 $m
-    rect pdiff     0.720  2.595 0.870 2.895 $m
-    rect pdiffc    0.790  2.665 0.950 2.825 $m
+    core nwell     -$inset 1.810 0.870 $height $m
+    core pdiff     0.110  2.195 0.870 2.345 $m
+    core pdiff     0.110  2.120 0.410 2.420 $m
+    core pdiffc    0.180  2.190 0.340 2.350 $m
+    core pdiff     0.795  2.345 0.870 2.595 $m
+    core pdiff     0.720  2.595 0.870 2.895 $m
+    core pdiffc    0.790  2.665 0.950 2.825 $m
 
     # rails
-    rect m1        0.000  0.330 0.870 0.490 $m
-    rect m1        0.790  0.330 0.950 1.100 $m
-    rect m1        0.000  2.615 0.870 2.875 $m
+    core m1        -$inset 0.330 0.870 0.490 $m
+    core m1        0.790  0.330 0.950 1.100 $m
+    core m1        -$inset 2.615 0.870 2.875 $m
 
     # storage node, and its track to the far gate
     if {$mirror} {
@@ -92,17 +104,17 @@ proc half {mirror} {
         set own 1.920
         set far 1.440
     }
-    rect m1        0.180  0.840 0.440 2.400 $m
-    rect m1        0.180  [expr {$far - 0.080}] 1.120 [expr {$far + 0.080}] $m
-    rect poly      0.550  [expr {$own - 0.150}] 0.850 [expr {$own + 0.150}] $m
-    rect pcontact  0.620  [expr {$own - 0.080}] 0.780 [expr {$own + 0.080}] $m
-    rect m1        0.620  [expr {$own - 0.130}] 0.780 [expr {$own + 0.130}] $m
+    core m1        0.180  0.840 0.440 2.400 $m
+    core m1        0.180  [expr {$far - 0.080}] 1.120 [expr {$far + 0.080}] $m
+    core poly      0.550  [expr {$own - 0.150}] 0.850 [expr {$own + 0.150}] $m
+    core pcontact  0.620  [expr {$own - 0.080}] 0.780 [expr {$own + 0.080}] $m
+    core m1        0.620  [expr {$own - 0.130}] 0.780 [expr {$own + 0.130}] $m
 }
 
 load gwarm_bitcell -silent
 half 0
 half 1
-foreach {text x} {Q 0.310 QB 1.430} {
+foreach {text x} [list Q [expr {$inset + 0.310}] QB [expr {$width - $inset - 0.310}]] {
     mark $text m1 $x 1.600 $x 1.600
 }
 save gwarm_bitcell
@@ -183,6 +195,28 @@ paint poly
 box [um $left] [um [expr {$top + 0.230}]] [um $right] [um [expr {$top + 0.360}]]
 paint poly
 
+# ------------------------------------------------------------------ shields
+# A grounded Metal2 shield on every column edge, the two outer edges too, so
+# that every bit line sees the same neighbours. Each shield lands on the
+# ground rail of every row through a via on a widened piece of the rail.
+set half_track [expr {$track_width / 2}]
+for {set c 0} {$c <= $columns} {incr c} {
+    set x [expr {$left + $c * $width}]
+    box [um [expr {$x - $half_track}]] [um -0.150] [um [expr {$x + $half_track}]] [um [expr {$top + 0.150}]]
+    paint m2
+    for {set r 0} {$r < $rows} {incr r} {
+        if {$r % 2} {
+            set y [expr {($r + 1) * $height - 0.420}]
+        } else {
+            set y [expr {$r * $height + 0.420}]
+        }
+        box [um [expr {$x - 0.150}]] [um [expr {$y - 0.105}]] [um [expr {$x + 0.150}]] [um [expr {$y + 0.105}]]
+        paint m1
+        box [um [expr {$x - 0.100}]] [um [expr {$y - 0.100}]] [um [expr {$x + 0.100}]] [um [expr {$y + 0.100}]]
+        paint m2contact
+    }
+}
+
 # ------------------------------------------------------------------ ports
 for {set r 0} {$r < $rows} {incr r} {
     set y [expr {$r % 2 ? ($r + 1) * $height - 0.295 : $r * $height + 0.295}]
@@ -191,11 +225,11 @@ for {set r 0} {$r < $rows} {incr r} {
 for {set c 0} {$c < $columns} {incr c} {
     set x0 [expr {$left + $c * $width}]
     if {$c % 2} {
-        set bl  [expr {$x0 + $width - 0.285}]
-        set blb [expr {$x0 + 0.285}]
+        set bl  [expr {$x0 + $width - $track_bl}]
+        set blb [expr {$x0 + $width - $track_blb}]
     } else {
-        set bl  [expr {$x0 + 0.285}]
-        set blb [expr {$x0 + $width - 0.285}]
+        set bl  [expr {$x0 + $track_bl}]
+        set blb [expr {$x0 + $track_blb}]
     }
     mark BL$c  m2 [expr {$bl - 0.050}]  0.200 [expr {$bl + 0.050}]  0.300
     mark BLB$c m2 [expr {$blb - 0.050}] 0.200 [expr {$blb + 0.050}] 0.300
