@@ -36,8 +36,9 @@ array:
 	        { echo "macro/$$file differs from what gen_array.tcl types out"; exit 1; }; \
 	done
 
-# The array layout is drawn by a Magic script into build/layout/. The script
-# removes the old views first, so a run that stops early leaves no GDS.
+# The array and column I/O layouts are drawn by Magic scripts into
+# build/layout/. Each script removes its old views first, so a run that stops
+# early leaves no GDS.
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout:
@@ -48,6 +49,9 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gwarm_array.tcl </dev/null >build/layout/magic.log 2>&1
 	@test -s build/layout/gwarm_array.gds || { echo "layout: Magic wrote no GDS; see build/layout/magic.log"; exit 1; }
 	@grep "^gwarm_array:" build/layout/magic.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gwarm_colio.tcl </dev/null >build/layout/magic_colio.log 2>&1
+	@test -s build/layout/gwarm_colio.gds || { echo "layout: Magic wrote no gwarm_colio GDS; see build/layout/magic_colio.log"; exit 1; }
+	@grep "^gwarm_colio:" build/layout/magic_colio.log
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_array.py build/layout/gwarm_array.gds doc/gwarm_array.png
