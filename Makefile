@@ -36,22 +36,23 @@ array:
 	        { echo "macro/$$file differs from what gen_array.tcl types out"; exit 1; }; \
 	done
 
-# The array and column I/O layouts are drawn by Magic scripts into
-# build/layout/. Each script removes its old views first, so a run that stops
-# early leaves no GDS.
-MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# Each drawn cell has a Magic script, layout/CELL.tcl, that draws it into
+# build/layout/. A script removes its own old views first, so a run that
+# stops early leaves no GDS.
+MAGICRC      = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS = gwarm_array gwarm_colio
 
 layout:
 	@command -v magic >/dev/null || { echo "layout: magic is not installed"; exit 1; }
 	@test -n "$(PDK_ROOT)" || { echo "layout: PDK_ROOT is not set"; exit 1; }
 	@test -f $(MAGICRC) || { echo "layout: $(MAGICRC) is missing; PDK_ROOT must hold ihp-sg13g2"; exit 1; }
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gwarm_array.tcl </dev/null >build/layout/magic.log 2>&1
-	@test -s build/layout/gwarm_array.gds || { echo "layout: Magic wrote no GDS; see build/layout/magic.log"; exit 1; }
-	@grep "^gwarm_array:" build/layout/magic.log
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gwarm_colio.tcl </dev/null >build/layout/magic_colio.log 2>&1
-	@test -s build/layout/gwarm_colio.gds || { echo "layout: Magic wrote no gwarm_colio GDS; see build/layout/magic_colio.log"; exit 1; }
-	@grep "^gwarm_colio:" build/layout/magic_colio.log
+	@for cell in $(LAYOUT_CELLS); do \
+	    echo "magic layout/$$cell.tcl"; \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl </dev/null >build/layout/magic_$$cell.log 2>&1; \
+	    test -s build/layout/$$cell.gds || { echo "layout: Magic wrote no $$cell GDS; see build/layout/magic_$$cell.log"; exit 1; }; \
+	    grep "^$$cell:" build/layout/magic_$$cell.log || { echo "layout: $$cell.tcl did not finish; see build/layout/magic_$$cell.log"; exit 1; }; \
+	done
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_array.py build/layout/gwarm_array.gds doc/gwarm_array.png

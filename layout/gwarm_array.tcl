@@ -14,7 +14,7 @@ source [file join [file dirname [file normalize [info script]]] tracks.tcl]
 set out [file normalize build/layout]
 file mkdir $out
 cd $out
-file delete {*}[glob -nocomplain *.mag *.gds]
+file delete -force {*}[glob -nocomplain gwarm_array.* gwarm_bitcell.* gwarm_tie.*]
 
 set rows    16
 set columns 16
