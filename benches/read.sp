@@ -202,15 +202,25 @@ if ts1 gt 0
   end
 end
 
-* isolation lead, ISOG ahead of SAE at half supply, within each read cycle
+* isolation lead within each read cycle
+* Each edge is timed where its devices switch: ISOG at 80% of the supply,
+* where the isolation PMOS is off, and SAE at 20%, where the latch tail
+* starts to conduct. Half supply would flatter the lead, because the SAE
+* edge is slower than the ISOG edge.
 let tck2 = first + 2*period
+let v_iso = 0.8*vref
+let v_tail = 0.2*vref
 let ti1 = -1
 let ti0 = -1
-meas tran ti1 when v(ISOG)=vhalf rise=1 from=$&tck1 to=$&tck2
-meas tran ti0 when v(ISOG)=vhalf rise=1 from=$&tck3 to=$&tstop
-if (ts1 gt 0) and (ts0 gt 0) and (ti1 gt 0) and (ti0 gt 0)
-  let lead1 = (ts1 - ti1)*1e12
-  let lead0 = (ts0 - ti0)*1e12
+let tt1 = -1
+let tt0 = -1
+meas tran ti1 when v(ISOG)=v_iso rise=1 from=$&tck1 to=$&tck2
+meas tran ti0 when v(ISOG)=v_iso rise=1 from=$&tck3 to=$&tstop
+meas tran tt1 when v(SAE)=v_tail rise=1 from=$&tck1 to=$&tck2
+meas tran tt0 when v(SAE)=v_tail rise=1 from=$&tck3 to=$&tstop
+if (tt1 gt 0) and (tt0 gt 0) and (ti1 gt 0) and (ti0 gt 0)
+  let lead1 = (tt1 - ti1)*1e12
+  let lead0 = (tt0 - ti0)*1e12
   let lead = lead1
   if lead0 lt lead1
     let lead = lead0

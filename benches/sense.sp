@@ -4,66 +4,86 @@ GWARM sense amplifier offset
 * ------------------------------------------------------------------------------
 
 .include build/xschem/gwarm_bitcell.spice
+.include build/xschem/gwarm_pulsegen.spice
 .include build/xschem/gwarm_colctl.spice
 .include build/xschem/gwarm_colio.spice
 .include build/xschem/gwarm_sense.spice
 
 .csparam supply = {vdd}
 
+* ---------------------------------------------------------------- bit-line load
+* Extracted bit-line capacitance of the drawn array. Both values change once
+* the array's shields are drawn.
+.param bl_array  = 7.0f
+.param blb_array = 10.4f
+
+* Coupling of the step that sets the input differential. It is taken out of
+* the wire load, so each line still carries the array's capacitance.
+.param couple = 1.0f
+
 * ---------------------------------------------------------------- supplies
 VDD   vdd   0 {vdd}
 VDDI  vddi  0 {vdd}
 
 * ---------------------------------------------------------------- control stimulus
-* RST_N rises at 0.2 ns, precharge is released at 0.4 ns, SAE fires at 1.0 ns.
-* Each run lasts 2.5 ns beyond SAE, because within a millivolt of the offset
-* the latch can take over 1 ns to resolve at ss.
+* RST_N rises at 0.1 ns and the precharge is released at 0.2 ns. START at
+* 0.6 ns runs the pulse generator, whose own chain times ISOE and SAE at the
+* corner. Each run lasts about 2.5 ns beyond SAE at ss, because within a
+* millivolt of the offset the latch can take over 1 ns to resolve there.
 * CLK stays high, so the data-in latch is closed, and WDE stays low.
-VRST  rst_s  0 PWL(0 0    0.2n 0    0.25n {vdd})
-VPCH  pch_s  0 PWL(0 0    0.4n 0    0.45n {vdd})
-* ISOE steps 0.21 ns ahead of SAE, as ISOE leads SAE at half supply in the
-* read bench at tt, 27 C
-VISOE isoe_s 0 PWL(0 0    0.79n 0   0.84n {vdd})
-VSAE  sae_s  0 PWL(0 0    1.0n 0    1.05n {vdd})
-VWDE  wde_s  0 0
-VCLK  clk_s  0 {vdd}
-VD    d_s    0 0
+VRST  rst_s   0 PWL(0 0 0.1n 0 0.15n {vdd})
+VPCH  pch_s   0 PWL(0 0 0.2n 0 0.25n {vdd})
+VST   start_s 0 PWL(0 0 0.6n 0 0.65n {vdd})
+VHI   hi_s    0 {vdd}
+VLO   lo_s    0 0
 
-XBRST rst_n rst_s vddi 0 sg13g2_buf_2
-XBPCH pch_n pch_s vddi 0 sg13g2_buf_2
-XBISO isoe  isoe_s vddi 0 sg13g2_buf_2
-XBSAE sae   sae_s vddi 0 sg13g2_buf_2
-XBWDE wde   wde_s vddi 0 sg13g2_buf_2
-XBCLK clk   clk_s vddi 0 sg13g2_buf_2
-XBD   d     d_s   vddi 0 sg13g2_buf_2
+XBRST rst_n rst_s   vddi 0 sg13g2_buf_2
+XBPCH pch_n pch_s   vddi 0 sg13g2_buf_8
+XBST  start start_s vddi 0 sg13g2_buf_4
+XBRD  rd    hi_s    vddi 0 sg13g2_buf_2
+XBT0  trim0 lo_s    vddi 0 sg13g2_buf_2
+XBT1  trim1 lo_s    vddi 0 sg13g2_buf_2
+XBWDE wde   lo_s    vddi 0 sg13g2_buf_8
+XBCLK clk   hi_s    vddi 0 sg13g2_buf_2
+XBD   d     lo_s    vddi 0 sg13g2_buf_2
 
 * ---------------------------------------------------------------- input differential
-* Each bit line is held through 1 kohm by a source at vdd plus a step that the
-* search alters. The step comes once precharge is fully released, and the
-* lower line falls while the other stays at vdd.
-VCML  cml   0     {vdd}
-VCMB  cmb   0     {vdd}
-VSTL  bl_s  cml   PWL(0 0 0.65n 0 0.7n 0)
-VSTB  blb_s cmb   PWL(0 0 0.65n 0 0.7n 0)
-RBL   bl_s  bl    1k
-RBLB  blb_s blb   1k
+* Each bit line floats after precharge, and a step through the coupling
+* capacitor moves the lower one. The step comes once PCL is high at the
+* slowest corner and ends before ISOE rises at the fastest, and the search
+* alters only its height.
+VSTL  bl_s  0 PWL(0 0 0.75n 0 0.8n 0)
+VSTB  blb_s 0 PWL(0 0 0.75n 0 0.8n 0)
+XCIL  bl_s  bl  cparasitic C={couple}
+XCIB  blb_s blb cparasitic C={couple}
 
 * ---------------------------------------------------------------- column
+XPG   start rd trim0 trim1 wlen sae isoe done vdd 0 gwarm_pulsegen
 XCTL  pch_n wde isoe clk pcl wenb wen isog ckb vdd 0 gwarm_colctl
 XCOL  bl blb pcl wen wenb wde clk ckb d vdd 0 gwarm_colio
 XSA   bl blb sae isog rst_n q vdd 0 gwarm_sense
 XQL   q_load q vdd 0 sg13g2_buf_1
 
-XC1   bl  0 cparasitic C=7.0f
-XC2   blb 0 cparasitic C=10.4f
+XC1   bl  0 cparasitic C={bl_array - couple}
+XC2   blb 0 cparasitic C={blb_array - couple}
 
-* Wire of the shared column controls, as in the macro
+* Gates of the other 15 sense amplifiers on SAE (latch tail and the two
+* output gates, 1.4 um of NMOS and 0.6 um of PMOS each) and on ISOG (two
+* isolation PMOS of 0.6 um each), one kit device a side with its channel
+* ends on the rail
+XSAN  0   sae  0   0   sg13_lv_nmos w=21u l=0.13u
+XSAP  vdd sae  vdd vdd sg13_lv_pmos w=9u  l=0.13u
+XISP  vdd isog vdd vdd sg13_lv_pmos w=18u l=0.13u
+
+* Wire estimates of the macro wiring
 XCW1  pcl  0 cparasitic C=16f
 XCW2  wenb 0 cparasitic C=16f
 XCW3  wen  0 cparasitic C=16f
 XCW4  isog 0 cparasitic C=16f
 XCW5  ckb  0 cparasitic C=16f
 XCW6  isoe 0 cparasitic C=8f
+XCW7  sae  0 cparasitic C=16f
+XCW8  wlen 0 cparasitic C=16f
 
 * Word lines held low by one standard-cell output
 XWL   wl 0 vdd 0 sg13g2_buf_4
@@ -95,16 +115,31 @@ XCELL15 wl bl blb vdd 0 gwarm_bitcell
 .ic v(xcell8.qb)={vdd}  v(xcell9.qb)=0  v(xcell10.qb)={vdd} v(xcell11.qb)=0
 .ic v(xcell12.qb)={vdd} v(xcell13.qb)=0 v(xcell14.qb)={vdd} v(xcell15.qb)=0
 
+* Standby levels of the pulse generator. Without them the operating point
+* fails at ss, -40 C.
+.nodeset v(xpg.st)=0 v(xpg.su2)=0 v(xpg.pw1)=0 v(xpg.pe)=0
+.nodeset v(xpg.saeb)={vdd} v(sae)=0 v(isoe)=0
+
 .option method=gear reltol=1e-4
 
+.csparam gain_bl  = {bl_array / couple}
+.csparam gain_blb = {blb_array / couple}
+
 * ---------------------------------------------------------------- offset search
-* The offset is BL minus BLB where Q turns from 0 to 1. Only the step sources
-* are altered between runs, with alter and no reset, so the netlist is never
-* parsed again and one mismatch draw serves the whole search.
+* The offset is BL minus BLB, as the lines stand when ISOE starts to rise,
+* where Q turns from 0 to 1. The search runs on the step's nominal
+* differential dV, and the figure is the mean of the line differentials
+* measured in the two runs of the final bracket, so precharge kick-back and
+* the part of each line's load that the step does not see are included.
+* Only the step sources are altered between runs, with alter and no reset,
+* so the netlist is never parsed again and one mismatch draw serves the
+* whole search.
 .control
 set noaskquit
-save q sae xsa.sl xsa.slb
-let tstop     = 3.5e-9
+save q sae isoe isog pcl bl blb xsa.sl xsa.slb
+let tstop      = 4.5e-9
+let step_start = 0.75e-9
+let step_end   = 0.8e-9
 let lowest    = -0.160
 let highest   = 0.160
 let width     = 0.0005
@@ -121,6 +156,9 @@ let runs      = 0
 let bisect    = 0
 let guessed   = 0
 let failed    = 0
+let measured  = 0
+let line_low  = 0
+let line_high = 0
 
 * Stage 0 probes the low end of the range and stage 1 the high end. Stage 2
 * narrows the bracket, and stages 3 and 4 run its two ends again, which must
@@ -190,15 +228,15 @@ while stage lt 5
     * ------------------------------------------------------------ one run
     if dv gt 0
         let fall_bl  = 0
-        let fall_blb = -dv
+        let fall_blb = -dv * gain_blb
     else
-        let fall_bl  = dv
+        let fall_bl  = dv * gain_bl
         let fall_blb = 0
     end
     set step_bl  = "$&fall_bl"
     set step_blb = "$&fall_blb"
-    alter @vstl[pwl] = [ 0 0 0.65e-9 0 0.7e-9 $step_bl ]
-    alter @vstb[pwl] = [ 0 0 0.65e-9 0 0.7e-9 $step_blb ]
+    alter @vstl[pwl] = [ 0 0 0.75e-9 0 0.8e-9 $step_bl ]
+    alter @vstb[pwl] = [ 0 0 0.75e-9 0 0.8e-9 $step_blb ]
 
     tran 10p $&tstop
     let runs    = runs + 1
@@ -209,6 +247,7 @@ while stage lt 5
     * before its crossing. The latch is read by interpolation, since meas
     * prints lines that look like figures.
     let y = 0 * vector(4)
+    let t_sae = 0
     let i = floor(mean(v(sae) lt half) * length(time) + 0.5)
     if (i gt 0) and (i lt length(time))
         let t_sae = time[i-1] + (half - v(sae)[i-1]) / (v(sae)[i] - v(sae)[i-1]) * (time[i] - time[i-1])
@@ -224,6 +263,51 @@ while stage lt 5
             let k = k + 1
         end
     end
+
+    * Crossings of the rising control edges, each of which rises once: ISOE
+    * at 10% and half supply, ISOG at 80% where the isolation is off, SAE at
+    * 20% where the latch tail starts to conduct
+    compose levels values 0.1 0.5 0.8 0.2
+    let levels   = supply * levels
+    let crossing = 0 * vector(4)
+    let k = 0
+    while k lt 4
+        if k lt 2
+            let wave = v(isoe)
+        end
+        if k eq 2
+            let wave = v(isog)
+        end
+        if k eq 3
+            let wave = v(sae)
+        end
+        let level = levels[k]
+        let i = floor(mean(wave lt level) * length(time) + 0.5)
+        if (i gt 0) and (i lt length(time))
+            let crossing[k] = time[i-1] + (level - wave[i-1]) / (wave[i] - wave[i-1]) * (time[i] - time[i-1])
+        end
+        let k = k + 1
+    end
+    let j = floor(mean(time lt step_start) * length(time) + 0.5)
+    let pcl_at_step = v(pcl)[j]
+    let t_isoe_start = crossing[0]
+    let t_isoe = crossing[1]
+    let t_isog = crossing[2]
+    let t_tail = crossing[3]
+    let line = 0
+    let j = floor(mean(time lt t_isoe_start) * length(time) + 0.5)
+    if (j gt 0) and (j lt length(time))
+        let lines = v(bl) - v(blb)
+        let part = (t_isoe_start - time[j-1]) / (time[j] - time[j-1])
+        let line = lines[j-1] + part * (lines[j] - lines[j-1])
+    end
+    let isoe_lead = (t_sae - t_isoe) * 1e12
+    let isog_lead = (t_tail - t_isog) * 1e12
+    set pcl_at_step_s  = "$&pcl_at_step"
+    set t_isoe_start_s = "$&t_isoe_start"
+    set line_s         = "$&line"
+    set isoe_lead_s    = "$&isoe_lead"
+    set isog_lead_s    = "$&isog_lead"
     set run_end_s = "$&run_end"
     set q_end_s   = "$&q_end"
     let y0 = y[0]
@@ -242,11 +326,32 @@ while stage lt 5
     let observed[1] = $y1_s
     let observed[2] = $y2_s
     let observed[3] = $y3_s
+    let pcl_at_step  = $pcl_at_step_s
+    let t_isoe_start = $t_isoe_start_s
+    let line         = $line_s
+    let isoe_lead    = $isoe_lead_s
+    let isog_lead    = $isog_lead_s
 
     if run_end lt (tstop * 0.999)
         echo "ERROR: sense transient stopped at $&run_end s"
         let failed = 1
         break
+    end
+    * The step must find the precharge off and be over before the isolation
+    * starts to close
+    if pcl_at_step lt (0.9 * supply)
+        echo "ERROR: the precharge is still on as the step starts, PCL at $&pcl_at_step V"
+        let failed = 1
+        break
+    end
+    if t_isoe_start lt (step_end + 20e-12)
+        echo "ERROR: ISOE starts to rise at $&t_isoe_start s, before the step has settled"
+        let failed = 1
+        break
+    end
+    if runs eq 1
+        echo "isoe_lead_ps = $&isoe_lead"
+        echo "isolation_lead_ps = $&isog_lead"
     end
     * Q must end at a rail at every step, however close to the offset
     if (q_end gt (0.1 * supply)) and (q_end lt (0.9 * supply))
@@ -290,6 +395,7 @@ while stage lt 5
             let failed = 1
             break
         end
+        let line_low = line
     end
     if stage eq 4
         if q_high eq 0
@@ -297,6 +403,7 @@ while stage lt 5
             let failed = 1
             break
         end
+        let line_high = line
     end
 
     if (stage ne 2) or ((high - low) lt width)
@@ -308,7 +415,7 @@ end
 if failed
     quit 1
 end
-let offset_mv = 1000 * (low + high) / 2
+let offset_mv = 1000 * (line_low + line_high) / 2
 echo "search found $&offset_mv mV after $&runs runs"
 echo "offset_mv = $&offset_mv"
 quit 0

@@ -204,7 +204,7 @@ N 1480 520 1570 520 {lab=VSS}
 C {devices/lab_pin.sym} 1570 520 0 1 {name=l_NI2_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 720 0 0 {name=PI1
 l=0.13u
-w=1.50u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -250,7 +250,7 @@ C {devices/lab_pin.sym} 1570 1120 0 1 {name=l_NI3_B sig_type=std_logic lab=VSS}
 T {reopens the isolation after
 the read, small so ISOO is light} 1400 1194 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 320 0 0 {name=PI3
-l=0.25u
+l=0.20u
 w=9.00u
 ng=1
 m=1

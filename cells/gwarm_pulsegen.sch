@@ -434,8 +434,8 @@ C {devices/lab_pin.sym} 2620 1180 0 1 {name=l_NE3_S sig_type=std_logic lab=VSS}
 N 2620 1120 2710 1120 {lab=VSS}
 C {devices/lab_pin.sym} 2710 1120 0 1 {name=l_NE3_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 320 0 0 {name=PE3
-l=0.35u
-w=1.20u
+l=0.20u
+w=0.90u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -447,8 +447,8 @@ N 2920 350 2920 380 {lab=SAEC}
 C {devices/lab_pin.sym} 2920 380 0 1 {name=l_PE3_D sig_type=std_logic lab=SAEC}
 N 2920 320 3010 320 {lab=VDD}
 C {devices/lab_pin.sym} 3010 320 0 1 {name=l_PE3_B sig_type=std_logic lab=VDD}
-T {long, off in standby, and its
-length holds SAE behind ISOG} 2840 394 0 0 0.25 0.25 {layer=11}
+T {narrow, so SAE reaches the latch
+tails' threshold after ISOG is up} 2840 394 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 520 0 0 {name=NE4
 l=0.13u
 w=1.20u
@@ -622,8 +622,8 @@ N 3900 320 3990 320 {lab=VSS}
 C {devices/lab_pin.sym} 3990 320 0 1 {name=l_NI1_B sig_type=std_logic lab=VSS}
 T {falling edge not timed} 3820 394 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3880 520 0 0 {name=PI1
-l=0.13u
-w=1.20u
+l=0.18u
+w=3.60u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -635,9 +635,10 @@ N 3900 550 3900 580 {lab=ISOE}
 C {devices/lab_pin.sym} 3900 580 0 1 {name=l_PI1_D sig_type=std_logic lab=ISOE}
 N 3900 520 3990 520 {lab=VDD}
 C {devices/lab_pin.sym} 3990 520 0 1 {name=l_PI1_B sig_type=std_logic lab=VDD}
-T {wire to gwarm_colctl and
-its NOR input, as small
-as the SAEB load allows} 3820 594 0 0 0.25 0.25 {layer=11}
+T {wire to gwarm_colctl and its
+NOR input. Sized against the
+SAEB load, and 0.18 um long
+to limit standby leakage} 3820 594 0 0 0.25 0.25 {layer=11}
 L 4 0 0 4180 0 {}
 L 4 0 60 4180 60 {}
 T {gwarm_pulsegen.sch  self-timed word-line pulse and sense enable} 20 12 0 0 0.6 0.6 {}
