@@ -82,7 +82,7 @@ T {write enable, WDE
 while PCH_N is high} 780 130 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 320 0 0 {name=NW1
 l=0.13u
-w=1.00u
+w=3.00u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -96,7 +96,7 @@ N 880 320 970 320 {lab=VSS}
 C {devices/lab_pin.sym} 970 320 0 1 {name=l_NW1_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 520 0 0 {name=NW2
 l=0.13u
-w=1.00u
+w=3.00u
 ng=1
 m=1
 model=sg13_lv_nmos
