@@ -3,7 +3,6 @@ GWARM sense amplifier offset
 * sense.sp  sense amplifier offset search on one column
 * ------------------------------------------------------------------------------
 
-.include build/xschem/gwarm_bitcell.spice
 .include build/xschem/gwarm_pulsegen.spice
 .include build/xschem/gwarm_colctl.spice
 .include build/xschem/gwarm_colio.spice
@@ -12,10 +11,12 @@ GWARM sense amplifier offset
 .csparam supply = {vdd}
 
 * ---------------------------------------------------------------- bit-line load
-* Extracted bit-line capacitance of the drawn array. Both values change once
-* the array's shields are drawn.
-.param bl_array  = 7.0f
-.param blb_array = 10.4f
+* Wiring capacitance of column 15's bit lines in the extracted array: each
+* line to the shields and supplies, and the two lines to each other. The
+* column cells bring their own extracted loads.
+.param bl_array  = 11.9f
+.param blb_array = 12.0f
+.param bl_pair   = 2.0f
 
 * Coupling of the step that sets the input differential. It is taken out of
 * the wire load, so each line still carries the array's capacitance.
@@ -64,8 +65,9 @@ XCOL  bl blb pcl wen wenb wde clk ckb d vdd 0 gwarm_colio
 XSA   bl blb sae isog rst_n q vdd 0 gwarm_sense
 XQL   q_load q vdd 0 sg13g2_buf_1
 
-XC1   bl  0 cparasitic C={bl_array - couple}
-XC2   blb 0 cparasitic C={blb_array - couple}
+XC1   bl  0   cparasitic C={bl_array - couple}
+XC2   blb 0   cparasitic C={blb_array - couple}
+XC3   bl  blb cparasitic C={bl_pair}
 
 * Gates of the other 15 sense amplifiers on SAE (latch tail and the two
 * output gates, 1.4 um of NMOS and 0.6 um of PMOS each) and on ISOG (two
@@ -85,35 +87,15 @@ XCW6  isoe 0 cparasitic C=8f
 XCW7  sae  0 cparasitic C=16f
 XCW8  wlen 0 cparasitic C=16f
 
-* Word lines held low by one standard-cell output
+* Pass gates of the column's 16 cells with the word lines low, half of them
+* on a stored 0 and half on a stored 1, each group as one kit device of the
+* summed width. Their drains load the bit lines and the ones on a stored 0
+* leak as the cells do.
 XWL   wl 0 vdd 0 sg13g2_buf_4
-
-XCELL0  wl bl blb vdd 0 gwarm_bitcell
-XCELL1  wl bl blb vdd 0 gwarm_bitcell
-XCELL2  wl bl blb vdd 0 gwarm_bitcell
-XCELL3  wl bl blb vdd 0 gwarm_bitcell
-XCELL4  wl bl blb vdd 0 gwarm_bitcell
-XCELL5  wl bl blb vdd 0 gwarm_bitcell
-XCELL6  wl bl blb vdd 0 gwarm_bitcell
-XCELL7  wl bl blb vdd 0 gwarm_bitcell
-XCELL8  wl bl blb vdd 0 gwarm_bitcell
-XCELL9  wl bl blb vdd 0 gwarm_bitcell
-XCELL10 wl bl blb vdd 0 gwarm_bitcell
-XCELL11 wl bl blb vdd 0 gwarm_bitcell
-XCELL12 wl bl blb vdd 0 gwarm_bitcell
-XCELL13 wl bl blb vdd 0 gwarm_bitcell
-XCELL14 wl bl blb vdd 0 gwarm_bitcell
-XCELL15 wl bl blb vdd 0 gwarm_bitcell
-
-* Stored checkerboard, so that no cell starts at its metastable point
-.ic v(xcell0.q)=0  v(xcell1.q)={vdd}  v(xcell2.q)=0  v(xcell3.q)={vdd}
-.ic v(xcell4.q)=0  v(xcell5.q)={vdd}  v(xcell6.q)=0  v(xcell7.q)={vdd}
-.ic v(xcell8.q)=0  v(xcell9.q)={vdd}  v(xcell10.q)=0 v(xcell11.q)={vdd}
-.ic v(xcell12.q)=0 v(xcell13.q)={vdd} v(xcell14.q)=0 v(xcell15.q)={vdd}
-.ic v(xcell0.qb)={vdd}  v(xcell1.qb)=0  v(xcell2.qb)={vdd}  v(xcell3.qb)=0
-.ic v(xcell4.qb)={vdd}  v(xcell5.qb)=0  v(xcell6.qb)={vdd}  v(xcell7.qb)=0
-.ic v(xcell8.qb)={vdd}  v(xcell9.qb)=0  v(xcell10.qb)={vdd} v(xcell11.qb)=0
-.ic v(xcell12.qb)={vdd} v(xcell13.qb)=0 v(xcell14.qb)={vdd} v(xcell15.qb)=0
+XPBL0 bl  wl 0   0 sg13_lv_nmos w=1.2u l=0.13u
+XPBL1 bl  wl vdd 0 sg13_lv_nmos w=1.2u l=0.13u
+XPBB0 blb wl 0   0 sg13_lv_nmos w=1.2u l=0.13u
+XPBB1 blb wl vdd 0 sg13_lv_nmos w=1.2u l=0.13u
 
 * Standby levels of the pulse generator. Without them the operating point
 * fails at ss, -40 C.
@@ -154,6 +136,7 @@ let high      = highest
 let stage     = 0
 let runs      = 0
 let bisect    = 0
+let near      = 0
 let guessed   = 0
 let failed    = 0
 let measured  = 0
@@ -184,11 +167,28 @@ while stage lt 5
     * crosses zero, moved a little towards the longer side so that the next
     * bracket is likely the short one. Bisection takes over when every time
     * is saturated, the signs disagree with Q, or the last placed probe did
-    * not halve the bracket.
+    * not halve the bracket. A placed probe that leaves SL and SLB within 1%
+    * of the supply 400 ps after SAE lies within about a millivolt of the
+    * offset, so the next probe goes just under the width to its other side,
+    * once.
     if stage eq 2
         let dv = (low + high) / 2
         let guessed = 0
-        if bisect eq 0
+        if near
+            if q_high
+                let dv = high - 0.95 * width
+            else
+                let dv = low + 0.95 * width
+            end
+            if dv lt (low + 0.1 * width)
+                let dv = low + 0.1 * width
+            end
+            if dv gt (high - 0.1 * width)
+                let dv = high - 0.1 * width
+            end
+            let guessed = 1
+        end
+        if (bisect eq 0) and (near eq 0)
             let k = 3
             while k ge 0
                 let ylow  = at_low[k]
@@ -388,6 +388,7 @@ while stage lt 5
             let at_low = observed
         end
         let bisect = guessed and ((high - low) gt (0.5 * before))
+        let near = guessed and (near eq 0) and (abs(observed[3]) lt (0.01 * supply))
     end
     if stage eq 3
         if q_high ne 0
