@@ -56,6 +56,7 @@ layout:
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_array.py build/layout/gwarm_array.gds doc/gwarm_array.png
+	$(PYTHON_EXE) layout/plot_columns.py build/layout doc/gwarm_columns.png
 
 # ------------------------------------------------------------------ datasheet plots
 # PNGs for the datasheet from a finished sign-off run folder. PLOT_RUN names
@@ -137,16 +138,17 @@ leakage-blocks: build
 	signoff sim signoff/gwarm.toml leakage_blocks --corner ff --at temp=125
 
 # ------------------------------------------------------------------ layout rules
-# LU.b and the wide-metal spacings on the drawn array, measured by the
+# LU.b and the wide-metal spacings on every drawn cell, measured by the
 # project's own script beside the kit's DRC deck
-ARRAY_GDS := build/layout/gwarm_array.gds
-
 rules:
 	@mkdir -p build/logs
-	@test -f $(ARRAY_GDS) || { echo "rules: $(ARRAY_GDS) is missing"; exit 1; }
-	$(PYTHON_EXE) layout/rules.py $(ARRAY_GDS) gwarm_array | tee build/logs/rules.txt
-	@tail -n 1 build/logs/rules.txt | grep -q '^rules: LU.b 0, wide-metal 0 violations$$' || \
-	    { echo "rules: violations reported"; exit 1; }
+	@rm -f build/logs/rules.txt
+	@for cell in $(LAYOUT_CELLS); do \
+	    test -f build/layout/$$cell.gds || { echo "rules: build/layout/$$cell.gds is missing"; exit 1; }; \
+	    $(PYTHON_EXE) layout/rules.py build/layout/$$cell.gds $$cell | tee -a build/logs/rules.txt || exit 1; \
+	    tail -n 1 build/logs/rules.txt | grep -q '^rules: LU.b 0, wide-metal 0 violations$$' || \
+	        { echo "rules: violations reported in $$cell"; exit 1; }; \
+	done
 
 # ------------------------------------------------------------------ corner crossings
 # Shortest bench of each block once, nominal, at the crossings of the ranges.

@@ -16,8 +16,10 @@ netlist. Notes 11, 18 and 19 are from the drawn layout, or from benches
 with the array extracted from it, as each says. Notes 21 and 22 are from
 the OpenROAD flow of the sequencer, and note 23 also quotes the CI run.
 Notes 24 to 30 are from benches with the array extracted from its drawn
-layout and the other blocks from their schematics. The figures of the
-finished design are those of the README, from the CI run.
+layout and the other blocks from their schematics. Notes 31 to 37 are
+from runs of 2026-12-26 with the shielded array extracted, and from the
+column cells as each says. The figures of the finished design are those of
+the README, from the CI run.
 
 1. Word-line enable of inverted polarity
 ========================================
@@ -469,3 +471,81 @@ high, now reads only 256 of 512 bits in the new order, because two rows
 open on every write pull both bit lines of a written column to 0 V and no
 cell flips. The old order was not run on that copy, and note 10's figures
 came from the 96-cycle deck of the time.
+
+31. Dummy gate over the NWell tie
+=================================
+
+When the bitcell was widened to the 1.99 um pitch, its core moved 0.125 um
+inwards and the tie column's dummy gate was moved with it, to keep its
+distance to the neighbouring gate. The dummy gate then overlapped the
+NWell tie's diffusion by 0.055 um. Magic extracted 32 varactors, the kit's
+deck took the well as thick-gate oxide, and every PMOS of the array became
+a high-voltage device (LVS 512 sg13_hv_pmos, and nine DRC rules failed in
+signoff/gwarm_array.toml). The dummy gate keeps its old place in the tie
+column, 0.07 um from the tie.
+
+32. Write enable late with the extracted column cells
+=====================================================
+
+With gwarm_colio extracted, the read bench at ss, 1.08 V, 125 C failed its
+write of the critical word. Both reads returned the word that reset left,
+and bitline_differential was -453.8 mV. The extracted cell adds 1.6 fF to
+WENB and 1.2 fF to WEN in every column, each coupled to the other and to
+CKB, which switch the other way. WENB, pulled down through two 1 um NMOS
+in series, fell about 0.15 ns later, and WEN rose about 0.3 ns later (an
+ngspice rerun of the bench's deck with the column nodes saved). The write
+driver's gate follows WEN, so BLB15 only fell after WL15 had risen and
+the cell had started to read. The two NMOS of the write-enable NAND are
+now 3 um wide. They are off and in series in standby, so they add little
+leakage.
+
+33. Sense search slowed by a near-metastable probe
+==================================================
+
+Once the sense bench took ISOE and SAE from the pulse generator, a search
+at ss took 15 runs where the old bench took about 10. A placed probe had
+landed within 0.3 mV of the offset, the latch had not resolved 400 ps
+after SAE (SL less SLB about 4 mV at every look time), and Q fell to 0.
+With no bracket end showing a negative differential, the search bisected
+down from the far end of the range. A placed probe that leaves SL and SLB
+within 1% of the supply 400 ps after SAE is now followed, once, by a probe
+just under the bracket width on its other side. Four samples at ss took
+7, 7, 10 and 10 runs, and the two samples rerun from the old search moved
+by 0.03 and 0.08 mV, within the 0.5 mV bracket.
+
+34. Operating point of the pulse generator at ss, -40 C
+=======================================================
+
+With the pulse generator in the sense bench, the DC operating point failed
+at ss, -40 C, with every node not a number. The schematic of the previous
+pulse generator does the same, and the read bench never meets it because
+it starts from its initial conditions. The sense bench sets the pulse
+generator's standby nodes with .nodeset.
+
+35. Isolation lead at the switching thresholds
+==============================================
+
+Taken with ISOG at 80% of the supply against SAE at 20%, the isolation
+lead was -3.2 ps at ss, 1.08 V, 125 C, -19.1 ps at ss, -40 C and 10.7 ps
+at ff, 1.32 V, -40 C (read bench), where half supply had given 118.4, 80.8
+and 66.1 ps. The slow part was ISOE, 131 ps from SAEB at ss. The ISOE
+driver is now a 3.6 um PMOS of 0.18 um (1.2 um of 0.13 um before), whose
+longer channel holds its standby current, the SAEC pull-up is 0.9 um of
+0.20 um (1.2 um of 0.35 um), which unloads SAEB while SAE keeps its
+timing, the column control's NOR pull-up on ISOE is 0.6 um (1.5 um), and
+its ISOG driver is 9 um of 0.20 um (0.25 um). The leads became 55.4, 52.4
+and 29.3 ps there, with the access time at ss, 125 C unchanged at 2.94 ns
+(schematic periphery, 0.30 um code-0 delay).
+
+36. Column I/O cell layout
+==========================
+
+Four faults were met while the column I/O cell's script was written, each
+reported by Magic's DRC or the kit's deck and mended in the script. Vias
+painted over contacts replaced them, since Magic keeps one contact type in
+a place, so every via now sits beside its contact or offset from it.
+Metal1 jogs that started at lane centres left gaps and notches. A Metal2
+pad at the edge of the channel between BL and BLB lacked its via's
+enclosure, and the pads are now 0.29 um tall. The NWell tie lay 0.30 um
+from the precharge gates against Magic's 0.33 um, and moved up 0.03 um.
+

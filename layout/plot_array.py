@@ -22,12 +22,17 @@ STYLE = {
     (8, 0):  (0x3050ff, True),   # Metal1
     (19, 0): (0x800080, False),  # Via1
     (10, 0): (0x909090, True),   # Metal2
+    (29, 0): (0x806000, False),  # Via2
+    (30, 0): (0xe07000, True),   # Metal3
+    (49, 0): (0x006080, False),  # Via3
+    (50, 0): (0x00a0a0, True),   # Metal4
 }
 
 
-def main(gds, png):
+def save_png(gds, name, png):
+    """Draws cell name of the layout file gds into png."""
     if not Path(gds).is_file():
-        sys.exit(f"plot_array: no layout at {gds}; run make layout first")
+        sys.exit(f"plot: no layout at {gds}; run make layout first")
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -35,9 +40,9 @@ def main(gds, png):
     view.set_config("cell-box-visible", "false")
     index = view.load_layout(gds)
     layout = view.cellview(index).layout()
-    if not layout.has_cell("gwarm_array"):
-        sys.exit(f"plot_array: {gds} holds no cell gwarm_array")
-    view.select_cell(layout.cell("gwarm_array").cell_index(), index)
+    if not layout.has_cell(name):
+        sys.exit(f"plot: {gds} holds no cell {name}")
+    view.select_cell(layout.cell(name).cell_index(), index)
 
     for layer in layout.layer_indexes():
         info = layout.get_info(layer)
@@ -52,7 +57,7 @@ def main(gds, png):
 
     view.max_hier()
     view.zoom_fit()
-    box = layout.cell("gwarm_array").dbbox()
+    box = layout.cell(name).dbbox()
     height_px = round(WIDTH_PX * box.height() / box.width())
     view.save_image(png, WIDTH_PX, height_px)
 
@@ -60,4 +65,4 @@ def main(gds, png):
 if __name__ == "__main__":
     if len(sys.argv) != 3:
         sys.exit("usage: plot_array.py LAYOUT.gds OUT.png")
-    main(*sys.argv[1:])
+    save_png(sys.argv[1], "gwarm_array", sys.argv[2])
