@@ -137,7 +137,9 @@ xcq15 Q15 VSS cparasitic C=10f
 
 * ------------------------------------------------------------------ measures
 .control
-tran 100p $&tstop 0 1n uic
+* A largest step of 1 ns let the run at ss stop with 'timestep too small'
+* in the CLK pin driver once the column cells were extracted.
+tran 100p $&tstop 0 0.5n uic
 
 * Q is sampled 2 ns before each following edge. A bit is correct when it
 * sits within 20% of the expected rail. The even cycles 16 to 46 read word
