@@ -133,7 +133,7 @@ T {low threshold, so a node
 must fall far to trip} 1100 394 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 520 0 0 {name=PK1
 l=0.25u
-w=0.15u
+w=0.30u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -145,6 +145,8 @@ N 1180 550 1180 580 {lab=SLN}
 C {devices/lab_pin.sym} 1180 580 0 1 {name=l_PK1_D sig_type=std_logic lab=SLN}
 N 1180 520 1270 520 {lab=VDD}
 C {devices/lab_pin.sym} 1270 520 0 1 {name=l_PK1_B sig_type=std_logic lab=VDD}
+T {twice as wide, so SLN rises
+sooner; 0.25 um holds its leakage} 1100 594 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 720 0 0 {name=NK2
 l=0.13u
 w=0.40u
@@ -161,7 +163,7 @@ N 1180 720 1270 720 {lab=VSS}
 C {devices/lab_pin.sym} 1270 720 0 1 {name=l_NK2_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 920 0 0 {name=PK2
 l=0.25u
-w=0.15u
+w=0.30u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -173,6 +175,8 @@ N 1180 950 1180 980 {lab=SLBN}
 C {devices/lab_pin.sym} 1180 980 0 1 {name=l_PK2_D sig_type=std_logic lab=SLBN}
 N 1180 920 1270 920 {lab=VDD}
 C {devices/lab_pin.sym} 1270 920 0 1 {name=l_PK2_B sig_type=std_logic lab=VDD}
+T {twice as wide, so SLBN rises
+sooner; 0.25 um holds its leakage} 1100 994 0 0 0.25 0.25 {layer=11}
 T {set while SAE is high, SLB
 has fallen and SL is high} 1380 130 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 320 0 0 {name=NS1
@@ -191,7 +195,7 @@ N 1480 320 1570 320 {lab=VSS}
 C {devices/lab_pin.sym} 1570 320 0 1 {name=l_NS1_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 520 0 0 {name=NS2
 l=0.13u
-w=0.45u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -203,9 +207,11 @@ N 1480 550 1480 580 {lab=SY}
 C {devices/lab_pin.sym} 1480 580 0 1 {name=l_NS2_S sig_type=std_logic lab=SY}
 N 1480 520 1570 520 {lab=VSS}
 C {devices/lab_pin.sym} 1570 520 0 1 {name=l_NS2_B sig_type=std_logic lab=VSS}
+T {NS2 and NS3 0.6 um, so SETB falls
+sooner; two stay off in standby} 1400 594 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 720 0 0 {name=NS3
 l=0.13u
-w=0.45u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -279,7 +285,7 @@ N 2080 320 2170 320 {lab=VSS}
 C {devices/lab_pin.sym} 2170 320 0 1 {name=l_NR1_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2060 520 0 0 {name=NR2
 l=0.13u
-w=0.45u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -291,9 +297,11 @@ N 2080 550 2080 580 {lab=RY}
 C {devices/lab_pin.sym} 2080 580 0 1 {name=l_NR2_S sig_type=std_logic lab=RY}
 N 2080 520 2170 520 {lab=VSS}
 C {devices/lab_pin.sym} 2170 520 0 1 {name=l_NR2_B sig_type=std_logic lab=VSS}
+T {NR2 and NR3 0.6 um, so RSTB falls
+sooner; two stay off in standby} 2000 594 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2060 720 0 0 {name=NR3
 l=0.13u
-w=0.45u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -450,8 +458,8 @@ C {devices/lab_pin.sym} 2980 580 0 1 {name=l_NO5_S sig_type=std_logic lab=VSS}
 N 2980 520 3070 520 {lab=VSS}
 C {devices/lab_pin.sym} 3070 520 0 1 {name=l_NO5_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2960 720 0 0 {name=PO3
-l=0.25u
-w=0.60u
+l=0.20u
+w=0.80u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -463,7 +471,8 @@ N 2980 750 2980 780 {lab=QIB}
 C {devices/lab_pin.sym} 2980 780 0 1 {name=l_PO3_D sig_type=std_logic lab=QIB}
 N 2980 720 3070 720 {lab=VDD}
 C {devices/lab_pin.sym} 3070 720 0 1 {name=l_PO3_B sig_type=std_logic lab=VDD}
-T {long, off while Q is 1} 2900 794 0 0 0.25 0.25 {layer=11}
+T {0.2 um and wider, so QIB rises
+sooner; off only while Q is 1} 2900 794 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2960 920 0 0 {name=PO4
 l=0.25u
 w=0.15u
@@ -509,8 +518,8 @@ N 3280 320 3370 320 {lab=VSS}
 C {devices/lab_pin.sym} 3370 320 0 1 {name=l_NQ2_B sig_type=std_logic lab=VSS}
 T {a gate input and 20 fF of wire} 3200 394 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3260 520 0 0 {name=PQ2
-l=0.25u
-w=1.60u
+l=0.18u
+w=1.20u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -522,7 +531,8 @@ N 3280 550 3280 580 {lab=Q}
 C {devices/lab_pin.sym} 3280 580 0 1 {name=l_PQ2_D sig_type=std_logic lab=Q}
 N 3280 520 3370 520 {lab=VDD}
 C {devices/lab_pin.sym} 3370 520 0 1 {name=l_PQ2_B sig_type=std_logic lab=VDD}
-T {long, off in standby} 3200 594 0 0 0.25 0.25 {layer=11}
+T {1.6 by 0.25 um drive on half the
+gate area, so QIB moves sooner} 3200 594 0 0 0.25 0.25 {layer=11}
 L 4 0 0 3460 0 {}
 L 4 0 60 3460 60 {}
 T {gwarm_sense.sch  isolated latch sense amplifier and output latch} 20 12 0 0 0.6 0.6 {}
