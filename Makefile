@@ -48,6 +48,9 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gwarm_array.tcl </dev/null >build/layout/magic.log 2>&1
 	@test -s build/layout/gwarm_array.gds || { echo "layout: Magic wrote no GDS; see build/layout/magic.log"; exit 1; }
 	@grep "^gwarm_array:" build/layout/magic.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gwarm_sense.tcl </dev/null >build/layout/magic_sense.log 2>&1
+	@test -s build/layout/gwarm_sense.gds || { echo "layout: Magic wrote no gwarm_sense GDS; see build/layout/magic_sense.log"; exit 1; }
+	@grep "^gwarm_sense:" build/layout/magic_sense.log
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_array.py build/layout/gwarm_array.gds doc/gwarm_array.png
