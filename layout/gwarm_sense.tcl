@@ -35,7 +35,7 @@ lassign $lane l0 l1 l2 l3 l4
 set channel_left  [expr {$track_bl + $half + 0.21}]
 set channel_right [expr {$track_blb - $half - 0.21}]
 
-# Metal4 tracks, Metal5 above track a
+# Metal4 tracks; SAE runs on Metal5 above track b
 set track_a 0.410
 set track_b 0.820
 set track_c 1.230
@@ -246,8 +246,8 @@ lane                     $l0   -6.580   -5.720
 lane                     $l4   -6.580   -5.720
 lane                     $l2   -6.085   -5.700
 line                     $l2   -6.085
-via3                $track_a   -6.085
-via4                $track_a   -6.085
+via3                $track_b   -6.085
+via4                $track_b   -6.085
 
 # ------------------------------------------------------------------ SL and SLB gates
 # One gate line on lane 1 takes SL and one on lane 3 takes SLB through NS3
@@ -261,19 +261,19 @@ hline                  -6.300   0.235    0.735
 hline                  -6.300   1.255    1.755
 pair   poly            0.590   -6.300    0.720   -8.350
 
-# NS3 and NR3, SY and RY lifted to Metal4 on tracks a and d
+# NS3 and NR3, SY and RY lifted to Metal4 on tracks b and c
 rect   ndiff           0.165   -7.120    1.825   -6.520
 foreach x [list $l0 $l2 $l4] { contacts ndiffc $x -7.120 -6.520 }
 ground                   $l2   -6.820
 widen                    $l2   -6.820
 lane                     $l0   -7.430   -6.690
 hline                  -7.350   0.235    0.925
-stack                  0.820   -7.350    0.310    0.920
-via3                $track_a   -7.350
+stack                  0.820   -7.350    0.720    1.270
+via3                $track_b   -7.350
 lane                     $l4   -7.930   -6.690
 hline                  -7.850   1.065    1.755
-stack                  1.170   -7.850    1.070    1.740
-via3                $track_d   -7.850
+stack                  1.170   -7.850    0.720    1.330
+via3                $track_c   -7.850
 
 
 # substrate tie, shared with the ground of NK1 and NK2 below
@@ -284,7 +284,7 @@ ground                   $l2   -8.350
 # The rows from here down stand another 0.75 um lower, below the tie.
 set dy -0.950
 
-# NK1 and NK2, SLN and SLBN lifted to Metal4 on tracks b and c
+# NK1 and NK2, SLN and SLBN lifted to Metal4 on the outer tracks a and d, apart
 pair   poly            0.590   -7.600    0.720  -11.200
 pair   poly            0.530  -10.150    0.780   -9.490
 rect   ndiff           0.165   -8.550    1.825   -8.150
@@ -292,12 +292,12 @@ foreach x [list $l0 $l2 $l4] { contacts ndiffc $x -8.550 -8.150 }
 lane                     $l2   -8.350   -7.600
 lane                     $l0   -9.690   -8.220
 hline                  -8.850   0.235    0.925
-stack                  0.820   -8.850    0.720    1.270
-via3                $track_b   -8.850
+stack                  0.820   -8.850    0.310    0.920
+via3                $track_a   -8.850
 lane                     $l4   -9.690   -8.220
 hline                  -9.350   1.065    1.755
-stack                  1.170   -9.350    0.720    1.330
-via3                $track_c   -9.350
+stack                  1.170   -9.350    1.070    1.740
+via3                $track_d   -9.350
 
 # PK1 and PK2, and PS5 and PR3, with the supply line and the well ties between
 rect   nwell          -0.450  -11.330    2.440   -8.900
@@ -315,9 +315,9 @@ foreach x [list $l0 $l2 $l4] { contacts pdiffc $x -11.020 -10.720 }
 # pull-down pairs span three lanes each, so that the other's lane passes.
 # NS1 and NS2: SETB on lane 0, SY on lane 3, SLBN dropped above
 pcont                  1.050  -11.550
-stack                  1.050  -11.550   0.720    1.330
+stack                  1.050  -11.550   0.950    1.740
 widen                  1.050  -11.550
-via3                $track_c  -11.550
+via3                $track_d  -11.550
 lane                     $l0  -14.450  -10.940
 lane                     $l4  -14.450  -10.940
 rect   ndiff           0.150  -12.250    0.700  -11.800
@@ -326,16 +326,16 @@ contacts ndiffc        0.300  -12.250  -11.800
 contacts ndiffc          $l3  -12.400  -11.800
 gate                   0.565    0.130  -11.620  -12.760
 gate                     $l2    0.130  -11.550  -12.580
-stack                  1.170  -12.100    0.310    1.270
-via3                $track_a  -12.100
+stack                  1.170  -12.100    0.720    1.270
+via3                $track_b  -12.100
 
 # SAE from Metal5 to NS1 and, over a bar, to NR1
 pcont                    $l1  -12.910
 rect   poly            0.500  -13.060    0.505  -12.760
 rect   poly            0.500  -12.975    1.490  -12.845
-stack                  0.820  -12.910    0.310    0.920
-via3                $track_a  -12.910
-via4                $track_a  -12.910
+stack                  0.820  -12.910    0.720    1.270
+via3                $track_b  -12.910
+via4                $track_b  -12.910
 
 # NR1 and NR2: RY on lane 1, RSTB on lane 4, SLN dropped below
 rect   ndiff           0.505  -14.050    1.290  -13.450
@@ -344,19 +344,19 @@ contacts ndiffc          $l1  -14.050  -13.450
 contacts ndiffc        1.690  -13.900  -13.450
 gate                     $l2    0.130  -13.270  -14.260
 gate                   1.425    0.130  -12.845  -14.080
-stack                  0.820  -13.750    0.720    1.740
-via3                $track_d  -13.750
+stack                  0.820  -13.750    0.720    1.330
+via3                $track_c  -13.750
 pcont                    $l2  -14.410
 rect   poly            1.145  -14.560    1.400  -14.430
-stack                    $l2  -14.410   0.720    1.270
+stack                    $l2  -14.410   0.310    1.100
 widen                    $l2  -14.410
-via3                $track_b  -14.410
+via3                $track_a  -14.410
 
 # PS4 and PR2 take SLBN and SLN, PS3 and PR1 SAE. The rows from here down
 # stand another 0.08 um lower, clear of the SLBN drop.
 pcont                    $l1  -14.920
-stack                  0.820  -14.920    0.720    1.330
-via3                $track_c  -14.920
+stack                  0.820  -14.920    0.720    1.740
+via3                $track_d  -14.920
 set dy -1.030
 rect   nwell          -0.450  -18.810    2.440  -14.320
 lane                     $l0  -17.730  -14.320
@@ -372,9 +372,9 @@ foreach x [list $l0 $l2 $l4] { contacts pdiffc $x -16.300 -16.000 }
 pair   poly            0.590  -15.820    0.720  -16.610
 rect   poly            0.590  -16.610    1.400  -16.480
 pcont                    $l2  -16.630
-stack                    $l2  -16.630   0.310    1.100
+stack                    $l2  -16.630   0.720    1.270
 widen                    $l2  -16.630
-via3                $track_a  -16.630
+via3                $track_b  -16.630
 
 # ------------------------------------------------------------------ output latch
 # RSTB leaves its lane for track c and SETB turns into the PO1 and NO1 gate.
@@ -403,12 +403,12 @@ rect   poly            0.590  -19.630    0.720  -18.680
 rect   poly            1.215  -18.455    1.465  -17.945
 rect   poly            1.275  -19.950    1.405  -18.455
 
-# QI joined below and lifted to track b
+# QI joined below and lifted to track d
 hline                 -18.700   0.235    1.765
 lane                   1.685  -18.700  -18.070
 lane                     $l0  -19.170  -18.070
-stack                  0.820  -18.700    0.720    1.270
-via3                $track_b  -18.700
+stack                  0.820  -18.700    0.720    1.740
+via3                $track_d  -18.700
 
 # NO1 and NO2 from QI to ground
 rect   ndiff           0.165  -19.450    1.825  -19.150
@@ -417,11 +417,12 @@ cont   ndiffc            $l4  -19.300
 hline                 -19.300   1.065    1.755
 ground                 1.170  -19.300
 
-# QIB to the PO2 and NO2 gate and to track d, RSTB dropped to NO4
+# QIB to the PO2 and NO2 gate and to track a, away from RSTB on track c,
+# and RSTB dropped to NO4
 pcont                  1.335  -19.800
 hline                 -19.800   0.235    1.415
-stack                  1.170  -19.800    1.070    1.740
-via3                $track_d  -19.800
+stack                  1.170  -19.800    0.310    1.270
+via3                $track_a  -19.800
 pcont                    $l2  -20.310
 stack                    $l2  -20.310   0.720    1.330
 widen                    $l2  -20.310
@@ -440,10 +441,10 @@ hline                 -21.150   1.065    1.755
 ground                 1.170  -21.150
 lane                     $l0  -22.950  -19.800
 
-# QI from track b and RST_N from its line to the shared gates
+# QI from track d and RST_N from its line to the shared gates
 pcont                    $l1  -21.960
-stack                  0.820  -21.960    0.720    1.270
-via3                $track_b  -21.960
+stack                  0.820  -21.960    0.720    1.740
+via3                $track_d  -21.960
 pcont                    $l3  -22.460
 line                   1.170  -22.460
 
@@ -476,8 +477,8 @@ pcont                    $l2  -24.650
 stack                  0.820  -24.650    0.720    1.330
 via3                $track_c  -24.650
 pcont                    $l3  -25.160
-stack                  1.170  -25.160    1.070    1.740
-via3                $track_d  -25.160
+stack                  1.170  -25.160    0.310    1.270
+via3                $track_a  -25.160
 
 # ------------------------------------------------------------------ output buffer
 # PQ2 and NQ2 as single devices on lanes 0 to 2, since two narrow fingers
@@ -511,15 +512,15 @@ mark   RST_N     m3     1.400  -22.510    1.500  -22.410
 # ------------------------------------------------------------------ risers
 # Written in the cell's own depth, with the rows' offset added by hand.
 set dy 0
-riser  m5           $track_a  -14.220   -5.725
-riser  m4           $track_a  -13.195   -7.405
-riser  m4           $track_a  -17.805  -13.500
-riser  m4           $track_d  -14.845   -7.905
-riser  m4           $track_b  -15.505   -9.655
-riser  m4           $track_c  -16.015  -10.155
+riser  m5           $track_b  -14.220   -5.725
+riser  m4           $track_b  -13.195   -7.405
+riser  m4           $track_b  -17.805  -13.500
+riser  m4           $track_c  -14.845   -7.905
+riser  m4           $track_a  -15.505   -9.655
+riser  m4           $track_d  -16.015  -10.155
 riser  m4           $track_c  -25.825  -18.035
-riser  m4           $track_b  -23.135  -19.585
-riser  m4           $track_d  -26.335  -20.685
+riser  m4           $track_d  -23.135  -19.585
+riser  m4           $track_a  -26.335  -20.685
 riser  m5           0.000     -27.390   -1.650
 
 # The supply also climbs at the right edge where track d leaves room, so
