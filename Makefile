@@ -40,7 +40,7 @@ array:
 # build/layout/. A script removes its own old views first, so a run that
 # stops early leaves no GDS.
 MAGICRC      = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS = gwarm_array gwarm_colio
+LAYOUT_CELLS = gwarm_array gwarm_colio gwarm_sense
 
 layout:
 	@command -v magic >/dev/null || { echo "layout: magic is not installed"; exit 1; }

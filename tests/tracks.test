@@ -95,9 +95,11 @@ test tracks-drawn-1 {gwarm_colio under gwarm_array} -body {
     lindex [tracks [file join $built gwarm_array.gds] bottom [file join $built gwarm_colio.gds] top 2.40 1.99 16] end
 } -result {tracks: gwarm_colio top against gwarm_array bottom, 16 columns, 49 tracks, 0 mismatches}
 
+# The column I/O cell's D pin also reaches its bottom edge, and the sense
+# amplifier leaves that place free.
 test tracks-drawn-2 {gwarm_sense under gwarm_colio} -body {
-    lindex [tracks [file join $built gwarm_colio.gds] bottom [file join $built gwarm_sense.gds] top 0 1.99 1] end
-} -result {tracks: gwarm_sense top against gwarm_colio bottom, 1 columns, 4 tracks, 0 mismatches}
+    tracks [file join $built gwarm_colio.gds] bottom [file join $built gwarm_sense.gds] top 0 1.99 1
+} -result {1 {extra 0.895 1.095 gwarm_colio track not in the cell} {tracks: gwarm_sense top against gwarm_colio bottom, 1 columns, 4 tracks, 1 mismatches}}
 
 # ------------------------------------------------------------------ summary
 set failed $::tcltest::numTests(Failed)
