@@ -29,7 +29,7 @@ STYLE = {
 }
 
 
-def save_png(gds, name, png):
+def save_png(gds, name, png, width_px=WIDTH_PX):
     """Draws cell name of the layout file gds into png."""
     if not Path(gds).is_file():
         sys.exit(f"plot: no layout at {gds}; run make layout first")
@@ -58,8 +58,8 @@ def save_png(gds, name, png):
     view.max_hier()
     view.zoom_fit()
     box = layout.cell(name).dbbox()
-    height_px = round(WIDTH_PX * box.height() / box.width())
-    view.save_image(png, WIDTH_PX, height_px)
+    height_px = round(width_px * box.height() / box.width())
+    view.save_image(png, width_px, height_px)
 
 
 if __name__ == "__main__":

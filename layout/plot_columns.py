@@ -2,9 +2,10 @@
 # plot_columns.py  PNG of two drawn columns of column cells
 # ------------------------------------------------------------------------------
 # Makes doc/gwarm_columns.png (make layout-plot) from the GDS that the column
-# cells' scripts write: two columns, the second mirrored as in the macro,
-# with gwarm_sense at the bottom and gwarm_colio above it. Run by
-# $PYTHON_EXE, which has the klayout module.
+# cells' scripts write: four columns, every other one mirrored as in the
+# macro, with gwarm_sense at the bottom and gwarm_colio above it, turned a
+# quarter turn so that the array would lie to the right. Run by $PYTHON_EXE,
+# which has the klayout module.
 
 import sys
 from pathlib import Path
@@ -35,17 +36,18 @@ def main(folder, png):
     pitch = round(PITCH / layout.dbu)
 
     top = layout.create_cell("gwarm_columns")
-    for column in range(2):
+    turn = db.Trans(db.Trans.R270, 0, 0)
+    for column in range(4):
         for cell, y in ((sense, 0), (colio, sense_top - colio_bottom)):
             if column % 2:
-                place = db.Trans(db.Trans.M90, 2 * pitch, y)
+                place = db.Trans(db.Trans.M90, (column + 1) * pitch, y)
             else:
-                place = db.Trans(0, y)
-            top.insert(db.CellInstArray(cell.cell_index(), place))
+                place = db.Trans(column * pitch, y)
+            top.insert(db.CellInstArray(cell.cell_index(), turn * place))
 
     composed = Path(folder) / "gwarm_columns.gds"
     layout.write(str(composed))
-    save_png(str(composed), "gwarm_columns", png)
+    save_png(str(composed), "gwarm_columns", png, 960)
 
 
 if __name__ == "__main__":
