@@ -148,27 +148,61 @@ test cell-flipped {a cell that flipped during the read fails} -body {
 } -match glob -result {MODEL {cell deck: the cell flipped*}}
 
 # ------------------------------------------------------------------ offset
+# The four latch devices by their nets, as an extracted netlist names them
+proc latchDevices {} {
+    return [dict create \
+        x3 {nmos 1.0 0.2 sl slb tail} \
+        x7 {nmos 1.0 0.2 tail sl slb} \
+        x1 {pmos 0.5 0.2 vdd slb sl} \
+        x9 {pmos 0.5 0.2 slb sl vdd} \
+        x4 {nmos 0.5 0.13 tail sae vss}]
+}
+
 test offset-known {three sigma of the two latch pairs} -body {
-    set devices [dict create xnl1 {nmos 1.0 0.2} xnl2 {nmos 1.0 0.2} xpl1 {pmos 0.5 0.2} xpl2 {pmos 0.5 0.2}]
+    set constants [dict create nmos 0.0039 pmos 0.0022]
+    format %.3f [model::offset_mv [latchDevices] $constants]
+} -result [format %.3f [expr {3e3 * sqrt(2 * 0.0039**2 / 0.2 + 2 * 0.0022**2 / 0.1)}]]
+
+# Two fingers of 0.5 um make one 1 um NMOS, so the bound is unchanged.
+test offset-fingers {fingers of one latch device add their widths} -body {
+    set devices [dict remove [latchDevices] x3]
+    dict set devices x5 {nmos 0.5 0.2 sl slb tail}
+    dict set devices x6 {nmos 0.5 0.2 tail slb sl}
     set constants [dict create nmos 0.0039 pmos 0.0022]
     format %.3f [model::offset_mv $devices $constants]
 } -result [format %.3f [expr {3e3 * sqrt(2 * 0.0039**2 / 0.2 + 2 * 0.0022**2 / 0.1)}]]
 
-test offset-missing {a latch device that is not in the netlist fails} -body {
-    set devices [dict create xnl1 {nmos 1.0 0.2} xnl2 {nmos 1.0 0.2} xpl1 {pmos 0.5 0.2}]
-    errorOf {model::offset_mv $devices [dict create nmos 0.0039 pmos 0.0022]}
-} -result {MODEL {gwarm_sense has no latch device xpl2}}
+# A wider NMOS pair halves its share of the variance, and the PMOS pair is
+# swapped to show that order plays no part.
+test offset-unequal {unequal pairs in both orders} -body {
+    set devices [dict create \
+        a {pmos 0.5 0.2 slb sl vdd} b {pmos 0.5 0.2 vdd slb sl} \
+        c {nmos 2.0 0.2 sl slb tail} d {nmos 2.0 0.2 tail sl slb}]
+    set constants [dict create nmos 0.0039 pmos 0.0022]
+    format %.3f [model::offset_mv $devices $constants]
+} -result [format %.3f [expr {3e3 * sqrt(2 * 0.0039**2 / 0.4 + 2 * 0.0022**2 / 0.1)}]]
 
-test devices-read {sizes read from subcircuit lines} -body {
+test offset-missing {a latch device that is not in the netlist fails} -body {
+    set devices [dict remove [latchDevices] x9]
+    errorOf {model::offset_mv $devices [dict create nmos 0.0039 pmos 0.0022]}
+} -result {MODEL {gwarm_sense has no latch device xpl2 (pmos, gate sl, channel slb to vdd)}}
+
+test offset-wrong-gate {a device on the right channel but the wrong gate is not the latch} -body {
+    set devices [dict remove [latchDevices] x1]
+    dict set devices x1 {pmos 0.5 0.2 vdd sae sl}
+    errorOf {model::offset_mv $devices [dict create nmos 0.0039 pmos 0.0022]}
+} -result {MODEL {gwarm_sense has no latch device xpl1 (pmos, gate slb, channel sl to vdd)}}
+
+test devices-read {sizes and nets read from subcircuit lines} -body {
     set devices [model::subcircuit_devices {
         {XNL1 SL SLB TAIL VSS sg13_lv_nmos w=1.00u l=0.20u ng=1 m=1}
-        {XPL1 SL SLB VDD VDD sg13_lv_pmos w=500n l=0.2u ng=1 m=1}
+        {X12 vdd sl slb VDD sg13_lv_pmos ad=0.1p pd=1u as=0.1p ps=1u w=500n l=0.2u}
     }]
     dict map {name device} $devices {
-        lassign $device kind w l
-        format "%s %.3f %.3f" $kind $w $l
+        lassign $device kind w l drain gate source
+        format "%s %.3f %.3f %s %s %s" $kind $w $l $drain $gate $source
     }
-} -result {xnl1 {nmos 1.000 0.200} xpl1 {pmos 0.500 0.200}}
+} -result {xnl1 {nmos 1.000 0.200 sl slb tail} x12 {pmos 0.500 0.200 vdd sl slb}}
 
 # ------------------------------------------------------------------ comparison
 test error-above {model 10% above the transistors} -body {

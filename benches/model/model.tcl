@@ -13,8 +13,15 @@ namespace eval model {
         tau_sense_ns t_write_ns t_precharge_ns
     }
 
-    # latch pairs of gwarm_sense whose threshold mismatch sets the offset
-    variable latch_devices {xnl1 xnl2 xpl1 xpl2}
+    # latch pairs of gwarm_sense whose threshold mismatch sets the offset,
+    # each found by its kind, gate and channel nets, since an extracted
+    # netlist renumbers its devices
+    variable latch_devices {
+        xnl1 {nmos slb {sl tail}}
+        xnl2 {nmos sl  {slb tail}}
+        xpl1 {pmos slb {sl vdd}}
+        xpl2 {pmos sl  {slb vdd}}
+    }
 }
 
 proc model::fail {message} {
@@ -194,43 +201,60 @@ proc model::cell_current {figures vdd} {
 
 # Offset bound of the sense latch from the kit's threshold mismatch: three
 # sigma of the difference of the NMOS pair and of the PMOS pair together.
-# devices: name -> {kind w_um l_um}; constants: kind -> A_VT (V um).
+# Fingers of one latch device add their widths.
+# devices: name -> {kind w_um l_um drain gate source}; constants: kind -> A_VT (V um).
 proc model::offset_mv {devices constants} {
     variable latch_devices
     set variance 0.0
-    foreach name $latch_devices {
-        if {![dict exists $devices $name]} {
-            fail "gwarm_sense has no latch device $name"
+    foreach {name role} $latch_devices {
+        lassign $role kind gate channel
+        set w 0.0
+        set lengths {}
+        dict for {device values} $devices {
+            lassign $values device_kind device_w device_l drain device_gate source
+            if {$device_kind eq $kind && $device_gate eq $gate
+                    && [lsort [list $drain $source]] eq [lsort $channel]} {
+                set w [expr {$w + [positive $device_w "$device width"]}]
+                lappend lengths $device_l
+            }
         }
-        lassign [dict get $devices $name] kind w l
+        if {[llength $lengths] == 0} {
+            fail "gwarm_sense has no latch device $name ($kind, gate $gate, channel [join $channel { to }])"
+        }
+        if {[llength [lsort -unique -real $lengths]] != 1} {
+            fail "the fingers of latch device $name differ in length: [join $lengths {, }] um"
+        }
+        set l [lindex $lengths 0]
         if {![dict exists $constants $kind]} {
             fail "no mismatch constant for $kind"
         }
-        set sigma [expr {[dict get $constants $kind] / sqrt([positive $w "$name width"] * [positive $l "$name length"])}]
+        set sigma [expr {[dict get $constants $kind] / sqrt($w * [positive $l "$name length"])}]
         set variance [expr {$variance + $sigma * $sigma}]
     }
     return [expr {3e3 * sqrt($variance)}]
 }
 
-# name -> {kind w_um l_um} for the MOS instances of one subcircuit body
+# name -> {kind w_um l_um drain gate source} for the MOS instances of one
+# subcircuit body, with names and nets in lower case
 proc model::subcircuit_devices {body} {
     set devices [dict create]
     foreach line $body {
-        set words [regexp -all -inline {\S+} $line]
-        set name [string tolower [lindex $words 0]]
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        set name [lindex $words 0]
         set kind ""
         set w ""
         set l ""
         foreach word [lrange $words 1 end] {
-            set word [string tolower $word]
             if {[regexp {^sg13_lv_(nmos|pmos)$} $word -> kind]} {
                 continue
             }
             regexp {^w=(.+)$} $word -> w
             regexp {^l=(.+)$} $word -> l
         }
-        if {$kind ne "" && $w ne "" && $l ne ""} {
-            dict set devices $name [list $kind [expr {1e6 * [mpv::spice_number $w]}] [expr {1e6 * [mpv::spice_number $l]}]]
+        if {$kind ne "" && $w ne "" && $l ne "" && [llength $words] > 5} {
+            lassign [lrange $words 1 3] drain gate source
+            dict set devices $name [list $kind [expr {1e6 * [mpv::spice_number $w]}] \
+                [expr {1e6 * [mpv::spice_number $l]}] $drain $gate $source]
         }
     }
     return $devices
