@@ -361,3 +361,126 @@ the row names the CI run of the README's section 2.
      - Answered by the step that assembles the macro, which runs the rule
        script on the macro's GDS.
      - Pending row gwarm_macro.
+
+5. Review of the isolation step
+===============================
+
+The signed-off macro of the isolation step was read as a design review: a
+read at ss, 1.08 V, 125 C and at ff, 1.32 V, -40 C with the sense latch,
+ISOE and WLEN saved, the write crossing at ff, 1.32 V, -40 C with wcs wires,
+a read with a 1.5 ns CLK high time, and the netlists and benches. The plan's
+amendment for the drawn periphery was then read once more for faults
+between its parts (G1 to G5). The findings and what answers each are given
+in the following table. Figures are from the CI run of the README's section
+2, with the array and the two column cells extracted from their drawn
+layouts and the other blocks from their schematics, unless the row names a
+`signoff sim` run of 2026-12-26.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The isolation lead was judged at half supply, where neither the
+       isolation PMOS nor the tail NMOS switches. Taken with ISOG at 80%
+       against SAE at 20%, it was -3.2 ps at ss, 1.08 V, 125 C and -19.1 ps
+       at ss, -40 C.
+     - serious
+     - The isolation rows take ISOG at 80% of the supply against SAE at
+       20%. The ISOE driver, the SAE chain's third stage and the column
+       control's ISOG path were resized (GWARM design failures, note 35).
+       The leads are [CI:lead_ss125] ps at ss, 125 C, [CI:lead_ss40] ps at
+       ss, -40 C and [CI:lead_ff] ps at ff.
+     - Rows isolation_lead and isolation_lead_fast, and the planted fault
+       isolation_late, which fails the fast row.
+   * - F2
+     - The sense bench stepped ISOE 0.21 ns ahead of SAE at every corner
+       and held each bit line through 1 kohm from a source.
+     - serious
+     - The sense bench runs gwarm_pulsegen, whose own chain times ISOE and
+       SAE at the corner, with the loads of the other 15 amplifiers as kit
+       devices. The bit lines are precharged by the column's extracted
+       gwarm_colio and then float on the array's extracted wiring
+       capacitance, and the searched step reaches them through a 1 fF
+       coupling capacitor. The search takes one probe across a
+       near-metastable bracket end (note 33).
+     - Row sense_offset ([CI:offset] mV, 3 sigma of 30).
+   * - F3
+     - The worst write pattern kept 35.5 ps under the 4-sigma vector at
+       ff, 1.32 V, -40 C with wcs wires, below 50 ps, because the driven
+       BLB14 pulled the floating BLB15 down through 5.7 fF.
+     - serious
+     - A grounded Metal2 shield lies on every column edge of the array and
+       of both column cells, on a column pitch of 1.99 um. BLB14 to BLB15
+       coupling fell from 5.69 to 0.17 fF, and the spread of the four
+       patterns' nominal margins at that crossing from 36 ps to
+       [D:spread] ps. The crossing keeps [D:ffwcs] ps under the vector.
+     - `make crossings`, the write_mpv bench of the crossing configuration
+       (GWARM corner crossings, section 2), and row write_margin_mpv.
+   * - F4
+     - A fifth of the read (0.63 ns at ss, 1.08 V, 125 C) was spent from
+       the resolved latch to Q.
+     - minor
+     - The detector pull-ups, the set and reset stacks, the QIB pull-up
+       and the output PMOS were resized within the amplifier's leakage
+       share (0.63 to 0.49 ns on the schematic). The read's slices are
+       tabled in the README's section 9 from a named run.
+     - Rows access_time and access_time_stretch ([CI:access] ns at ss,
+       125 C).
+   * - F5
+     - The data latch reopens at the CLK fall inside a write, and its hold
+       at the CLK rise is not timed.
+     - minor
+     - Answered by the step that assembles the macro, whose pin-timing
+       search gives the least CLK high time and the hold of D at each
+       trim code.
+     - Pending row gwarm_macro.
+   * - G1
+     - The pulse generator's planted faults patch only its schematic, so
+       they stop moving their rows once the block is drawn.
+     - serious
+     - Answered by the step that draws gwarm_pulsegen, whose faults patch
+       the layout script as well. The block is simulated from its
+       schematic until then, so both faults still act.
+     - Pending row gwarm_pulsegen, and the faults check of
+       signoff/gwarm.toml.
+   * - G2
+     - The two-core budget had almost no room for the extracted
+       periphery.
+     - serious
+     - The column cells were drawn first and the pattern bench timed at ss
+       with them extracted. KLU was timed on the same run. The sense bench
+       loads its bit lines with kit devices in place of 16 idle cells and
+       searches faster (note 33).
+     - The run-time table and projection in the README's section 10, from
+       the two-core CI run.
+   * - G3
+     - Re-setting the pulse by the sf rule alone would reopen the fast
+       crossing.
+     - serious
+     - The code-0 delay is the larger of the sf rule and what keeps the
+       crossing at 50 ps under the vector, found with the shields drawn
+       and the column cells extracted: [D:delay] um.
+     - Row write_margin_mpv, the write_mpv bench of the crossing
+       configuration, and `make crossings`.
+   * - G4
+     - The shield did not fit the 1.74 um column, and mirrored column
+       cells would run a driven BLB14 beside a floating BLB15 again.
+     - serious
+     - The tracks were fixed in layout/tracks.tcl before either column
+       cell was drawn: a 1.99 um pitch, BL and BLB 0.20 um wide at 0.41
+       and 1.58 um, and shields centred on the column edges. The array and
+       both column cells source that file, and the shields run on through
+       gwarm_colio and gwarm_sense.
+     - tests/tracks.test, which reads the GDS of the three cells.
+   * - G5
+     - The routed sequencer may not fit its 0.85 uA share.
+     - serious
+     - Answered by the step that assembles the macro, which measures the
+       routed netlist before it enters the benches.
+     - Pending row gwarm_macro.

@@ -292,35 +292,110 @@ data-in latches and 0.9 uA for the rest of the periphery, with 0.5 uA of
 margin. The array is over its share because the 0.50 um pull-down that the
 read SNM needs leaks 3.5 nA in each cell.
 
-## 7. Array layout
+## 7. Layout
 
-The array is drawn by a short Magic script (layout/gwarm_array.tcl) under
-the kit's logic rules. The bitcell is 1.74 um by 2.745 um (4.78 um2). Odd
-rows are mirrored so that row pairs share their bit-line and supply
-contacts, and odd columns are mirrored so that neighbours share their
-edges. A 2.40 um edge column on each side holds the substrate and NWell
-ties, the Metal2 supply straps, the word-line contacts and a dummy gate,
-and dummy word lines lie beyond the first and last rows, so the outer cells
-are drawn like the inner ones. The ties in the two edge columns alone keep
-every N+ area within the 20 um of LU.b, as the rule script finds. The row decoder sits beside column 0 and the column circuits
-below row 0, so xcell_15_15 is the cell farthest from both. It is the
-critical cell of the write bench, the read bench and the MPV tool.
+The array and the two column cells are drawn by short Magic scripts under
+the kit's logic rules, one script a cell (layout/gwarm_array.tcl,
+layout/gwarm_colio.tcl and layout/gwarm_sense.tcl), and every bench of the
+macro simulates them as extracted (capacitance only). The row decoder, the
+pulse generator and the column control are still simulated from their
+schematics, with the estimated wire loads between blocks of the wiring
+file.
 
-The drawn outline is 32.64 um by 44.64 um (1,457 um2, gwarm_array.area_um2).
-The word lines are unstrapped poly. The extraction (capacitance only) gives
-3.7 fF on each word line, 7.0 fF on each BL and 10.4 fF on each BLB, whose
-neighbours in the mirrored columns run closer (the extracted netlist of the
-CI run of commit bf887cd, whose array is that of section 2). Each
-word line is therefore one node, so the write bench's word-line fall at
-WL15 is the fall at the far cell. The poly resistance of the word line is
-not simulated, and signoff/pending says so.
-doc/gwarm_array.png shows the layout (`make layout-plot`).
+### 7.1 Column tracks
+
+The three cells share one column pitch and one set of vertical Metal2
+tracks, kept in layout/tracks.tcl, which every script sources. The
+following table gives the tracks of an even column, from its left edge.
+Odd columns are mirrored, so neighbouring columns face BL to BL or BLB to
+BLB across a shield.
+
+| Track  | Centre (um) | Width (um) | Net |
+|--------|-------------|------------|-----|
+| Shield | 0.000       | 0.20       | VSS |
+| BL     | 0.410       | 0.20       | BL  |
+| BLB    | 1.580       | 0.20       | BLB |
+| Shield | 1.990       | 0.20       | VSS |
+
+Each shield is centred on a column edge and shared by the two columns, and
+lies 0.21 um from the bit lines beside it, the kit's least Metal2 space.
+The shields keep a driven bit line of one column from pulling down a
+floating one of the next (section 5). The column I/O cell abuts the array's
+bottom edge and the sense amplifier abuts the column I/O cell's bottom
+edge. tests/tracks.test reads the GDS of the three cells with
+layout/tracks.py and checks that every Metal2 track reaching an abutting
+edge lies exactly on the other cell's, in all 16 columns.
+
+### 7.2 Array
+
+The bitcell is 1.99 um by 2.745 um (5.46 um2). Its devices keep the
+1.74 um core of the first drawing, centred in the column, and the margin
+on each side holds half a shield. Odd rows are mirrored so that row pairs
+share their bit-line and supply contacts, and odd columns are mirrored so
+that neighbours share their edges. A 2.40 um edge column on each side
+holds the substrate and NWell ties, the Metal2 supply straps, the
+word-line contacts and a dummy gate, and dummy word lines lie beyond the
+first and last rows, so the outer cells are drawn like the inner ones. The
+shields land on the ground rail of every row through a via. The ties in
+the two edge columns alone keep every N+ area within the 20 um of LU.b, as
+the rule script finds. The row decoder sits beside column 0 and the column
+circuits below row 0, so xcell_15_15 is the cell farthest from both. It is
+the critical cell of the write bench, the read bench and the MPV tool.
+
+The drawn outline is 36.64 um by 44.64 um (1,636 um2, gwarm_array.area_um2).
+The word lines are unstrapped poly. The extraction gives 4.2 fF on each
+word line and 14.8 fF on BL15 and 14.9 fF on BLB15, of which 11.7 fF lies
+to the shields and 2.0 fF between the two lines of the column. BLB14 and
+BLB15 couple 0.17 fF, against 5.69 fF without the shields
+(`signoff run signoff/gwarm_array.toml` on 2026-12-26, extracted netlist).
+Each word line is one node, so the write bench's word-line fall at WL15 is
+the fall at the far cell. The poly resistance of the word line is not
+simulated, and signoff/pending says so.
+
+### 7.3 Column cells
+
+The column I/O cell (gwarm_colio) is 1.99 um by 23.30 um and the sense
+amplifier (gwarm_sense) 1.99 um by [S:height] um. Both are drawn as an even
+column and placed mirrored in odd columns, and each carries its own
+substrate and NWell ties. The control lines run across the full pitch in
+Metal3, and the supplies in Metal1 and Metal3, so 16 abutting columns
+connect without further wiring. The following table gives the ports of
+the two cells.
+
+| Cell       | Port                      | Layer  | Place |
+|------------|---------------------------|--------|-------|
+| gwarm_colio | BL, BLB, VSS (shields)   | Metal2 | tracks of section 7.1, full height |
+| gwarm_colio | CLK, CKB, WEN, WENB, WDE, PCL | Metal3 | horizontal, full pitch |
+| gwarm_colio | VDD                      | Metal1 | two rails, full pitch |
+| gwarm_colio | D                        | Metal2 | bottom edge, x 0.895 to 1.095 um |
+| gwarm_sense | BL, BLB, VSS (shields)   | Metal2 | tracks of section 7.1, from the top edge |
+| gwarm_sense | SAE, ISOG, RST_N, VDD, VSS | [S:layers] | horizontal, full pitch |
+| gwarm_sense | Q                        | Metal2 | bottom edge |
+
+In the column I/O cell the precharge devices, the equaliser and the write
+drivers of BL and BLB are drawn as mirror images about the column centre.
+In the sense amplifier the isolation pair, both latch pairs and the tail
+are drawn as mirror images with the same gate direction, and SL and SLB
+are wired alike ([S:slcap]). Metal2 between the bit-line tracks is a
+channel of 0.55 um, so the column I/O cell climbs to Metal4 for three of
+its latch nets and for the link between its two wells, on tracks at 0.41,
+0.82 and 1.23 um. [S:metal4] The macro's power straps in Metal3 and Metal4
+must keep off these tracks over the column strip, and Metal5 and above
+stay free. The column I/O cell's D pin reaches its bottom edge between the
+bit lines, where the sense amplifier leaves Metal2 free, so the assembly
+can bring D up through the sense amplifier's strip.
+
+doc/gwarm_array.png shows the array and doc/gwarm_columns.png four columns
+of column cells, turned so that the array would lie to their right
+(`make layout-plot`).
+
+### 7.4 Rule script
 
 The rule script (layout/rules.py, `make rules`) measures LU.b and the
-wide-metal spacings of the specification on the array's GDS with KLayout's
-Python module, and reports every violation. It found none on the drawn
-array. Its tests are in tests/rules.test, on small CIF layouts in
-tests/cases/.
+wide-metal spacings of the specification on the GDS of every drawn cell
+with KLayout's Python module, and reports every violation. It found none
+on the three cells. Its tests are in tests/rules.test, on small CIF
+layouts in tests/cases/.
 
 ## 8. Corner crossings
 
