@@ -549,3 +549,16 @@ pad at the edge of the channel between BL and BLB lacked its via's
 enclosure, and the pads are now 0.29 um tall. The NWell tie lay 0.30 um
 from the precharge gates against Magic's 0.33 um, and moved up 0.03 um.
 
+
+37. Guard lost to the extracted sense amplifier
+===============================================
+
+With the shields drawn and the column I/O cell extracted, the pulse rule
+gave a 0.24 um code-0 delay (pulse 373.6 ps against a shortest pulse of
+329.6 ps at sf, and 312.0 ps once the write-enable NAND of note 32 was
+widened). Extracting the sense amplifier added 11.2 fF of wiring to each
+bit line, the nominal margin at sf fell from 162.1 to 122.2 ps, and the
+shortest pulse rose to 358.6 ps, a guard of 16.6 ps (write_mpv bench at
+sf). The code-0 delay is now 0.28 um, which gives a pulse of 401.2 ps and
+a guard of 43.2 ps, and 76.8 ps under the vector at the ff_wcs crossing
+(write_mpv bench of the crossing configuration).

@@ -190,71 +190,70 @@ matplotlib, which CI does not use.
 
 ## 5. Word-line pulse
 
-The code-0 pulse is set from the MPV tool's shortest pulse on the extracted
-array, plus a guard for what the vector leaves out. The vector moves only
-the six thresholds of the critical cell, while a write under mismatch also
-varies the pulse generator, the row driver, the write driver and mobility.
-With the 0.19 um delay and the worst pattern, the 50-sample Monte Carlo of
-the write bench at sf, -40 C, 1.08 V gave a mean of 121.6 ps and a sigma
-of 18.6 ps, so its mean less four sigma lay 20.6 ps below the margin under
-the vector. With 10% for the spread of a 50-sample sigma that asks for a
-guard of 28 ps, and the guard is held at no less than the 40 ps used
-before, so the rule gives a code-0 delay of 0.23 um (pulse 363.1 ps
-against a shortest pulse of 315.9 ps).
+The code-0 pulse is set from the MPV tool's shortest pulse at sf, -40 C,
+1.08 V on the worst data pattern, plus a guard for what the vector leaves
+out. The vector moves only the six thresholds of the critical cell, while
+a write under mismatch also varies the pulse generator, the row driver, the
+write driver and mobility. The guard is what the 50-sample Monte Carlo of
+the write bench asks (its mean less four sigma below the margin under the
+vector, plus 10% of four sigma for the spread of a 50-sample sigma), and
+never less than 40 ps. The code-0 delay is then the larger of what that
+rule gives and what keeps the ff, 1.32 V, -40 C crossing with wcs wires at
+50 ps under its own 4-sigma vector.
 
-The write is taken on the worst data pattern. BLB14 and BLB15 run side by
-side in the mirrored column pair of the drawn array and couple 5.7 fF, so
-a driven BLB14 pulls the floating BLB15 of the critical cell down. The
-following table gives the nominal margins of the four patterns at sf,
--40 C, 1.08 V with the 0.19 um delay (`signoff sim` runs of the write
-bench, 2026-12-25, extracted array). The critical cell's value is written
-into column 15, and the other value into columns 0 to 14.
+The write is taken on the worst data pattern. Before the shields were
+drawn, BLB14 and BLB15 ran side by side in the mirrored column pair and
+coupled 5.7 fF, so a driven BLB14 pulled the floating BLB15 of the
+critical cell down, and the four patterns spread over 36 ps at the fast
+crossing (GWARM design failures, note 28). With a grounded shield on every
+column edge (section 7.1) the coupling is 0.17 fF. The following table
+gives the nominal margins of the four patterns with the 0.28 um delay and
+both column cells extracted (write_mpv bench, `signoff sim` runs of
+2026-12-26 at sf and in the crossing configuration at ff_wcs). The
+critical cell's value is written into column 15, and the other value into
+columns 0 to 14.
 
-| Critical cell writes | Other columns write | Margin   |
-|----------------------|---------------------|----------|
-| 0                    | 0                   | 134.9 ps |
-| 0                    | 1                   | 122.2 ps |
-| 1                    | 0                   | 130.9 ps |
-| 1                    | 1                   | 139.3 ps |
+| Critical cell writes | Other columns write | sf, -40 C, 1.08 V | ff_wcs, -40 C, 1.32 V |
+|----------------------|---------------------|-------------------|-----------------------|
+| 0                    | 0                   | 150.2 ps          | 91.3 ps               |
+| 0                    | 1                   | 155.7 ps          | 93.4 ps               |
+| 1                    | 0                   | 153.6 ps          | 92.9 ps               |
+| 1                    | 1                   | 165.7 ps          | 97.9 ps               |
 
-The write bench's default pattern is 0 against 1, and the MPV tool runs all
-four at nominal before it builds the vector on the least. The cell of
-column 14 in the same row, whose BL lies next to BL13 and whose BLB next to
-BLB15, gave 119.4 ps nominal and 142.5 ps under the 4-sigma vector at the
-final delay, 2.8 ps and 4.8 ps below xcell_15_15 (the write bench and the
-MPV tool on edited copies, outside sign-off). The signed-off critical cell
-stays xcell_15_15, the cell farthest from the row decoder and the column
-circuits, and its figure is that much above the least of the row.
+The neighbour's data now moves the margin by 2 to 6 ps, and the worst case
+is the write of 0 in every column. The write of 0 is about 15 ps slower
+than the write of 1 at sf, while the extracted wiring of BL and BLB in the
+sense amplifier differs by less than 0.1 fF. No run has separated the
+cause. The MPV tool runs all four patterns at nominal and builds the
+vector on the least.
 
-The code-0 delay is two inverters of 0.30 um length, longer than the rule
-asks. At the crossing of ff, 1.32 V and -40 C with wcs wires, the worst
-pattern left 48.0 ps without mismatch and 16.6 ps under the 4-sigma vector
-with the 0.23 um delay, and 86.6 ps and 35.5 ps with 0.30 um on the final
-cells (GWARM design failures, note 28). The following table gives the
+The code-0 delay is two inverters of 0.28 um length. With the shields and
+the column I/O cell extracted the rule gave 0.24 um, but the extracted
+sense amplifier adds 11.2 fF of wiring to each bit line, which took the
+shortest pulse at sf from 312.0 to 358.6 ps with that delay (GWARM design
+failures, note 37). At 0.28 um the guard is 43.2 ps, and 0.27 um would
+leave it under 40 ps. The fast crossing then keeps 76.8 ps under its
+vector, so the sf rule sets the delay. The following table gives the
 figures at sf, -40 C, 1.08 V from the write_mpv and write benches in the
-CI run of section 2 (extracted array). The guard is far above what the
-Monte Carlo asks at sf, and the mean less four sigma lies 25.1 ps below
-the margin under the vector.
+CI run of section 2.
 
 | Figure                                   | Value    |
 |------------------------------------------|----------|
-| Shortest pulse for 50 ps at 4 sigma      | 312.9 ps |
-| Code-0 pulse                             | 410.5 ps |
-| Guard                                    | 97.6 ps  |
-| Margin, nominal                          | 199.9 ps |
-| Margin under the 4-sigma vector          | 147.6 ps |
-| Margin under the 4.5-sigma vector        | 137.8 ps |
-| Monte Carlo mean, 50 samples             | 199.9 ps |
-| Monte Carlo sigma, 50 samples            | 19.3 ps  |
-| Monte Carlo mean less four sigma         | 122.5 ps |
+| Shortest pulse for 50 ps at 4 sigma      | [CI:wlmin] ps |
+| Code-0 pulse                             | [CI:wl] ps |
+| Guard                                    | [CI:guard] ps |
+| Margin, nominal                          | [CI:wmnom] ps |
+| Margin under the 4-sigma vector          | [CI:wm4] ps |
+| Margin under the 4.5-sigma vector        | [CI:wm45] ps |
+| Monte Carlo mean, 50 samples             | [CI:mcmean] ps |
+| Monte Carlo sigma, 50 samples            | [CI:mcsigma] ps |
+| Monte Carlo mean less four sigma         | [CI:mc4] ps |
 
-The longer pulse costs about 0.12 ns of access at ss, 1.08 V, 125 C
-against the 0.19 um delay, and the isolation enable about 0.15 ns more
-(2.94 ns in all), so the 3.0 ns stretch row is still met (section 2). The address set-up delay is two minimum inverters, because at
-ss, 1.08 V, 125 C the predecode lines settle 0.52 ns and the far precharge
-gate 0.67 ns after CLK, while WLEN rises 1.30 ns after CLK (read bench with
-the address changing, run by hand before the isolation change). Codes 1 to
-3 add one, two and three 0.4 um delay stages to the pulse.
+The address set-up delay is two minimum inverters, because at ss, 1.08 V,
+125 C the predecode lines settle 0.52 ns and the far precharge gate 0.67 ns
+after CLK, while WLEN rises 1.30 ns after CLK (read bench with the address
+changing, run by hand before the isolation change). Codes 1 to 3 add one,
+two and three 0.4 um delay stages to the pulse.
 
 ## 6. Standby leakage by block
 
