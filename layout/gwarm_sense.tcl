@@ -15,8 +15,8 @@
 # and the SL and SLB ends of the set and reset gates. Metal2 belongs to the
 # bit lines and shields except for the channel in the middle, where every
 # drop from Metal3 lands. Nets that would cross another lane climb on four
-# Metal4 tracks, SAE reaches the set and reset gates on Metal5, and the
-# supply lines are joined by Metal5 risers on the edges.
+# Metal4 tracks. Below the isolation devices the bit lines end, and their
+# tracks carry SAE and the supply riser. Metal5 and above stay free.
 
 source [file normalize layout/tracks.tcl]
 
@@ -35,7 +35,7 @@ lassign $lane l0 l1 l2 l3 l4
 set channel_left  [expr {$track_bl + $half + 0.21}]
 set channel_right [expr {$track_blb - $half - 0.21}]
 
-# Metal4 tracks; SAE runs on Metal5 above track b
+# Metal4 tracks
 set track_a 0.410
 set track_b 0.820
 set track_c 1.230
@@ -137,27 +137,24 @@ proc ground {x y} {
     }
 }
 
-# Supply line: a Metal3 line dropped at x and lifted at the left edge to the
-# Metal5 riser that joins the supply lines of the cell. The riser is shared
-# with the neighbour, whose left edge faces this one.
+# Supply line: a Metal3 line dropped at x and lifted to the supply riser on
+# the BLB track, which is free below the isolation devices
 proc supply {x y} {
-    global width
+    global width track_blb
     stack $x $y -0.1 [expr {$width + 0.1}]
-    rect via3 -0.1 [expr {$y - 0.1}]  0.1 [expr {$y + 0.1}]
-    rect m4   -0.1 [expr {$y - 0.36}] 0.1 [expr {$y + 0.36}]
-    rect via4 -0.1 [expr {$y - 0.1}]  0.1 [expr {$y + 0.1}]
+    via2 $track_blb $y
+}
+
+# Metal2 to Metal3; the Metal2 around it comes from the riser
+proc via2 {x y} {
+    rect m3        [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+    rect m3contact [expr {$x - 0.1}] [expr {$y - 0.1}]   [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 # Metal3 to Metal4 at a track; the Metal4 around it comes from the track
 proc via3 {x y} {
     rect m3   [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
     rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}]   [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc via4 {x y} {
-    rect m4   [expr {$x - 0.1}] [expr {$y - 0.36}]  [expr {$x + 0.1}] [expr {$y + 0.36}]
-    rect m5   [expr {$x - 0.1}] [expr {$y - 0.36}]  [expr {$x + 0.1}] [expr {$y + 0.36}]
-    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}]   [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 # A wider Metal1 pad under a via that would otherwise stand alone
@@ -246,8 +243,7 @@ lane                     $l0   -6.580   -5.720
 lane                     $l4   -6.580   -5.720
 lane                     $l2   -6.085   -5.700
 line                     $l2   -6.085
-via3                $track_b   -6.085
-via4                $track_b   -6.085
+via2               $track_bl   -6.085
 
 # ------------------------------------------------------------------ SL and SLB gates
 # One gate line on lane 1 takes SL and one on lane 3 takes SLB through NS3
@@ -329,13 +325,12 @@ gate                     $l2    0.130  -11.550  -12.580
 stack                  1.170  -12.100    0.720    1.270
 via3                $track_b  -12.100
 
-# SAE from Metal5 to NS1 and, over a bar, to NR1
+# SAE from its riser to NS1 and, over a bar, to NR1
 pcont                    $l1  -12.910
 rect   poly            0.500  -13.060    0.505  -12.760
 rect   poly            0.500  -12.975    1.490  -12.845
-stack                  0.820  -12.910    0.720    1.270
-via3                $track_b  -12.910
-via4                $track_b  -12.910
+stack                  0.820  -12.910    0.310    1.270
+via2               $track_bl  -12.910
 
 # NR1 and NR2: RY on lane 1, RSTB on lane 4, SLN dropped below
 rect   ndiff           0.505  -14.050    1.290  -13.450
@@ -372,9 +367,9 @@ foreach x [list $l0 $l2 $l4] { contacts pdiffc $x -16.300 -16.000 }
 pair   poly            0.590  -15.820    0.720  -16.610
 rect   poly            0.590  -16.610    1.400  -16.480
 pcont                    $l2  -16.630
-stack                    $l2  -16.630   0.720    1.270
+stack                    $l2  -16.630   0.310    1.270
 widen                    $l2  -16.630
-via3                $track_b  -16.630
+via2               $track_bl  -16.630
 
 # ------------------------------------------------------------------ output latch
 # RSTB leaves its lane for track c and SETB turns into the PO1 and NO1 gate.
@@ -510,32 +505,29 @@ mark   Q         m2     0.945  [expr {$bottom + 0.05}] 1.045 [expr {$bottom + 0.
 mark   RST_N     m3     1.400  -22.510    1.500  -22.410
 
 # ------------------------------------------------------------------ risers
-# Written in the cell's own depth, with the rows' offset added by hand.
+# Written in the cell's own depth, with the rows' offset added by hand. Below
+# the isolation devices the bit-line tracks carry SAE and VDD instead; a
+# short stub on the BL track matches the supply riser beside SLB in the latch.
 set dy 0
-riser  m5           $track_b  -14.220   -5.725
 riser  m4           $track_b  -13.195   -7.405
-riser  m4           $track_b  -17.805  -13.500
 riser  m4           $track_c  -14.845   -7.905
 riser  m4           $track_a  -15.505   -9.655
 riser  m4           $track_d  -16.015  -10.155
 riser  m4           $track_c  -25.825  -18.035
 riser  m4           $track_d  -23.135  -19.585
 riser  m4           $track_a  -26.335  -20.685
-riser  m5           0.000     -27.390   -1.650
-
-# The supply also climbs at the right edge where track d leaves room, so
-# that SL and SLB see the same supply metal on either side.
-foreach y {-2.010 -18.680} {
-    rect via3 [expr {$width - 0.1}] [expr {$y - 0.1}]  [expr {$width + 0.1}] [expr {$y + 0.1}]
-    rect m4   [expr {$width - 0.1}] [expr {$y - 0.36}] [expr {$width + 0.1}] [expr {$y + 0.36}]
-    rect via4 [expr {$width - 0.1}] [expr {$y - 0.1}]  [expr {$width + 0.1}] [expr {$y + 0.1}]
-}
-riser  m5           $width    -19.040   -1.650
+riser  m2          $track_bl   -5.700   -1.810
+riser  m2          $track_bl  -17.805   -5.910
+riser  m2         $track_blb  -27.175   -1.810
+via2               $track_bl   -2.010
 
 # ------------------------------------------------------------------ tracks
 set height [expr {1.030 - $bottom}]
-foreach x [concat $track_bl $track_blb $track_shield] {
+foreach x $track_shield {
     rect m2 [expr {$x - $half}] [expr {-$height}] [expr {$x + $half}] 0
+}
+foreach x [list $track_bl $track_blb] {
+    rect m2 [expr {$x - $half}] -1.600 [expr {$x + $half}] 0
 }
 
 # ------------------------------------------------------------------ ports
@@ -549,7 +541,7 @@ mark   SAE       m3     1.400   -6.135    1.500   -6.035
 # ==============================================================================
 load gwarm_sense -silent
 set order {nwell pdiff ndiff psubdiff nsubdiff poly pdiffc ndiffc psubdiffcont
-    nsubdiffcont pcontact m1 m2contact m2 m3contact m3 via3 m4 via4 m5}
+    nsubdiffcont pcontact m1 m2contact m2 m3contact m3 via3 m4}
 foreach layer $order {
     foreach shape $shapes {
         lassign $shape type x0 y0 x1 y1
