@@ -15,8 +15,9 @@
 # and the SL and SLB ends of the set and reset gates. Metal2 belongs to the
 # bit lines and shields except for the channel in the middle, where every
 # drop from Metal3 lands. Nets that would cross another lane climb on four
-# Metal4 tracks. Below the isolation devices the bit lines end, and their
-# tracks carry SAE and the supply riser. Metal5 and above stay free.
+# Metal4 tracks, SAE among them. Below the isolation devices the bit lines
+# end, and their tracks carry SY and the supply riser. Metal5 and above stay
+# free.
 
 source [file normalize layout/tracks.tcl]
 
@@ -243,7 +244,7 @@ lane                     $l0   -6.580   -5.720
 lane                     $l4   -6.580   -5.720
 lane                     $l2   -6.085   -5.700
 line                     $l2   -6.085
-via2               $track_bl   -6.085
+via3                $track_a   -6.085
 
 # ------------------------------------------------------------------ SL and SLB gates
 # One gate line on lane 1 takes SL and one on lane 3 takes SLB through NS3
@@ -257,15 +258,15 @@ hline                  -6.300   0.235    0.735
 hline                  -6.300   1.255    1.755
 pair   poly            0.590   -6.300    0.720   -8.350
 
-# NS3 and NR3, SY and RY lifted to Metal4 on tracks b and c
+# NS3 and NR3, SY lifted to the BL track and RY to Metal4 on track c
 rect   ndiff           0.165   -7.120    1.825   -6.520
 foreach x [list $l0 $l2 $l4] { contacts ndiffc $x -7.120 -6.520 }
 ground                   $l2   -6.820
 widen                    $l2   -6.820
 lane                     $l0   -7.430   -6.690
 hline                  -7.350   0.235    0.925
-stack                  0.820   -7.350    0.720    1.270
-via3                $track_b   -7.350
+stack                  0.820   -7.350    0.310    1.270
+via2               $track_bl   -7.350
 lane                     $l4   -7.930   -6.690
 hline                  -7.850   1.065    1.755
 stack                  1.170   -7.850    0.720    1.330
@@ -289,7 +290,7 @@ lane                     $l2   -8.350   -7.600
 lane                     $l0   -9.690   -8.220
 hline                  -8.850   0.235    0.925
 stack                  0.820   -8.850    0.310    0.920
-via3                $track_a   -8.850
+via3                $track_b   -8.850
 lane                     $l4   -9.690   -8.220
 hline                  -9.350   1.065    1.755
 stack                  1.170   -9.350    1.070    1.740
@@ -322,15 +323,15 @@ contacts ndiffc        0.300  -12.250  -11.800
 contacts ndiffc          $l3  -12.400  -11.800
 gate                   0.565    0.130  -11.620  -12.760
 gate                     $l2    0.130  -11.550  -12.580
-stack                  1.170  -12.100    0.720    1.270
-via3                $track_b  -12.100
+stack                  1.170  -12.100    0.310    1.270
+via2               $track_bl  -12.100
 
 # SAE from its riser to NS1 and, over a bar, to NR1
 pcont                    $l1  -12.910
 rect   poly            0.500  -13.060    0.505  -12.760
 rect   poly            0.500  -12.975    1.490  -12.845
 stack                  0.820  -12.910    0.310    1.270
-via2               $track_bl  -12.910
+via3                $track_a  -12.910
 
 # NR1 and NR2: RY on lane 1, RSTB on lane 4, SLN dropped below
 rect   ndiff           0.505  -14.050    1.290  -13.450
@@ -342,34 +343,35 @@ gate                   1.425    0.130  -12.845  -14.080
 stack                  0.820  -13.750    0.720    1.330
 via3                $track_c  -13.750
 pcont                    $l2  -14.410
-rect   poly            1.145  -14.560    1.400  -14.430
 stack                    $l2  -14.410   0.310    1.100
 widen                    $l2  -14.410
-via3                $track_a  -14.410
+via3                $track_b  -14.410
 
-# PS4 and PR2 take SLBN and SLN, PS3 and PR1 SAE. The rows from here down
-# stand another 0.08 um lower, clear of the SLBN drop.
-pcont                    $l1  -14.920
-stack                  0.820  -14.920    0.720    1.740
-via3                $track_d  -14.920
-set dy -1.030
-rect   nwell          -0.450  -18.810    2.440  -14.320
-lane                     $l0  -17.730  -14.320
-lane                     $l4  -17.230  -14.320
-rect   pdiff           0.165  -15.450    1.825  -15.150
-foreach x [list $l0 $l2 $l4] { contacts pdiffc $x -15.450 -15.150 }
-gate                     $l1    0.130  -14.840  -15.630
-gate                     $l3    0.130  -14.350  -15.630
-lane                     $l2  -16.280  -15.280
-supply                 1.170  -15.720
-rect   pdiff           0.165  -16.300    1.825  -16.000
-foreach x [list $l0 $l2 $l4] { contacts pdiffc $x -16.300 -16.000 }
-pair   poly            0.590  -15.820    0.720  -16.610
-rect   poly            0.590  -16.610    1.400  -16.480
-pcont                    $l2  -16.630
-stack                    $l2  -16.630   0.310    1.270
-widen                    $l2  -16.630
-via2               $track_bl  -16.630
+# PS3 and PR1 stand right below, so that the NR1 gate carries SAE on into
+# PR1 and a bar takes it to PS3. PS4 and PR2 follow on the same supply, with
+# SLBN and SLN dropped below them. Written in the cell's own depth.
+set dy 0
+rect   nwell          -0.450  -20.110    2.440  -15.350
+lane                     $l0  -19.030  -15.350
+lane                     $l4  -18.530  -15.350
+gate                   1.425    0.130  -15.030  -16.480
+gate                     $l1    0.130  -15.690  -16.480
+rect   poly            0.590  -16.480    1.490  -16.350
+rect   pdiff           0.165  -16.170    1.840  -15.870
+foreach x [list $l0 $l2 1.690] { contacts pdiffc $x -16.170 -15.870 }
+lane                     $l2  -17.120  -15.890
+supply                 1.170  -16.505
+rect   pdiff           0.165  -17.140    1.825  -16.840
+foreach x [list $l0 $l2 $l4] { contacts pdiffc $x -17.140 -16.840 }
+gate                     $l1    0.130  -16.660  -17.450
+gate                     $l3    0.130  -16.660  -17.950
+pcont                    $l1  -17.450
+stack                  0.820  -17.450    0.720    1.740
+via3                $track_d  -17.450
+pcont                    $l3  -17.950
+stack                  1.170  -17.950    0.310    1.270
+via3                $track_b  -17.950
+set dy -1.300
 
 # ------------------------------------------------------------------ output latch
 # RSTB leaves its lane for track c and SETB turns into the PO1 and NO1 gate.
@@ -505,24 +507,24 @@ mark   Q         m2     0.945  [expr {$bottom + 0.05}] 1.045 [expr {$bottom + 0.
 mark   RST_N     m3     1.400  -22.510    1.500  -22.410
 
 # ------------------------------------------------------------------ risers
-# Written in the cell's own depth, with the rows' offset added by hand. Below
-# the isolation devices the bit-line tracks carry SAE and VDD instead; a
+# Written in the cell's own depth, with the rows' offset added by hand. SAE
+# keeps off the BL track, where the shield beside it doubled its load. A
 # short stub on the BL track matches the supply riser beside SLB in the latch.
 set dy 0
-riser  m4           $track_b  -13.195   -7.405
+riser  m4           $track_a  -14.005   -5.940
 riser  m4           $track_c  -14.845   -7.905
-riser  m4           $track_a  -15.505   -9.655
-riser  m4           $track_d  -16.015  -10.155
-riser  m4           $track_c  -25.825  -18.035
-riser  m4           $track_d  -23.135  -19.585
-riser  m4           $track_a  -26.335  -20.685
+riser  m4           $track_b  -18.095   -9.655
+riser  m4           $track_d  -17.595  -10.155
+riser  m4           $track_c  -26.095  -18.305
+riser  m4           $track_d  -23.405  -19.855
+riser  m4           $track_a  -26.605  -20.955
 riser  m2          $track_bl   -5.700   -1.810
-riser  m2          $track_bl  -17.805   -5.910
-riser  m2         $track_blb  -27.175   -1.810
+riser  m2          $track_bl  -13.195   -7.405
+riser  m2         $track_blb  -27.445   -1.810
 via2               $track_bl   -2.010
 
 # ------------------------------------------------------------------ tracks
-set height [expr {1.030 - $bottom}]
+set height [expr {1.300 - $bottom}]
 foreach x $track_shield {
     rect m2 [expr {$x - $half}] [expr {-$height}] [expr {$x + $half}] 0
 }
