@@ -283,7 +283,7 @@ set dy -0.950
 
 # NK1 and NK2, SLN and SLBN lifted to Metal4 on the outer tracks a and d, apart
 pair   poly            0.590   -7.600    0.720  -11.200
-pair   poly            0.530  -10.150    0.780   -9.490
+pair   poly            0.530  -10.150    0.780   -9.340
 rect   ndiff           0.165   -8.550    1.825   -8.150
 foreach x [list $l0 $l2 $l4] { contacts ndiffc $x -8.550 -8.150 }
 lane                     $l2   -8.350   -7.600
@@ -298,12 +298,12 @@ via3                $track_d   -9.350
 
 # PK1 and PK2, and PS5 and PR3, with the supply line and the well ties between
 rect   nwell          -0.450  -11.330    2.440   -8.900
-rect   pdiff           0.165   -9.970    1.825   -9.670
-foreach x [list $l0 $l2 $l4] { contacts pdiffc $x -9.970 -9.670 }
+rect   pdiff           0.165   -9.970    1.825   -9.520
+foreach x [list $l0 $l2 $l4] { cont pdiffc $x -9.810 }
 rect   m1             -0.105  -10.425    2.095  -10.265
 ntie                         -10.345
 supply                   $l2  -10.345
-lane                     $l2  -10.740   -9.950
+lane                     $l2  -10.740   -9.700
 rect   pdiff           0.165  -11.020    1.825  -10.720
 foreach x [list $l0 $l2 $l4] { contacts pdiffc $x -11.020 -10.720 }
 
