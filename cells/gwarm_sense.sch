@@ -133,7 +133,7 @@ T {low threshold, so a node
 must fall far to trip} 1100 394 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 520 0 0 {name=PK1
 l=0.25u
-w=0.45u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -145,7 +145,7 @@ N 1180 550 1180 580 {lab=SLN}
 C {devices/lab_pin.sym} 1180 580 0 1 {name=l_PK1_D sig_type=std_logic lab=SLN}
 N 1180 520 1270 520 {lab=VDD}
 C {devices/lab_pin.sym} 1270 520 0 1 {name=l_PK1_B sig_type=std_logic lab=VDD}
-T {0.45 um against 4 to 5 fF of
+T {0.6 um against 4 to 5 fF of
 wire on SLN; 0.25 um holds its leakage} 1100 594 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 720 0 0 {name=NK2
 l=0.13u
@@ -163,7 +163,7 @@ N 1180 720 1270 720 {lab=VSS}
 C {devices/lab_pin.sym} 1270 720 0 1 {name=l_NK2_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 920 0 0 {name=PK2
 l=0.25u
-w=0.45u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -175,7 +175,7 @@ N 1180 950 1180 980 {lab=SLBN}
 C {devices/lab_pin.sym} 1180 980 0 1 {name=l_PK2_D sig_type=std_logic lab=SLBN}
 N 1180 920 1270 920 {lab=VDD}
 C {devices/lab_pin.sym} 1270 920 0 1 {name=l_PK2_B sig_type=std_logic lab=VDD}
-T {0.45 um against 4 to 5 fF of
+T {0.6 um against 4 to 5 fF of
 wire on SLBN; 0.25 um holds its leakage} 1100 994 0 0 0.25 0.25 {layer=11}
 T {set while SAE is high, SLB
 has fallen and SL is high} 1380 130 0 0 0.4 0.4 {}

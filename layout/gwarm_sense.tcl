@@ -283,7 +283,7 @@ set dy -0.950
 
 # NK1 and NK2, SLN and SLBN lifted to Metal4 on the outer tracks a and d, apart
 pair   poly            0.590   -7.600    0.720  -11.200
-pair   poly            0.530  -10.150    0.780   -9.340
+pair   poly            0.530  -10.150    0.780   -9.190
 rect   ndiff           0.165   -8.550    1.825   -8.150
 foreach x [list $l0 $l2 $l4] { contacts ndiffc $x -8.550 -8.150 }
 lane                     $l2   -8.350   -7.600
@@ -298,7 +298,7 @@ via3                $track_d   -9.350
 
 # PK1 and PK2, and PS5 and PR3, with the supply line and the well ties between
 rect   nwell          -0.450  -11.330    2.440   -8.900
-rect   pdiff           0.165   -9.970    1.825   -9.520
+rect   pdiff           0.165   -9.970    1.825   -9.370
 foreach x [list $l0 $l2 $l4] { cont pdiffc $x -9.810 }
 rect   m1             -0.105  -10.425    2.095  -10.265
 ntie                         -10.345
