@@ -6,8 +6,7 @@
 #
 # The cell is one column wide and is drawn as an even column, with the column
 # I/O cell abutting its top edge. Odd columns place it mirrored, so the
-# shields, the well ties and the supply risers on the edges of two
-# neighbours overlap exactly.
+# shields and the well ties on the edges of two neighbours overlap exactly.
 #
 # Every device row spans the five Metal1 lanes of the grid below. The devices
 # on SL and SLB are drawn in mirror pairs about the column centre: the
@@ -508,8 +507,9 @@ mark   RST_N     m3     1.400  -22.510    1.500  -22.410
 
 # ------------------------------------------------------------------ risers
 # Written in the cell's own depth, with the rows' offset added by hand. SAE
-# keeps off the BL track, where the shield beside it doubled its load. A
-# short stub on the BL track matches the supply riser beside SLB in the latch.
+# takes the outer track a, so that only one Metal4 line runs beside it, and
+# keeps off the BL track, where the shield beside it added 3.6 fF. A short
+# stub on the BL track matches the supply riser beside SLB in the latch.
 set dy 0
 riser  m4           $track_a  -14.005   -5.940
 riser  m4           $track_c  -14.845   -7.905
