@@ -16,7 +16,7 @@ netlist. Notes 11, 18 and 19 are from the drawn layout, or from benches
 with the array extracted from it, as each says. Notes 21 and 22 are from
 the OpenROAD flow of the sequencer, and note 23 also quotes the CI run.
 Notes 24 to 30 are from benches with the array extracted from its drawn
-layout and the other blocks from their schematics. Notes 31 to 37 are
+layout and the other blocks from their schematics. Notes 31 to 39 are
 from runs of 2026-12-26 with the shielded array extracted, and from the
 column cells as each says. The figures of the finished design are those of
 the README, from the CI run.
@@ -562,3 +562,37 @@ shortest pulse rose to 358.6 ps, a guard of 16.6 ps (write_mpv bench at
 sf). The code-0 delay is now 0.28 um, which gives a pulse of 401.2 ps and
 a guard of 43.2 ps, and 76.8 ps under the vector at the ff_wcs crossing
 (write_mpv bench of the crossing configuration).
+
+38. Sense amplifier wiring slowed the read
+==========================================
+
+The latch-to-Q repair brought the read at ss, 1.08 V, 125 C from 2.94 to
+2.80 ns with every block but the array on its schematic: the detector
+pull-ups PK1 and PK2 went from 0.15 to 0.30 um, the set and reset stacks
+from 0.45 to 0.60 um, the QIB pull-up PO3 to 0.80 um of 0.20 um, and the
+output PMOS PQ2 to 1.20 um of 0.18 um (read bench, slices in the README's
+section 9). The first drawing of the cell then gave 3.29 ns extracted.
+SAE carried 5.2 fF of wiring in each amplifier (WL15 to SAE +113 ps),
+SLN, SLBN, QI, QIB and RSTB 3 to 5 fF each on long Metal4 runs (latch to
+Q +295 ps), and the cell used Metal5, which the macro leaves to the chip.
+The cell was redrawn in steps, each run through the read bench at ss,
+125 C: Metal5 removed and the bit lines ended at the isolation pair
+(3.316 ns), SAE moved to Metal4 (3.284 ns), the set and reset PMOS moved
+under the SAE-gated NMOS on its gate poly (3.246 ns), SAE on the outer
+Metal4 track (3.212 ns), and PK1 and PK2 widened to 0.45 um (3.155 ns)
+and 0.60 um (3.129 ns), which leaves 0.77 nA of the 18.5 nA leakage share
+at ff. SAE fell to 3.56 fF, but QI, QIB and RSTB still run 10 to 14 um
+apart on Metal4, and access_time_stretch stays missed by about 0.13 ns. A
+more compact output latch is the next step.
+
+39. Sense amplifier layout
+==========================
+
+Faults met while the sense amplifier's script was written and redrawn,
+each reported by the kit's deck, LVS or the read bench and mended in the
+script: a Metal2 riser that ended short of its via, SAE on the BL track
+beside a shield (6.77 fF, slower than before), SAE on the middle Metal4
+track between RY and SLN (1.8 and 1.5 fF more), a Metal3 pad that missed
+the moved SAE track and split the net in LVS, a cell height taken from the
+wrong row offset, and a widened PK diffusion that ran into the edge well
+tie, now grown upwards with an offset contact.

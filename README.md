@@ -146,10 +146,10 @@ repository root.
 |------------------|--------------|
 | `make typical`   | Builds everything, runs the pattern, power, read, model and logic benches side by side at the typical corner (about 16 minutes on 8 cores, from single runs of each bench), and prints their figures against the limits |
 | `make check`     | Builds everything, runs the tcltest suites and the rule script, then `signoff run` on every configuration in signoff/, and prints the pending list |
-| `make rules`     | Measures LU.b and the wide-metal spacings on build/layout/gwarm_array.gds with layout/rules.py, and fails on any violation |
+| `make rules`     | Measures LU.b and the wide-metal spacings on the GDS of every drawn cell with layout/rules.py, and fails on any violation |
 | `make crossings` | Runs the shortest bench of each block once, without mismatch, at the crossings of the supply, temperature and passive corners, and writes build/crossings/summary.md |
 | `make leakage-blocks` | Runs the per-block standby bench at ff, 1.32 V, 125 C |
-| `make layout-plot` | Draws the array and writes doc/gwarm_array.png |
+| `make layout-plot` | Draws the drawn cells and writes doc/gwarm_array.png and doc/gwarm_columns.png |
 | `make plots`     | Draws the datasheet's read, SNM and write-margin plots into doc/ from a finished sign-off run (PLOT_BUILD, default build/signoff/gwarm), with the Python named by PLOT_PYTHON, which must have matplotlib |
 | `make model-params` | Runs the model bench at tt and copies its parameters into rtl/gwarm_tt.params |
 | `make flow`      | Runs the stock OpenROAD flow on the sequencer into build/flow and prints its slack and route figures (section 12) |
@@ -158,25 +158,29 @@ The build netlists the xschem leaf cells (cells/*.sch) into build/xschem/,
 synthesises the sequencer (rtl/gwarm_ctrl.sv) with Yosys to the kit's
 standard cells and writes it as SPICE into build/rtl/, and checks that the
 committed array netlist, its initial state and the macro wiring equal what
-macro/gen_array.tcl types out. It then draws the bitcell array with Magic
-(layout/gwarm_array.tcl) into build/layout/. Every bench simulates the
-array as extracted from that layout, and every other block from its
-schematic. CI runs `bash .ci/run`, which installs what is missing and runs
+macro/gen_array.tcl types out. It then draws the bitcell array, the column
+I/O cell and the sense amplifier with Magic (layout/gwarm_array.tcl,
+layout/gwarm_colio.tcl, layout/gwarm_sense.tcl) into build/layout/. Every
+bench simulates those three cells as extracted from their layouts, and
+every other block from its schematic. CI runs `bash .ci/run`, which installs what is missing and runs
 `make check`. The schematics were typed out once from the first SPICE
 subcircuits of the cells by a conversion script, matched to them with
 netgen, and have been edited as schematics since, so the script is not
 kept.
 
-Two configurations are signed off. signoff/gwarm.toml (kind models) holds
+Four configurations are signed off. signoff/gwarm.toml (kind models) holds
 every row of the specification on the macro's benches, and the project's
-own rows on the isolation lead. signoff/gwarm_array.toml (kind analog)
-holds the drawn array alone to zero DRC errors in the kit's KLayout deck,
-an LVS match against the array netlist, and its share of the standby limit
-(array_leakage, 1.95 uA). The locked limits of the five periphery blocks,
-the wiring cell and the assembled macro are copied into signoff/ already.
-Their blocks are not drawn yet, so each stands in signoff/pending as a row
-of its own, and every bench simulates those blocks from their schematics
-with estimated wire loads between blocks.
+own rows on the isolation lead. signoff/gwarm_array.toml,
+signoff/gwarm_colio.toml and signoff/gwarm_sense.toml (kind analog) hold
+each drawn cell alone to zero DRC errors in the kit's KLayout deck, an LVS
+match against its netlist, and its share of the standby limit at 125 C
+(1.95 uA for the array, 12.5 nA for a column I/O cell and 18.5 nA for a
+sense amplifier). The locked limits of the row decoder, the pulse
+generator, the column control, the wiring cell and the assembled macro are
+copied into signoff/ already. Their blocks are not drawn yet, so each
+stands in signoff/pending as a row of its own, and every bench simulates
+those blocks from their schematics with estimated wire loads between
+blocks.
 
 The project needs these tools, as installed on the design machines: the IHP
 SG13G2 kit under PDK_ROOT, ngspice 45 with the kit's OSDI models, Yosys,
