@@ -429,7 +429,7 @@ layouts and the other blocks from their schematics, unless the row names a
      - The detector pull-ups, the set and reset stacks, the QIB pull-up
        and the output PMOS were resized within the amplifier's leakage
        share (0.63 to 0.49 ns on the schematic). The read's slices are
-       tabled in the README's section 9 from a named run.
+       tabled in the README's section 2 from a named run.
      - Rows access_time and access_time_stretch ([CI:access] ns at ss,
        125 C).
    * - F5

@@ -571,7 +571,7 @@ The latch-to-Q repair brought the read at ss, 1.08 V, 125 C from 2.94 to
 pull-ups PK1 and PK2 went from 0.15 to 0.30 um, the set and reset stacks
 from 0.45 to 0.60 um, the QIB pull-up PO3 to 0.80 um of 0.20 um, and the
 output PMOS PQ2 to 1.20 um of 0.18 um (read bench, slices in the README's
-section 9). The first drawing of the cell then gave 3.29 ns extracted.
+section 2). The first drawing of the cell then gave 3.29 ns extracted.
 SAE carried 5.2 fF of wiring in each amplifier (WL15 to SAE +113 ps),
 SLN, SLBN, QI, QIB and RSTB 3 to 5 fF each on long Metal4 runs (latch to
 Q +295 ps), and the cell used Metal5, which the macro leaves to the chip.
