@@ -131,7 +131,7 @@ N 800 920 890 920 {lab=VDD}
 C {devices/lab_pin.sym} 890 920 0 1 {name=l_PS3_B sig_type=std_logic lab=VDD}
 T {address set-up delay} 780 130 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 320 0 0 {name=NP1
-l=0.28u
+l=0.22u
 w=0.15u
 ng=1
 m=1
@@ -146,7 +146,7 @@ N 1180 320 1270 320 {lab=VSS}
 C {devices/lab_pin.sym} 1270 320 0 1 {name=l_NP1_B sig_type=std_logic lab=VSS}
 T {length sets the code-0 pulse} 1100 394 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 520 0 0 {name=PP1
-l=0.28u
+l=0.22u
 w=0.30u
 ng=1
 m=1
@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 1180 580 0 1 {name=l_PP1_D sig_type=std_logic lab=PWM}
 N 1180 520 1270 520 {lab=VDD}
 C {devices/lab_pin.sym} 1270 520 0 1 {name=l_PP1_B sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 720 0 0 {name=NP2
-l=0.28u
+l=0.22u
 w=0.15u
 ng=1
 m=1
@@ -174,7 +174,7 @@ C {devices/lab_pin.sym} 1180 780 0 1 {name=l_NP2_S sig_type=std_logic lab=VSS}
 N 1180 720 1270 720 {lab=VSS}
 C {devices/lab_pin.sym} 1270 720 0 1 {name=l_NP2_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 920 0 0 {name=PP2
-l=0.28u
+l=0.22u
 w=0.30u
 ng=1
 m=1

@@ -263,37 +263,45 @@ two and three 0.4 um delay stages to the pulse.
 
 The following table gives each block's standby current at ff, 1.32 V and
 125 C, from the leakage_blocks bench (`make leakage-blocks`), run by hand on
-2026-12-25 with the final cells, the array extracted and the other blocks
-from their schematics, beside the block's share of the 4.0 uA limit that
-the locked limits give. Each block has a supply of its own, and the array's
-figure includes the pass-gate leakage that the precharge supplies in the
-macro. The current is averaged from 150 to 200 ns, once the nodes inside
-stacks of off devices have settled.
+2026-12-26 with the final cells, the array and both column cells
+extracted and the other blocks from their schematics, beside the block's
+share of the 4.0 uA limit that the locked limits give. Each block has a
+supply of its own, and the array's figure includes the pass-gate leakage
+that the precharge supplies in the macro. The current is averaged from 150
+to 200 ns, once the nodes inside stacks of off devices have settled. The
+last column gives the figure of the drawn cell's own configuration in the
+CI run of section 2, where one is drawn.
 
-| Block                  | Current (uA) | Locked share (uA) |
-|------------------------|--------------|-------------------|
-| gwarm_array            | 1.85         | 1.95              |
-| gwarm_rowdec           | 0.24         | 0.30              |
-| gwarm_pulsegen         | 0.28         | 0.30              |
-| gwarm_colctl           | 0.08         | 0.10              |
-| 16 x gwarm_colio       | 0.16         | 0.20              |
-| 16 x gwarm_sense       | 0.24         | 0.296             |
-| gwarm_ctrl (kit cells) | 0.64         | 0.85              |
-| Sum                    | 3.50         | 4.0               |
+| Block                  | leakage_blocks (uA) | Locked share (uA) | Own configuration, ff (uA) |
+|------------------------|---------------------|-------------------|----------------------------|
+| gwarm_array            | 1.85                | 1.95              | [CI:array_leak]            |
+| gwarm_rowdec           | 0.24                | 0.30              | not drawn                  |
+| gwarm_pulsegen         | 0.28                | 0.30              | not drawn                  |
+| gwarm_colctl           | 0.097               | 0.10              | not drawn                  |
+| 16 x gwarm_colio       | 0.16                | 0.20              | [CI:colio_leak]            |
+| 16 x gwarm_sense       | 0.30                | 0.296             | [CI:sense_leak]            |
+| gwarm_ctrl (kit cells) | 0.64                | 0.85              | not drawn                  |
+| Sum                    | 3.57                | 4.0               |                            |
 
-Only the array's share is judged now (array_leakage in its own
-configuration). The others are judged when their blocks are drawn. The
-isolation enable added 0.02 uA to the pulse generator and 0.004 uA to the
-column control.
+The drawn cells' shares are judged in their own configurations, one cell
+alone with its own supply: array_leakage, colio_leakage (12.5 nA a cell)
+and sense_leakage (18.5 nA a cell). In the leakage_blocks bench one column
+cell and one sense amplifier share a bit-line pair that only the precharge
+holds, so each carries some of the other's bit-line leakage, and 16 sense
+amplifiers come to 18.5 nA each there. The others are judged when their
+blocks are drawn. The column control has 3 nA left after the isolation
+repair and the wider write-enable NAND (GWARM design failures, notes 32
+and 35), and the sense amplifier 0.8 nA after its latch-to-Q repair
+(note 38).
 
-The leakage bench gave 3.54 uA for the whole macro in the same run
-conditions. The blocks are held in slightly different states when apart.
-Before the column decode was shared, the column cells gave 0.73 uA and the
-sense amplifiers 0.59 uA (GWARM design failures, note 13). The plan's
-split was 1.6 uA for the array, 0.8 uA for the sequencer, 0.2 uA for the
-data-in latches and 0.9 uA for the rest of the periphery, with 0.5 uA of
-margin. The array is over its share because the 0.50 um pull-down that the
-read SNM needs leaks 3.5 nA in each cell.
+The leakage bench gave [CI:leak] uA for the whole macro in the CI run. The
+blocks are held in slightly different states when apart. Before the column
+decode was shared, the column cells gave 0.73 uA and the sense amplifiers
+0.59 uA (GWARM design failures, note 13). The plan's split was 1.6 uA for
+the array, 0.8 uA for the sequencer, 0.2 uA for the data-in latches and
+0.9 uA for the rest of the periphery, with 0.5 uA of margin. The array is
+over its share because the 0.50 um pull-down that the read SNM needs leaks
+3.5 nA in each cell.
 
 ## 7. Layout
 
