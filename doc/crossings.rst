@@ -59,15 +59,16 @@ whole macro with the sequencer the read bench.
 2. Results
 ==========
 
-The following table gives every run of `make crossings` on 2026-12-25, on
-the cells with the isolation enable, the 0.30 um code-0 delay and the
-write bench on its worst data pattern (0 written into xcell_15_15 against
-1 in the other columns), with the array extracted from its drawn layout
-and the other blocks from their schematics. Each figure is one nominal
-run, so it shows that the block works there. The rows of the specification
-for the SNM, the offset and the write margin are statistics over mismatch,
-and the limit quoted beside each figure is that row's, applied here to the
-nominal value.
+The following table gives every run of `make crossings` on 2026-12-26, on
+the final cells of this step: the array on the 1.99 um pitch with a shield
+on every column edge, the column I/O cell and the sense amplifier drawn,
+all three extracted from their layouts, the other blocks from their
+schematics, the 0.22 um code-0 delay, and the write bench on its default
+pattern (0 written into xcell_15_15 against 1 in the other columns). Each
+figure is one nominal run, so it shows that the block works there. The
+rows of the specification for the SNM, the offset and the write margin
+are statistics over mismatch, and the limit quoted beside each figure is
+that row's, applied here to the nominal value.
 
 .. list-table::
    :header-rows: 1
@@ -83,15 +84,15 @@ nominal value.
      - rsnm_mv >= 100
    * - ss_cold
      - sense
-     - offset_mv = -0.12623
+     - offset_mv = -4.1964
      - offset_mv <= 80, offset_mv >= -80
    * - ss_cold
      - write
-     - flipped = 1, wm_ps = 261.04, wl_pulse_ps = 508.31
+     - flipped = 1, wm_ps = 203.59, wl_pulse_ps = 453.68
      - flipped >= 1, wm_ps >= 50
    * - ss_cold
      - read
-     - t_access_ns = 2.8098, dv_bl_mv = 768.1
+     - t_access_ns = 3.0044, dv_bl_mv = 401.99
      - dv_bl_mv >= 80, t_access_ns <= 4.0
    * - ff_hot_low
      - snm
@@ -99,15 +100,15 @@ nominal value.
      - rsnm_mv >= 100
    * - ff_hot_low
      - sense
-     - offset_mv = -0.48919
+     - offset_mv = -4.2546
      - offset_mv <= 80, offset_mv >= -80
    * - ff_hot_low
      - write
-     - flipped = 1, wm_ps = 123.98, wl_pulse_ps = 364.44
+     - flipped = 1, wm_ps = 108.07, wl_pulse_ps = 297.54
      - flipped >= 1, wm_ps >= 50
    * - ff_hot_low
      - read
-     - t_access_ns = 1.9351, dv_bl_mv = 818.2
+     - t_access_ns = 1.9968, dv_bl_mv = 377.19
      - dv_bl_mv >= 80, t_access_ns <= 4.0
    * - ff_wcs
      - snm
@@ -115,15 +116,15 @@ nominal value.
      - rsnm_mv >= 100
    * - ff_wcs
      - sense
-     - offset_mv = -1.0204
+     - offset_mv = -4.9754
      - offset_mv <= 80, offset_mv >= -80
    * - ff_wcs
      - write
-     - flipped = 1, wm_ps = 86.611, wl_pulse_ps = 232.99
+     - flipped = 1, wm_ps = 79.508, wl_pulse_ps = 197.67
      - flipped >= 1, wm_ps >= 50
    * - ff_wcs
      - read
-     - t_access_ns = 1.2434, dv_bl_mv = 1021.8
+     - t_access_ns = 1.2917, dv_bl_mv = 475.43
      - dv_bl_mv >= 80, t_access_ns <= 4.0
    * - ss_bcs
      - snm
@@ -131,26 +132,26 @@ nominal value.
      - rsnm_mv >= 100
    * - ss_bcs
      - sense
-     - offset_mv = -0.12816
+     - offset_mv = -4.2435
      - offset_mv <= 80, offset_mv >= -80
    * - ss_bcs
      - write
-     - flipped = 1, wm_ps = 266.73, wl_pulse_ps = 512.05
+     - flipped = 1, wm_ps = 208.64, wl_pulse_ps = 456.16
      - flipped >= 1, wm_ps >= 50
    * - ss_bcs
      - read
-     - t_access_ns = 2.7591, dv_bl_mv = 813.86
+     - t_access_ns = 2.9918, dv_bl_mv = 401.88
      - dv_bl_mv >= 80, t_access_ns <= 4.0
 
 No block stopped working and no nominal figure missed its row's limit. The
 write margin is least at ff_wcs, where the fast pulse generator gives a
-pulse of 233.0 ps while the wcs wires slow the write, and the worst pattern
-costs more there than at sf (GWARM design failures, notes 27 and 28). The
-MPV tool was run there to see what mismatch leaves. Under the 4-sigma
-vector the margin was 35.5 ps at ff_wcs (shortest pulse 247.5 ps), below
-the 50 ps that the specification asks at sf, -40 C, 1.08 V (write_mpv
-bench of the crossing configuration, `signoff sim` run on 2026-12-25,
-extracted array). The specification sets that row at sf only, so the miss
-stands in the pending list as a row of the project's own. Before the worst
-pattern was taken, the same case gave 72.8 ps without mismatch and 60.3 ps
-under the vector with the 0.19 um delay.
+pulse of 197.7 ps while the wcs wires slow the write. The MPV tool was run
+there to see what mismatch leaves: on its worst pattern (0 written in every
+column) the margin under the 4-sigma vector is 66.6 ps, with a shortest
+pulse of 181.4 ps (write_mpv bench of the crossing configuration,
+`signoff sim` run on 2026-12-26). Without the shields and with the 0.30 um
+delay of the isolation step it was 35.5 ps, because the driven BLB14
+pulled the floating BLB15 down through 5.7 fF (GWARM design failures,
+notes 27 and 28). The read's access time at ss_cold, 3.004 ns, is that of
+the locked ss corner at -40 C, just above the 3.0 ns of the stretch row,
+which is missed at both temperature ends (README, section 2).

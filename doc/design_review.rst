@@ -419,7 +419,8 @@ layouts and the other blocks from their schematics, unless the row names a
        of both column cells, on a column pitch of 1.99 um. BLB14 to BLB15
        coupling fell from 5.69 to 0.17 fF, and the spread of the four
        patterns' nominal margins at that crossing from 36 ps to
-       [D:spread] ps. The crossing keeps [D:ffwcs] ps under the vector.
+       4.6 ps with the 0.22 um delay. The crossing keeps 66.6 ps under the vector
+       (write_mpv bench of the crossing configuration, 2026-12-26).
      - `make crossings`, the write_mpv bench of the crossing configuration
        (GWARM corner crossings, section 2), and row write_margin_mpv.
    * - F4
@@ -465,7 +466,9 @@ layouts and the other blocks from their schematics, unless the row names a
      - serious
      - The code-0 delay is the larger of the sf rule and what keeps the
        crossing at 50 ps under the vector, found with the shields drawn
-       and the column cells extracted: [D:delay] um.
+       and the column cells extracted: 0.22 um, with a guard of 46.1 ps
+       at sf (GWARM design failures, note 37). `make crossings` found
+       every block working at every crossing with it.
      - Row write_margin_mpv, the write_mpv bench of the crossing
        configuration, and `make crossings`.
    * - G4

@@ -559,9 +559,13 @@ gave a 0.24 um code-0 delay (pulse 373.6 ps against a shortest pulse of
 widened). Extracting the sense amplifier added 11.2 fF of wiring to each
 bit line, the nominal margin at sf fell from 162.1 to 122.2 ps, and the
 shortest pulse rose to 358.6 ps, a guard of 16.6 ps (write_mpv bench at
-sf). The code-0 delay is now 0.28 um, which gives a pulse of 401.2 ps and
-a guard of 43.2 ps, and 76.8 ps under the vector at the ff_wcs crossing
-(write_mpv bench of the crossing configuration).
+sf). A 0.28 um delay gave a pulse of 401.2 ps and a guard of 43.2 ps,
+and 76.8 ps under the vector at the ff_wcs crossing (write_mpv bench of
+the crossing configuration). The redrawn sense amplifier of note 38 ends
+its bit lines at the isolation pair, which leaves 0.7 fF of its wiring on
+each, and the shortest pulse fell back to 314.4 ps. The code-0 delay is
+now 0.22 um, with a pulse of 360.5 ps, a guard of 46.1 ps and 66.6 ps
+under the vector at ff_wcs.
 
 38. Sense amplifier wiring slowed the read
 ==========================================

@@ -211,35 +211,37 @@ coupled 5.7 fF, so a driven BLB14 pulled the floating BLB15 of the
 critical cell down, and the four patterns spread over 36 ps at the fast
 crossing (GWARM design failures, note 28). With a grounded shield on every
 column edge (section 7.1) the coupling is 0.17 fF. The following table
-gives the nominal margins of the four patterns with the 0.28 um delay and
-both column cells extracted (write_mpv bench, `signoff sim` runs of
+gives the nominal margins of the four patterns with the final 0.22 um delay
+and both column cells extracted (write_mpv bench, `signoff sim` runs of
 2026-12-26 at sf and in the crossing configuration at ff_wcs). The
 critical cell's value is written into column 15, and the other value into
 columns 0 to 14.
 
 | Critical cell writes | Other columns write | sf, -40 C, 1.08 V | ff_wcs, -40 C, 1.32 V |
 |----------------------|---------------------|-------------------|-----------------------|
-| 0                    | 0                   | 150.2 ps          | 91.3 ps               |
-| 0                    | 1                   | 155.7 ps          | 93.4 ps               |
-| 1                    | 0                   | 153.6 ps          | 92.9 ps               |
-| 1                    | 1                   | 165.7 ps          | 97.9 ps               |
+| 0                    | 0                   | 146.4 ps          | 78.9 ps               |
+| 0                    | 1                   | 148.4 ps          | 79.5 ps               |
+| 1                    | 0                   | 147.2 ps          | 79.5 ps               |
+| 1                    | 1                   | 155.3 ps          | 83.5 ps               |
 
-The neighbour's data now moves the margin by 2 to 6 ps, and the worst case
-is the write of 0 in every column. The write of 0 is about 15 ps slower
-than the write of 1 at sf, while the extracted wiring of BL and BLB in the
-sense amplifier differs by less than 0.1 fF. No run has separated the
-cause. The MPV tool runs all four patterns at nominal and builds the
-vector on the least.
+The neighbour's data now moves the margin by 1 to 8 ps, where it moved it
+by up to 36 ps at ff_wcs without the shields, and the worst case is the
+write of 0 in every column. The MPV tool runs all four patterns at nominal
+and builds the vector on the least.
 
-The code-0 delay is two inverters of 0.28 um length. With the shields and
-the column I/O cell extracted the rule gave 0.24 um, but the extracted
-sense amplifier adds 11.2 fF of wiring to each bit line, which took the
-shortest pulse at sf from 312.0 to 358.6 ps with that delay (GWARM design
-failures, note 37). At 0.28 um the guard is 43.2 ps, and 0.27 um would
-leave it under 40 ps. The fast crossing then keeps 76.8 ps under its
-vector, so the sf rule sets the delay. The following table gives the
-figures at sf, -40 C, 1.08 V from the write_mpv and write benches in the
-CI run of section 2.
+The code-0 delay is two inverters of 0.22 um length. The rule was applied
+three times as the column cells were drawn (GWARM design failures, note
+37). With the shields and the column I/O cell extracted it gave 0.24 um.
+The first drawing of the sense amplifier added 11.2 fF of wiring to each
+bit line and took the shortest pulse at sf from 312.0 to 358.6 ps, so it
+gave 0.28 um. The redrawn sense amplifier ends its bit lines at the
+isolation pair (0.7 fF of wiring), the shortest pulse fell to 314.4 ps,
+and the rule gives 0.22 um, a pulse of 360.5 ps and a guard of 46.1 ps. At
+0.21 um the guard would be about 40 ps. The fast crossing keeps 66.6 ps
+under its own vector at 0.22 um, so the sf rule sets the delay, and `make
+crossings` found every block working at every crossing with it (section
+8). The following table gives the figures at sf, -40 C, 1.08 V from the
+write_mpv and write benches in the CI run of section 2.
 
 | Figure                                   | Value    |
 |------------------------------------------|----------|
@@ -413,13 +415,13 @@ layouts in tests/cases/.
 Each block's shortest bench was run once, without mismatch, at the
 crossings of the ranges: slow and cold, fast and hot at low supply, and the
 wires and capacitors at their worst against fast transistors and at their
-best against slow ones (`make crossings`, 2026-12-25, final cells, array
-extracted, write bench on its worst pattern). All 16 runs worked and no
-nominal figure missed its row's limit. The least write margin was 86.6 ps
-nominal at ff, 1.32 V, -40 C with wcs wires, and 35.5 ps there under the
-4-sigma MPV vector, which is below 50 ps and stands in signoff/pending
-(GWARM design failures, note 28). The cases and every figure are in GWARM
-corner crossings, section 2.
+best against slow ones (`make crossings`, 2026-12-26, final cells, array and
+column cells extracted, 0.22 um code-0 delay). All 16 runs worked and no
+nominal figure missed its row's limit. The least write margin was 79.5 ps
+nominal at ff, 1.32 V, -40 C with wcs wires, and 66.6 ps there under the
+4-sigma MPV vector on the worst pattern, against 35.5 ps before the
+shields. The cases and every figure are in GWARM corner crossings,
+section 2.
 
 ## 9. Run time
 
