@@ -12,15 +12,16 @@ IHP SG13G2. It uses sg13_lv devices only, runs from one supply of 1.08 to
 of a 100 MHz clock.
 
 Unless a table says otherwise, every figure in this datasheet is from the
-sign-off run of commit 54d53bf in CI on two cores on 2026-12-25 (`signoff
-run` of signoff/gwarm.toml and of signoff/gwarm_array.toml, both SIGNOFF
-PASS). In that run the bitcell
-array is simulated as extracted from its drawn layout (capacitance only) in
-every bench of the macro except the sense bench, and every other block from
-its schematic. The sequencer is simulated as the kit's standard cells at
-transistor level. The read SNM is from the bitcell's schematic. Only the
-figures of section 8 marked as such are from the real-number model. All
-margins and the sense differential are at trim code 0.
+sign-off run of commit [CI:commit] in CI on two cores on 2026-12-26
+(`signoff run` of signoff/gwarm.toml, signoff/gwarm_array.toml,
+signoff/gwarm_colio.toml and signoff/gwarm_sense.toml, all SIGNOFF PASS).
+In that run the bitcell array, the column I/O cells and the sense
+amplifiers are simulated as extracted from their drawn layouts
+(capacitance only) in every bench of the macro, and every other block
+from its schematic. The sequencer is simulated as the kit's standard
+cells at transistor level. The read SNM is from the bitcell's schematic.
+Only the figures of section 8 marked as such are from the real-number
+model. All margins and the sense differential are at trim code 0.
 
 1. Function and architecture
 ============================
@@ -303,12 +304,13 @@ says so.
 =============================
 
 The main figures are given in the following table, with the specification's
-limit and the corner of each. Every row of the table is met in that run.
-The rows on the real-number model and on the sequencer's logic bench and
-flow belong to section 8. The Netlist column uses these keys: X is the
-array extracted from its drawn layout (capacitance only) with the other
-blocks from their schematics, S is every block from its schematic, B is
-the bitcell's schematic, and L is the drawn array alone.
+limit and the corner of each. Every row of the table is met in that run
+except the stretch row on access time, which gates nothing. The rows on
+the real-number model and on the sequencer's logic bench and flow belong
+to section 8. The Netlist column uses these keys: X is the array, the
+column I/O cells and the sense amplifiers extracted from their drawn
+layouts (capacitance only) with the other blocks from their schematics, B
+is the bitcell's schematic, and L is a drawn cell alone.
 
 .. list-table::
    :header-rows: 1
@@ -321,82 +323,82 @@ the bitcell's schematic, and L is the drawn array alone.
      - Netlist
    * - Bits read back, checkerboard and inverse
      - tt, ss, ff, sf, fs
-     - 512 of 512 at each
+     - [CI:bits] of 512 at each
      - 512
      - X
    * - Access time, CLK to Q
      - ss, 1.08 V, 125 C
-     - 2.94 ns
-     - 4.0 ns or less (stretch 3.0 ns)
+     - [CI:access125] ns
+     - 4.0 ns or less (stretch 3.0 ns, missed)
      - X
    * - Access time, CLK to Q
      - ss, 1.08 V, -40 C
-     - 2.81 ns
-     - 4.0 ns or less (stretch 3.0 ns)
+     - [CI:access40] ns
+     - 4.0 ns or less (stretch 3.0 ns, missed)
      - X
    * - Bit-line differential at SAE
      - ss, 1.08 V, 125 C
-     - 820.9 mV
+     - [CI:dv125] mV
      - 80 mV or more
      - X
    * - Bit-line differential at SAE
      - ss, 1.08 V, -40 C
-     - 768.6 mV
+     - [CI:dv40] mV
      - 80 mV or more
      - X
-   * - Isolation lead, ISOG before SAE
+   * - Isolation lead, ISOG at 80% before SAE at 20%
      - ss, 1.08 V, 125 C and -40 C
-     - 118.4 ps and 80.8 ps
+     - [CI:lead_ss125] ps and [CI:lead_ss40] ps
      - above 0 (own row)
      - X
-   * - Isolation lead, ISOG before SAE
+   * - Isolation lead, ISOG at 80% before SAE at 20%
      - ff, 1.32 V, -40 C
-     - 66.1 ps
+     - [CI:lead_ff] ps
      - above 0 (own row)
      - X
    * - Write margin, 4-sigma MPV vector
      - sf, 1.08 V, -40 C
-     - 147.6 ps
+     - [CI:wm4] ps
      - 50 ps or more
      - X
    * - Write margin, 4.5-sigma MPV vector
      - sf, 1.08 V, -40 C
-     - 137.8 ps
+     - [CI:wm45] ps
      - above 0 (stretch)
      - X
    * - Write margin, Monte Carlo mean, 50 samples
      - sf, 1.08 V, -40 C
-     - 199.9 ps
+     - [CI:mcmean] ps
      - printed
      - X
    * - Write margin, Monte Carlo sigma, 50 samples
      - sf, 1.08 V, -40 C
-     - 19.3 ps
+     - [CI:mcsigma] ps
      - printed
      - X
    * - Read SNM, mean less 3 sigma of 200 samples, worst corner
      - ff, 1.08 V, 125 C
-     - 123.2 mV
+     - [CI:snm] mV
      - 100 mV or more
      - B
    * - Sense offset, 3 sigma of 30 samples, worst corner
-     - ff
-     - -49.5 to 45.1 mV
+     - [CI:offset_corner]
+     - [CI:offset] mV
      - within 80 mV
-     - S
+     - X
    * - Standby current
      - ff, 1.32 V, 125 C
-     - 3.57 uA
+     - [CI:leak] uA
      - 4.0 uA or less
      - X
    * - Active power, alternating reads and writes at 100 MHz
      - tt
-     - 0.201 mW
+     - [CI:power] mW
      - 0.5 mW or less
      - X
    * - Array area, drawn outline
      - drawn layout
-     - 1,457 um2
+     - 1,636 um2
      - printed
      - L
 
@@ -406,12 +408,13 @@ decoder and the column circuits (xcell_15_15). The MPV vector moves only
 the six thresholds of that cell. The Monte Carlo draws every device of the
 write bench from the kit's mismatch models (threshold, mobility, width and
 length), so its spread includes the pulse generator, the row driver and the
-write driver. The write is taken on the worst data pattern, 0 written into
-the critical cell while the other columns write 1, which the MPV tool
-chooses from the nominal margins of the four patterns. Without mismatch
-the margin is 199.9 ps (nominal run of the MPV tool in the sign-off
-run). The Monte Carlo margins and the MPV margins
-are compared below.
+write driver. The write is taken on the worst data pattern, which the MPV
+tool chooses from the nominal margins of the four patterns ([CI:pattern]
+in that run). A grounded shield on every column edge keeps the pattern of
+the other columns from moving the margin by more than a few picoseconds.
+Without mismatch the margin is [CI:wmnom] ps (nominal run of the MPV tool
+in the sign-off run). The Monte Carlo margins and the MPV margins are
+compared below.
 
 .. figure:: write_margin.png
    :width: 600px
@@ -419,12 +422,12 @@ are compared below.
    Dynamic write margin at sf, 1.08 V, -40 C. The histogram holds the 50
    Monte Carlo margins, and the lines mark the MPV margins at k = 4 and
    4.5, the nominal margin and the 50 ps limit. Sign-off run of commit
-   54d53bf, array extracted (capacitance only), other blocks schematic.
-   Made by doc/plots.py.
+   [CI:commit], array and column cells extracted (capacitance only), other
+   blocks schematic. Made by doc/plots.py.
 
 The access time is the later of the read of 1 and the read of 0 of word 15,
 each after a write of the other value. At ss, 1.08 V and 125 C the read of
-1 took 2.92 ns and the read of 0 took 2.94 ns. The bit-line differential
+1 took [CI:trise] ns and the read of 0 took [CI:tfall] ns. The bit-line differential
 is taken between BL15 and BLB15 on the array side of the isolation, in the
 sense of the stored value, when SAE crosses half supply, and the lesser of
 the two reads is given. The waveforms are shown below.
@@ -433,8 +436,9 @@ the two reads is given. The waveforms are shown below.
    :width: 600px
 
    Read of 1 and read of 0 of word 15 at ss, 1.08 V, 125 C, trim code 0,
-   from CLK. Read bench in the sign-off run of commit 54d53bf. Array
-   extracted (capacitance only), other blocks schematic. Made by doc/plots.py.
+   from CLK. Read bench in the sign-off run of commit [CI:commit]. Array
+   and column cells extracted (capacitance only), other blocks schematic.
+   Made by doc/plots.py.
 
 The read SNM is the side of the largest square in the smaller lobe of the
 butterfly curves, taken on axes rotated by 45 degrees, with the word line
@@ -472,15 +476,16 @@ run printed.
    Read SNM. Left, butterfly curves of eight samples and of the sample
    with the least margin at ff, 1.08 V, 125 C, the worst corner. Right,
    the 200 samples of each corner with their mean and mean less three
-   sigma. Sign-off run of commit 54d53bf, bitcell schematic. Made by
+   sigma. Sign-off run of commit [CI:commit], bitcell schematic. Made by
    doc/plots.py.
 
 The sense amplifier's input offset was searched on 30 fixed-seed mismatch
-samples at each of three corners, with the sense amplifier, its column
-cell and the column control from their schematics, ISOE driven 0.21 ns
-ahead of SAE, and the latch loaded with the extracted bit lines (7.0 fF on
-BL and 10.4 fF on BLB). The following table gives the mean less
-and plus three sigma.
+samples at each of three corners, with the sense amplifier and its column
+I/O cell extracted, ISOE and SAE from the pulse generator's own chain at
+the corner through the column control (both from their schematics), and
+the bit lines precharged and then left floating on the array's extracted
+wiring (11.9 fF on BL, 12.0 fF on BLB and 2.0 fF between them). The
+following table gives the mean less and plus three sigma.
 
 .. list-table::
    :header-rows: 1
@@ -489,20 +494,20 @@ and plus three sigma.
    * - Corner
      - Offset, mean less and plus 3 sigma (mV)
    * - tt
-     - -48.1 to 44.6
+     - [CI:off_tt]
    * - ss
-     - -45.9 to 43.3
+     - [CI:off_ss]
    * - ff
-     - -49.5 to 45.1
+     - [CI:off_ff]
 
 The standby current of each block at ff, 1.32 V and 125 C is given in the
 following table. It is from the leakage_blocks bench (`make
-leakage-blocks`), run by hand on 2026-12-25 with the final cells, the array
-extracted and the other blocks from their schematics, each block on a
-supply of its own. The array's figure includes the pass-gate leakage that
-the precharge supplies in the macro. The blocks sum to 3.50 uA, against
-3.57 uA for the whole macro in the sign-off run, because they are held in
-slightly different states when apart.
+leakage-blocks`), run by hand on 2026-12-26 with the final cells, the
+array and the column cells extracted and the other blocks from their
+schematics, each block on a supply of its own. The array's figure includes
+the pass-gate leakage that the precharge supplies in the macro. The blocks
+sum to 3.57 uA, against [CI:leak] uA for the whole macro in the sign-off
+run, because they are held in slightly different states when apart.
 
 .. list-table::
    :header-rows: 1
@@ -517,45 +522,78 @@ slightly different states when apart.
    * - gwarm_pulsegen
      - 0.28
    * - gwarm_colctl
-     - 0.08
+     - 0.097
    * - 16 x gwarm_colio
      - 0.16
    * - 16 x gwarm_sense
-     - 0.24
+     - 0.30
    * - gwarm_ctrl (kit cells)
      - 0.64
    * - Sum
-     - 3.50
+     - 3.57
 
-The drawn array alone is held to its 1.95 uA share of the 4.0 uA in the sign-off run of
-signoff/gwarm_array.toml, on its extracted netlist at 125 C. It draws
-1.85 uA at ff (1.32 V), 0.31 uA at tt (1.20 V) and 0.034 uA at ss
-(1.08 V).
+Each drawn cell alone is held to its share of the 4.0 uA at 125 C in its
+own configuration, on its extracted netlist, as the following table gives
+from the sign-off runs of signoff/gwarm_array.toml, signoff/gwarm_colio.toml
+and signoff/gwarm_sense.toml.
 
-The drawn array has no DRC error in the kit's KLayout deck and matches its
-netlist in LVS (1,536 devices and 50 ports) in the same run, whose
-extraction gives 574.7 fF of wiring capacitance. The outline of 32.64 um
-by 44.64 um holds the array only. The row decoder, the column circuits and
-the sequencer are not drawn, so no macro area is given. The layout is shown
-below.
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 14 14 16
+
+   * - Cell
+     - ff, 1.32 V
+     - tt, 1.20 V
+     - ss, 1.08 V
+     - Share
+   * - gwarm_array
+     - [CI:arr_ff] uA
+     - [CI:arr_tt] uA
+     - [CI:arr_ss] uA
+     - 1.95 uA
+   * - gwarm_colio, one cell
+     - [CI:col_ff] nA
+     - [CI:col_tt] nA
+     - [CI:col_ss] nA
+     - 12.5 nA
+   * - gwarm_sense, one cell
+     - [CI:sen_ff] nA
+     - [CI:sen_tt] nA
+     - [CI:sen_ss] nA
+     - 18.5 nA
+
+The three drawn cells have no DRC error in the kit's KLayout deck and
+match their netlists in LVS in the same runs. The array's outline of
+36.64 um by 44.64 um holds the array only, on a column pitch of 1.99 um
+with a grounded Metal2 shield on every column edge. The column I/O cell is
+1.99 um by 23.30 um and the sense amplifier 1.99 um by 29.80 um, both one
+column wide on the array's bit-line and shield tracks. The row decoder,
+the pulse generator, the column control and the sequencer are not drawn,
+so no macro area is given. The layouts are shown below.
 
 .. figure:: gwarm_array.png
 
    Drawn bitcell array, from the GDS that layout/gwarm_array.tcl writes.
    Made by layout/plot_array.py (`make layout-plot`).
 
+.. figure:: gwarm_columns.png
+
+   Four columns of column cells, every other one mirrored, with the sense
+   amplifier at the left and the column I/O cell to its right, where the
+   array would abut. From the GDS that layout/gwarm_colio.tcl and
+   layout/gwarm_sense.tcl write. Made by layout/plot_columns.py (`make
+   layout-plot`).
+
 Each block's shortest bench was also run once without mismatch at the
 crossings of the ranges (slow and cold, fast and hot at low supply, and the
 passives against the transistors), and every nominal figure met its row's
 limit there (GWARM corner crossings, section 2). Under the 4-sigma MPV
-vector the write at ff, 1.32 V, -40 C with wcs wires keeps only 35.5 ps on
-the worst data pattern, below the 50 ps that the specification asks at
-sf. That case is not a locked corner, and it stands as an open item of the
-macro.
+vector the write at ff, 1.32 V, -40 C with wcs wires keeps 66.6 ps on its
+worst data pattern, above the 50 ps that the specification asks at sf.
 
-The array is extracted with capacitance only. The word lines are unstrapped
-poly, so each is one node in simulation, and the resistance of the word
-line to the far cell is not simulated in any figure above.
+The cells are extracted with capacitance only. The word lines are
+unstrapped poly, so each is one node in simulation, and the resistance of
+the word line to the far cell is not simulated in any figure above.
 
 6. Trim codes
 =============

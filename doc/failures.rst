@@ -16,7 +16,7 @@ netlist. Notes 11, 18 and 19 are from the drawn layout, or from benches
 with the array extracted from it, as each says. Notes 21 and 22 are from
 the OpenROAD flow of the sequencer, and note 23 also quotes the CI run.
 Notes 24 to 30 are from benches with the array extracted from its drawn
-layout and the other blocks from their schematics. Notes 31 to 39 are
+layout and the other blocks from their schematics. Notes 31 to 40 are
 from runs of 2026-12-26 with the shielded array extracted, and from the
 column cells as each says. The figures of the finished design are those of
 the README, from the CI run.
@@ -600,3 +600,16 @@ track between RY and SLN (1.8 and 1.5 fF more), a Metal3 pad that missed
 the moved SAE track and split the net in LVS, a cell height taken from the
 wrong row offset, and a widened PK diffusion that ran into the edge well
 tie, now grown upwards with an offset contact.
+
+40. Pattern run stopped at a CLK edge
+=====================================
+
+With the column I/O cell extracted, the pattern bench at ss stopped at
+245.2 ns with 'timestep too small' at the internal node of the CLK pin
+driver (xbclk.net1), with the default solver and with KLU alike. The
+deck's largest step was 1 ns. Copies of the deck run to 250 ns (ngspice in
+a scratch folder) passed the edge with a largest step of 0.5 ns in the
+same time, and with reltol=1e-4 in 2.2 times the time, while maxord=2
+stopped at the same point. The pattern bench now takes a largest step of
+0.5 ns, and all five corners read 512 of 512 bits with both column cells
+extracted.

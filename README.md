@@ -63,60 +63,78 @@ turns on.
 ## 2. Results
 
 The figures below come from one run of `taskset -c 0,1 bash .ci/run` on a
-clean clone of commit 54d53bf (2026-12-25), which took 84.7 minutes on two
-cores and exited 0. Its sign-off of signoff/gwarm.toml and of
-signoff/gwarm_array.toml both ended SIGNOFF PASS. The array is simulated as
-extracted from its drawn layout (capacitance only) in every bench of the
-macro, and every other block from its schematic. signoff labels such a
-figure "on the schematic", because not every cell is extracted. The read
-SNM is from the bitcell's schematic, as the specification asks. The model,
-logic and flow rows are figures of the real-number model, of Icarus and of
-the OpenROAD flow. All margins and the sense differential are at trim code
-0, and the write rows are on the worst data pattern (section 5). The two
-isolation rows are the project's own.
+clean clone of commit [CI:commit] (2026-12-26), which took [CI:minutes]
+minutes on two cores and exited 0. Its sign-off of signoff/gwarm.toml,
+signoff/gwarm_array.toml, signoff/gwarm_colio.toml and
+signoff/gwarm_sense.toml all ended SIGNOFF PASS. The array, the column
+I/O cells and the sense amplifiers are simulated as extracted from their
+drawn layouts (capacitance only) in every bench of the macro, and every
+other block from its schematic. signoff labels such a figure "on the
+schematic", because not every cell is extracted. The read SNM is from the
+bitcell's schematic, as the specification asks. The model, logic and flow
+rows are figures of the real-number model, of Icarus and of the OpenROAD
+flow. All margins and the sense differential are at trim code 0, and the
+write rows are on the worst data pattern (section 5). The two isolation
+rows are the project's own.
 
 | Row                   | Figure                             | Limit             | Result                          | Corner |
 |-----------------------|------------------------------------|-------------------|---------------------------------|--------|
-| function              | pattern.bits_correct               | 512 of 512        | 512 at every corner             | tt ss ff sf fs |
-| function_typical      | pattern.bits_correct               | 512 of 512        | 512                             | tt |
-| active_power          | power.p_active_mw                  | at most 0.5 mW    | 0.201 mW                        | tt |
-| write_margin_mpv      | write_mpv.wm_mpv4_ps               | at least 50 ps    | 147.6 ps                        | sf, -40 C, 1.08 V |
-| write_margin_mpv45    | write_mpv.wm_mpv45_ps              | stretch, above 0  | 137.8 ps                        | sf |
-| write_margin_mc_mean  | write.wm_ps, 50 samples            | printed           | 199.9 ps                        | sf |
-| write_margin_mc_sigma | write.wm_ps, 50 samples            | printed           | 19.3 ps                         | sf |
-| access_time           | read.t_access_ns                   | at most 4.0 ns    | 2.94 ns (125 C), 2.81 ns (-40 C) | ss, 1.08 V |
-| access_time_stretch   | read.t_access_ns                   | stretch, 3.0 ns   | 2.94 ns, met                    | ss |
-| bitline_differential  | read.dv_bl_mv                      | at least 80 mV    | 821 mV (125 C), 769 mV (-40 C)  | ss, 1.08 V |
-| isolation_lead        | read.isolation_lead_ps             | above 0 (own row) | 118.4 ps (125 C), 80.8 ps (-40 C) | ss, 1.08 V |
-| isolation_lead_fast   | read.isolation_lead_ps             | above 0 (own row) | 66.1 ps                         | ff, 1.32 V, -40 C |
-| sense_offset          | sense.offset_mv, 3 sigma of 30     | within 80 mV      | 49.5 mV (ff), 48.1 mV (tt), 45.9 mV (ss) | tt ss ff |
-| read_snm              | snm.rsnm_mv, mean - 3 sigma of 200 | at least 100 mV   | 123.2 mV (worst, ff)            | every corner, 1.08 V, 125 C |
-| standby_leakage       | leakage.i_leak_ua                  | at most 4.0 uA    | 3.57 uA                         | ff, 1.32 V, 125 C |
-| array_leakage         | array_leakage.i_leak_ua            | at most 1.95 uA   | 1.85 uA (ff), 0.31 uA (tt), 0.03 uA (ss) | gwarm_array alone, 125 C |
-| model_access_error    | model.access_error_pct             | at most 10%       | 2.58% (tt), 4.61% (ss), 1.41% (ff) | tt ss ff |
-| logic_bench           | logic.failures                     | 0                 | 0                               | Icarus |
-| logic_reset           | logic.unknown_outputs              | 0                 | 0                               | Icarus |
-| logic_slack_slow      | flow.slack_slow_ns                 | at least 0        | 0.109 ns                        | slow Liberty, 5% derate |
-| logic_slack_fast      | flow.slack_fast_ns                 | at least 0        | 0.126 ns                        | fast Liberty, 5% derate |
-| logic_route           | flow.route_violations              | 0                 | 0                               | routed sequencer |
-| array_area            | gwarm_array.area_um2               | printed           | 1,457 um2                       | drawn |
+| function              | pattern.bits_correct               | 512 of 512        | [CI:bits] at every corner       | tt ss ff sf fs |
+| function_typical      | pattern.bits_correct               | 512 of 512        | [CI:bits_tt]                    | tt |
+| active_power          | power.p_active_mw                  | at most 0.5 mW    | [CI:power] mW                   | tt |
+| write_margin_mpv      | write_mpv.wm_mpv4_ps               | at least 50 ps    | [CI:wm4] ps                     | sf, -40 C, 1.08 V |
+| write_margin_mpv45    | write_mpv.wm_mpv45_ps              | stretch, above 0  | [CI:wm45] ps                    | sf |
+| write_margin_mc_mean  | write.wm_ps, 50 samples            | printed           | [CI:mcmean] ps                  | sf |
+| write_margin_mc_sigma | write.wm_ps, 50 samples            | printed           | [CI:mcsigma] ps                 | sf |
+| access_time           | read.t_access_ns                   | at most 4.0 ns    | [CI:access125] ns (125 C), [CI:access40] ns (-40 C) | ss, 1.08 V |
+| access_time_stretch   | read.t_access_ns                   | stretch, 3.0 ns   | [CI:access125] ns, missed       | ss |
+| bitline_differential  | read.dv_bl_mv                      | at least 80 mV    | [CI:dv125] mV (125 C), [CI:dv40] mV (-40 C) | ss, 1.08 V |
+| isolation_lead        | read.isolation_lead_ps             | above 0 (own row) | [CI:lead_ss125] ps (125 C), [CI:lead_ss40] ps (-40 C) | ss, 1.08 V |
+| isolation_lead_fast   | read.isolation_lead_ps             | above 0 (own row) | [CI:lead_ff] ps                 | ff, 1.32 V, -40 C |
+| sense_offset          | sense.offset_mv, 3 sigma of 30     | within 80 mV      | [CI:offset3] | tt ss ff |
+| read_snm              | snm.rsnm_mv, mean - 3 sigma of 200 | at least 100 mV   | [CI:snm] mV (worst, ff)         | every corner, 1.08 V, 125 C |
+| standby_leakage       | leakage.i_leak_ua                  | at most 4.0 uA    | [CI:leak] uA                    | ff, 1.32 V, 125 C |
+| array_leakage         | array_leakage.i_leak_ua            | at most 1.95 uA   | [CI:array_leak3]                | gwarm_array alone, 125 C |
+| colio_leakage         | colio_leakage.i_leak_na            | at most 12.5 nA   | [CI:colio_leak3]                | gwarm_colio alone, 125 C |
+| sense_leakage         | sense_leakage.i_leak_na            | at most 18.5 nA   | [CI:sense_leak3]                | gwarm_sense alone, 125 C |
+| model_access_error    | model.access_error_pct             | at most 10%       | [CI:model3]                     | tt ss ff |
+| logic_bench           | logic.failures                     | 0                 | [CI:logic]                      | Icarus |
+| logic_reset           | logic.unknown_outputs              | 0                 | [CI:reset]                      | Icarus |
+| logic_slack_slow      | flow.slack_slow_ns                 | at least 0        | [CI:slack_slow] ns              | slow Liberty, 5% derate |
+| logic_slack_fast      | flow.slack_fast_ns                 | at least 0        | [CI:slack_fast] ns              | fast Liberty, 5% derate |
+| logic_route           | flow.route_violations              | 0                 | [CI:route]                      | routed sequencer |
+| array_area            | gwarm_array.area_um2               | printed           | [CI:area] um2                   | drawn |
 
-In the same run the drawn array had no DRC error in the kit's KLayout deck
-and matched its netlist in LVS (1,536 devices), the rule script found no
-LU.b or wide-metal violation, and the five planted faults were caught. The
-bitcell fault (pull-downs of 0.30 um) fails read_snm (81.4 mV at ff), the
-pulse-stage fault (code-0 delay stages left out of the pulse) fails
-bitline_differential (-12.4 mV at ss, -40 C), the isolation fault (ISOE
-taken from SAE's last driver) fails isolation_lead_fast (-55.6 ps at ff),
-the sequencer fault (RD decoded from the WE pin) fails logic_bench (4,169
-failures), and the layout fault (a bit-line via drawn without its mirror
-flag) fails LVS of the array. The Monte Carlo rows draw every device of
-the write bench from the kit's mismatch models (threshold, mobility, width
+In the same run the three drawn cells had no DRC error in the kit's
+KLayout deck and matched their netlists in LVS, the rule script found no
+LU.b or wide-metal violation on any of them, the track test found the
+column cells' Metal2 tracks on the array's, and the six planted faults
+were caught. [CI:faults] The Monte Carlo rows draw every device of the
+write bench from the kit's mismatch models (threshold, mobility, width
 and length), while the MPV vector moves only the thresholds of the
-critical cell. A run of `bash .ci/run` on six cores (`taskset -c 2-7`, a
-clean clone of commit 14c929b, before the read and write benches were
-shortened) also ended SIGNOFF PASS for both configurations, in 38
-minutes.
+critical cell.
+
+The stretch row on access time is missed at both temperature ends. The
+following table gives the read's slices at ss, 1.08 V, 125 C, from the
+read bench's deck of a `signoff sim` run on the final cells, rerun by hand
+in ngspice with WLEN and the sense latch of column 15 saved, each slice
+from one crossing to the next: CLK, WLEN and WL15 at half supply, SAE at
+half supply, the latch's falling side at 10% of the supply, and Q at half
+supply.
+
+| Slice                  | Read of 1 (ns) | Read of 0 (ns) |
+|------------------------|----------------|----------------|
+| CLK to WLEN            | 1.303          | 1.304          |
+| WLEN to WL15           | 0.224          | 0.224          |
+| WL15 to SAE            | 0.563          | 0.562          |
+| SAE to latch resolved  | 0.328          | 0.327          |
+| Latch to Q             | 0.689          | 0.639          |
+| CLK to Q               | 3.107          | 3.057          |
+
+The latch-to-Q repair took that slice from 0.63 to 0.49 ns with the sense
+amplifier on its schematic. The drawn sense amplifier's wiring gives it
+back, and SAE's wiring slows the latch (GWARM design failures, note 38).
+A more compact output latch in the sense amplifier is the next step.
 
 ## 3. Pins
 
