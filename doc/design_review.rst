@@ -458,7 +458,7 @@ layouts and the other blocks from their schematics, unless the row names a
        with them extracted. KLU was timed on the same run. The sense bench
        loads its bit lines with kit devices in place of 16 idle cells and
        searches faster (note 33).
-     - The run-time table and projection in the README's section 10, from
+     - The run-time table and projection in the README's section 9, from
        the two-core CI run.
    * - G3
      - Re-setting the pulse by the sf rule alone would reopen the fast

@@ -386,7 +386,7 @@ simulated, and signoff/pending says so.
 ### 7.3 Column cells
 
 The column I/O cell (gwarm_colio) is 1.99 um by 23.30 um and the sense
-amplifier (gwarm_sense) 1.99 um by [S:height] um. Both are drawn as an even
+amplifier (gwarm_sense) 1.99 um by 29.80 um. Both are drawn as an even
 column and placed mirrored in odd columns, and each carries its own
 substrate and NWell ties. The control lines run across the full pitch in
 Metal3, and the supplies in Metal1 and Metal3, so 16 abutting columns
@@ -399,22 +399,27 @@ the two cells.
 | gwarm_colio | CLK, CKB, WEN, WENB, WDE, PCL | Metal3 | horizontal, full pitch |
 | gwarm_colio | VDD                      | Metal1 | two rails, full pitch |
 | gwarm_colio | D                        | Metal2 | bottom edge, x 0.895 to 1.095 um |
-| gwarm_sense | BL, BLB, VSS (shields)   | Metal2 | tracks of section 7.1, from the top edge |
-| gwarm_sense | SAE, ISOG, RST_N, VDD, VSS | [S:layers] | horizontal, full pitch |
+| gwarm_sense | BL, BLB                  | Metal2 | tracks of section 7.1, from the top edge to the isolation pair |
+| gwarm_sense | VSS (shields)            | Metal2 | tracks of section 7.1, full height |
+| gwarm_sense | SAE, ISOG, RST_N, VDD, VSS | Metal3 | horizontal, full pitch |
 | gwarm_sense | Q                        | Metal2 | bottom edge |
 
 In the column I/O cell the precharge devices, the equaliser and the write
 drivers of BL and BLB are drawn as mirror images about the column centre.
 In the sense amplifier the isolation pair, both latch pairs and the tail
 are drawn as mirror images with the same gate direction, and SL and SLB
-are wired alike ([S:slcap]). Metal2 between the bit-line tracks is a
+are wired alike (2.19 fF on SL and 2.16 fF on SLB extracted). The bit
+lines of the sense amplifier end at its isolation pair, 1.6 um below its
+top edge, so they carry only 0.7 fF of its wiring. Metal2 between the bit-line tracks is a
 channel of 0.55 um, so the column I/O cell climbs to Metal4 for three of
 its latch nets and for the link between its two wells, on tracks at 0.41,
-0.82 and 1.23 um. [S:metal4] The macro's power straps in Metal3 and Metal4
+0.82 and 1.23 um, and the sense amplifier for SAE, SLN, SLBN and the
+nodes of its output latch on four tracks. The macro's power straps in Metal3 and Metal4
 must keep off these tracks over the column strip, and Metal5 and above
 stay free. The column I/O cell's D pin reaches its bottom edge between the
-bit lines, where the sense amplifier leaves Metal2 free, so the assembly
-can bring D up through the sense amplifier's strip.
+bit lines, and the sense amplifier keeps its Metal2 clear of the pin at
+its top edge. How D crosses the sense amplifier's strip is left to the
+assembly, whose wiring cell has a pin at every block port.
 
 doc/gwarm_array.png shows the array and doc/gwarm_columns.png four columns
 of column cells, turned so that the array would lie to their right
@@ -783,11 +788,11 @@ The folders follow the blocks and views, as the following table shows.
 |----------|----------|
 | cells/   | xschem leaf cells (.sch and .sym) and the script that netlists them |
 | macro/   | gwarm.spice (hand-written top level), and the array netlist, its initial state and the shared wiring, typed out by gen_array.tcl |
-| layout/  | Magic script of the array, the LU.b and wide-metal rule script, and the script that plots the layout |
+| layout/  | Magic scripts of the array and the two column cells, the shared column tracks (tracks.tcl), the LU.b and wide-metal rule script, the track script that compares abutting edges, and the scripts that plot the layouts |
 | rtl/     | gwarm_ctrl.sv and its Yosys script and SPICE writer, the real-number model gwarm.sv and its typical parameters |
 | flow/    | OpenROAD flow configuration, constraints and hooks of the sequencer, and its run script |
 | benches/ | ngspice decks and the SNM post script, the model's access testbench (model/) and the logic bench, reset test and their script (logic/) |
 | mpv/     | MPV tool |
 | tests/   | tcltest suites, the input checks of the plot script (plots_test.py), their cases, and the planted faults (faults/) |
 | signoff/ | the configurations, the copied limits, the pending list, and the crossing corners (crossings/) |
-| doc/     | datasheet, design review table, design failure notes, the layout plot, and the datasheet plots with plots.py, which draws them |
+| doc/     | datasheet, design review table, design failure notes, corner crossings, the layout plots, and the datasheet plots with plots.py, which draws them |
