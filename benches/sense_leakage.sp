@@ -9,26 +9,32 @@ GWARM sense amplifier leakage bench, one amplifier in standby with Q at 1 and at
 
 * ------------------------------------------------------------------ supplies
 * Each copy has a supply of its own, and only that current is counted.
-vss  VSS  0 0
-vs1  VS1  0 {vdd}
-vs0  VS0  0 {vdd}
+vss  VSS   0 0
+vio  VDDIO 0 {vdd}
+vs1  VS1   0 {vdd}
+vs0  VS0   0 {vdd}
 
 * ------------------------------------------------------------------ controls
 * One read at 10 ns leaves Q at 1 in the first copy and at 0 in the second.
-* Standby follows from 15 ns on: SAE low, ISOG low and RST_N high.
-vrst  RST_N 0 pwl(0 0 2n 0 {2n+edge} {vdd})
-visog ISOG  0 pwl(0 0 10n 0 {10n+edge} {vdd} 14n {vdd} {14n+edge} 0)
-vsae  SAE   0 pwl(0 0 10.2n 0 {10.2n+edge} {vdd} 13n {vdd} {13n+edge} 0)
+* Standby follows from 15 ns on: SAE low, ISOG low and RST_N high. Each
+* control reaches both copies through a standard cell on its own supply.
+vrst  rst_s  0 pwl(0 0 2n 0 {2n+edge} {vdd})
+visog isog_s 0 pwl(0 0 10n 0 {10n+edge} {vdd} 14n {vdd} {14n+edge} 0)
+vsae  sae_s  0 pwl(0 0 10.2n 0 {10.2n+edge} {vdd} 13n {vdd} {13n+edge} 0)
+xbrst  RST_N rst_s  VDDIO VSS sg13g2_buf_2
+xbisog ISOG  isog_s VDDIO VSS sg13g2_buf_2
+xbsae  SAE   sae_s  VDDIO VSS sg13g2_buf_2
 
 * ------------------------------------------------------------------ bit lines
-* Held at the supply through 10 kohm. The low line of each read falls by
-* 200 mV before the isolation closes at 10 ns, and is back by 15 ns.
+* Held through a kit PMOS that is always on, as a precharge device holds
+* them. The low line of each read falls by 200 mV before the isolation
+* closes at 10 ns, and is back by 15 ns.
 vhigh BLH  0 {vdd}
 vlow  BLL  0 pwl(0 {vdd} 8n {vdd} {8n+edge} {vdd-0.2} 15n {vdd-0.2} {15n+edge} {vdd})
-rbl1  BL1  BLH 10k
-rblb1 BLB1 BLL 10k
-rbl0  BL0  BLL 10k
-rblb0 BLB0 BLH 10k
+xpbl1  BL1  VSS BLH VDDIO sg13_lv_pmos w=0.15u l=0.13u
+xpblb1 BLB1 VSS BLL VDDIO sg13_lv_pmos w=0.15u l=0.13u
+xpbl0  BL0  VSS BLL VDDIO sg13_lv_pmos w=0.15u l=0.13u
+xpblb0 BLB0 VSS BLH VDDIO sg13_lv_pmos w=0.15u l=0.13u
 
 * ------------------------------------------------------------------ amplifiers
 xsense1 BL1 BLB1 SAE ISOG RST_N Q1 VS1 VSS gwarm_sense
