@@ -12,7 +12,7 @@ IHP SG13G2. It uses sg13_lv devices only, runs from one supply of 1.08 to
 of a 100 MHz clock.
 
 Unless a table says otherwise, every figure in this datasheet is from the
-sign-off run of commit [CI:commit] in CI on two cores on 2026-12-26
+sign-off run of commit 997406d in CI on two cores on 2026-12-26
 (`signoff run` of signoff/gwarm.toml, signoff/gwarm_array.toml,
 signoff/gwarm_colio.toml and signoff/gwarm_sense.toml, all SIGNOFF PASS).
 In that run the bitcell array, the column I/O cells and the sense
@@ -166,27 +166,27 @@ Standby is CLK and CE held low.
 
 A read cycle at ss, 1.08 V and 125 C is drawn below, one character to
 0.1 ns. The edges are placed at half supply as the read bench gives them
-for the read of 0 of word 15, from its deck rerun by hand with ISOE, ISOG,
-WLEN, START, PCH_N and DONE saved as well (2026-12-25, final cells, array
-extracted, other blocks schematic). BL is the bit line of the stored 0. Q
-changes at the X. A write cycle has the same word-line pulse, with WDE
-high instead of SAE and ISOG high from WDE.
+for the read of 0 of word 15, from the deck of the CI run's read bench
+rerun by hand in ngspice with START, PCH_N, WLEN, ISOE, DONE and the
+sense latch of column 15 saved as well (2026-12-26, final cells, array
+and column cells extracted, other blocks schematic). Q changes at the X. A
+write cycle has the same word-line pulse, with WDE high instead of SAE and
+ISOG high from WDE.
 
 ::
 
-    time (ns)     0         1         2         3         4         5
-                  |         |         |         |         |         |
-    CLK         __/-------------------------------------------------\___
-    WL15        _________________/-----\________________________________
-    ISOG, read  ______________________/------------------------------\__
-    SAE, read   _______________________/----------------------\_________
-    BL, read 0  --------------------\_____________/---------------------
-    Q, read     ===============================X======================
+    time (ns)     0         1         2         3         4         5         6
+                  |         |         |         |         |         |         |
+    CLK         __/-------------------------------------------------\__________
+    WL15        _________________/----\________________________________________
+    ISOG, read  _____________________/--------------------------------\________
+    SAE, read   _______________________/---------------------\_________________
+    Q, read 0   =================================X=============================
 
-ISOE rises 1.78 ns after CLK, ISOG 1.97 ns, and SAE 2.09 ns, so the
-isolation closes 0.12 ns before the latch's tail turns on and 0.12 ns
-before the far word line has fallen. The latch therefore holds the
-differential of that moment, somewhat less than the one that the
+ISOE rises 1.71 ns after CLK, ISOG 1.86 ns and SAE 2.09 ns, so the
+isolation closes 0.23 ns before SAE crosses half supply and 0.17 ns
+before the far word line has fallen (2.03 ns). The latch therefore holds
+the differential of that moment, somewhat less than the one that the
 bitline_differential row takes at SAE on the array side. The steps of a
 cycle and their budgets are given in the following table. Each budget is
 the design target at the slow corner, 1.08 V and 125 C. The measured
@@ -205,16 +205,16 @@ column gives the time after CLK at which each step ended in that run.
        and WE, raises START, releases precharge and, on a write, raises
        WDE.
      - 0.75 ns
-     - 0.60 ns (START)
+     - 0.63 ns (START)
    * - 2
      - The write driver pulls one bit line low. WLEN rises once the
        predecoded address and the far precharge gate have settled.
      - 0.35 ns
-     - 1.26 ns (WLEN)
+     - 1.30 ns (WLEN)
    * - 3
      - WL15 rises.
      - 0.40 ns
-     - 1.49 ns
+     - 1.53 ns
    * - 4
      - The bit lines develop a differential, or the cell writes. WLEN
        falls after the pulse delay, and ISOG closes the isolation.
@@ -224,17 +224,20 @@ column gives the time after CLK at which each step ended in that run.
      - On a read, SAE rises with the fall of WLEN, the latch resolves and
        the output latch drives Q.
      - 0.50 ns
-     - 2.94 ns (Q)
+     - 3.06 ns (Q)
    * - 6
      - DONE clears START, and precharge restores the bit lines before the
        next edge.
      - 3 ns available
-     - 3.20 ns (bit line at half supply)
+     - 2.24 ns (DONE)
 
-Steps 1 and 2 together take 1.26 ns against their 1.10 ns. Step 4 takes 0.60 ns against its budget of 0.80
-to 1.20 ns, because the word-line pulse was cut to what the write needs
-(section 6). Step 5 takes 0.85 ns against its budget of 0.50 ns, so Q
-follows CLK by 2.94 ns against the 3.2 ns that the budgets add up to.
+Steps 1 and 2 together take 1.30 ns against their 1.10 ns. Step 4 takes
+0.56 ns against its budget of 0.80 to 1.20 ns, because the word-line pulse
+was cut to what the write needs (section 6). Step 5 takes 0.97 ns against
+its budget of 0.50 ns: the latch resolves 0.33 ns after SAE (its low side
+at 10% of the supply) and Q follows 0.64 ns later, so Q follows CLK by
+3.06 ns for the read of 0 and 3.11 ns for the read of 1, against the 3.2 ns
+that the budgets add up to and the 3.0 ns of the stretch row.
 
 4. Operating conditions
 =======================
@@ -323,77 +326,77 @@ is the bitcell's schematic, and L is a drawn cell alone.
      - Netlist
    * - Bits read back, checkerboard and inverse
      - tt, ss, ff, sf, fs
-     - [CI:bits] of 512 at each
+     - 512 of 512 at each
      - 512
      - X
    * - Access time, CLK to Q
      - ss, 1.08 V, 125 C
-     - [CI:access125] ns
+     - 3.11 ns
      - 4.0 ns or less (stretch 3.0 ns, missed)
      - X
    * - Access time, CLK to Q
      - ss, 1.08 V, -40 C
-     - [CI:access40] ns
+     - 3.00 ns
      - 4.0 ns or less (stretch 3.0 ns, missed)
      - X
    * - Bit-line differential at SAE
      - ss, 1.08 V, 125 C
-     - [CI:dv125] mV
+     - 376.9 mV
      - 80 mV or more
      - X
    * - Bit-line differential at SAE
      - ss, 1.08 V, -40 C
-     - [CI:dv40] mV
+     - 402.0 mV
      - 80 mV or more
      - X
    * - Isolation lead, ISOG at 80% before SAE at 20%
      - ss, 1.08 V, 125 C and -40 C
-     - [CI:lead_ss125] ps and [CI:lead_ss40] ps
+     - 79.3 ps and 75.1 ps
      - above 0 (own row)
      - X
    * - Isolation lead, ISOG at 80% before SAE at 20%
      - ff, 1.32 V, -40 C
-     - [CI:lead_ff] ps
+     - 40.8 ps
      - above 0 (own row)
      - X
    * - Write margin, 4-sigma MPV vector
      - sf, 1.08 V, -40 C
-     - [CI:wm4] ps
+     - 96.1 ps
      - 50 ps or more
      - X
    * - Write margin, 4.5-sigma MPV vector
      - sf, 1.08 V, -40 C
-     - [CI:wm45] ps
+     - 88.0 ps
      - above 0 (stretch)
      - X
    * - Write margin, Monte Carlo mean, 50 samples
      - sf, 1.08 V, -40 C
-     - [CI:mcmean] ps
+     - 151.3 ps
      - printed
      - X
    * - Write margin, Monte Carlo sigma, 50 samples
      - sf, 1.08 V, -40 C
-     - [CI:mcsigma] ps
+     - 14.5 ps
      - printed
      - X
    * - Read SNM, mean less 3 sigma of 200 samples, worst corner
      - ff, 1.08 V, 125 C
-     - [CI:snm] mV
+     - 123.2 mV
      - 100 mV or more
      - B
    * - Sense offset, 3 sigma of 30 samples, worst corner
-     - [CI:offset_corner]
-     - [CI:offset] mV
+     - ff
+     - 43.3 mV
      - within 80 mV
      - X
    * - Standby current
      - ff, 1.32 V, 125 C
-     - [CI:leak] uA
+     - 3.64 uA
      - 4.0 uA or less
      - X
    * - Active power, alternating reads and writes at 100 MHz
      - tt
-     - [CI:power] mW
+     - 0.255 mW
      - 0.5 mW or less
      - X
    * - Array area, drawn outline
@@ -409,10 +412,10 @@ the six thresholds of that cell. The Monte Carlo draws every device of the
 write bench from the kit's mismatch models (threshold, mobility, width and
 length), so its spread includes the pulse generator, the row driver and the
 write driver. The write is taken on the worst data pattern, which the MPV
-tool chooses from the nominal margins of the four patterns ([CI:pattern]
+tool chooses from the nominal margins of the four patterns (0 written into every column
 in that run). A grounded shield on every column edge keeps the pattern of
 the other columns from moving the margin by more than a few picoseconds.
-Without mismatch the margin is [CI:wmnom] ps (nominal run of the MPV tool
+Without mismatch the margin is 146.4 ps (nominal run of the MPV tool
 in the sign-off run). The Monte Carlo margins and the MPV margins are
 compared below.
 
@@ -422,12 +425,12 @@ compared below.
    Dynamic write margin at sf, 1.08 V, -40 C. The histogram holds the 50
    Monte Carlo margins, and the lines mark the MPV margins at k = 4 and
    4.5, the nominal margin and the 50 ps limit. Sign-off run of commit
-   [CI:commit], array and column cells extracted (capacitance only), other
+   997406d, array and column cells extracted (capacitance only), other
    blocks schematic. Made by doc/plots.py.
 
 The access time is the later of the read of 1 and the read of 0 of word 15,
 each after a write of the other value. At ss, 1.08 V and 125 C the read of
-1 took [CI:trise] ns and the read of 0 took [CI:tfall] ns. The bit-line differential
+1 took 3.11 ns and the read of 0 took 3.06 ns. The bit-line differential
 is taken between BL15 and BLB15 on the array side of the isolation, in the
 sense of the stored value, when SAE crosses half supply, and the lesser of
 the two reads is given. The waveforms are shown below.
@@ -436,7 +439,7 @@ the two reads is given. The waveforms are shown below.
    :width: 600px
 
    Read of 1 and read of 0 of word 15 at ss, 1.08 V, 125 C, trim code 0,
-   from CLK. Read bench in the sign-off run of commit [CI:commit]. Array
+   from CLK. Read bench in the sign-off run of commit 997406d. Array
    and column cells extracted (capacitance only), other blocks schematic.
    Made by doc/plots.py.
 
@@ -476,7 +479,7 @@ run printed.
    Read SNM. Left, butterfly curves of eight samples and of the sample
    with the least margin at ff, 1.08 V, 125 C, the worst corner. Right,
    the 200 samples of each corner with their mean and mean less three
-   sigma. Sign-off run of commit [CI:commit], bitcell schematic. Made by
+   sigma. Sign-off run of commit 997406d, bitcell schematic. Made by
    doc/plots.py.
 
 The sense amplifier's input offset was searched on 30 fixed-seed mismatch
@@ -494,11 +497,11 @@ following table gives the mean less and plus three sigma.
    * - Corner
      - Offset, mean less and plus 3 sigma (mV)
    * - tt
-     - [CI:off_tt]
+     - -43.0 to 40.3
    * - ss
-     - [CI:off_ss]
+     - -42.4 to 40.2
    * - ff
-     - [CI:off_ff]
+     - -43.3 to 40.3
 
 The standby current of each block at ff, 1.32 V and 125 C is given in the
 following table. It is from the leakage_blocks bench (`make
@@ -506,7 +509,7 @@ leakage-blocks`), run by hand on 2026-12-26 with the final cells, the
 array and the column cells extracted and the other blocks from their
 schematics, each block on a supply of its own. The array's figure includes
 the pass-gate leakage that the precharge supplies in the macro. The blocks
-sum to 3.57 uA, against [CI:leak] uA for the whole macro in the sign-off
+sum to 3.57 uA, against 3.64 uA for the whole macro in the sign-off
 run, because they are held in slightly different states when apart.
 
 .. list-table::
@@ -547,19 +550,19 @@ and signoff/gwarm_sense.toml.
      - ss, 1.08 V
      - Share
    * - gwarm_array
-     - [CI:arr_ff] uA
-     - [CI:arr_tt] uA
-     - [CI:arr_ss] uA
+     - 1.853 uA
+     - 0.311 uA
+     - 0.034 uA
      - 1.95 uA
    * - gwarm_colio, one cell
-     - [CI:col_ff] nA
-     - [CI:col_tt] nA
-     - [CI:col_ss] nA
+     - 6.10 nA
+     - 1.74 nA
+     - 0.42 nA
      - 12.5 nA
    * - gwarm_sense, one cell
-     - [CI:sen_ff] nA
-     - [CI:sen_tt] nA
-     - [CI:sen_ss] nA
+     - 17.73 nA
+     - 4.26 nA
+     - 1.16 nA
      - 18.5 nA
 
 The three drawn cells have no DRC error in the kit's KLayout deck and
@@ -601,18 +604,16 @@ the word line to the far cell is not simulated in any figure above.
 The word-line pulse is trimmed by TRIM[1:0]. TRIM0 adds one delay stage
 and TRIM1 two, so each code adds one stage of 0.4 um length to the code-0
 pulse. Code 0 is the signed-off setting. At sf, 1.08 V and -40 C the MPV
-tool gives 312.7 ps as the shortest pulse that keeps 50 ps of margin under
+tool gives 314.4 ps as the shortest pulse that keeps 50 ps of margin under
 the 4-sigma vector on the worst data pattern, and the code-0 pulse of
-410.0 ps under that vector leaves a guard of 97.3 ps, more than the rule
-of the README's section 5 asks, because the ff, 1.32 V, -40 C crossing
-with wcs wires needs the longer pulse (`signoff sim` run of the write_mpv
-bench, extracted array). The pulse and the nominal write margin of each
-code are given in the following table. They are from the write bench at
-sf, 1.08 V, -40 C without mismatch, on the worst data pattern (0 written
-into the critical cell against 1 in the other columns): code 0 from a
-`signoff sim` run on the final cells, codes 1 to 3 from ngspice runs by
-hand of copies of its deck with the TRIM pins tied high, on 2026-12-25,
-array extracted, other blocks schematic.
+360.5 ps leaves a guard of 46.1 ps, which the rule of the README's section
+5 asks. The pulse and the nominal write margin of each code are given in
+the following table. They are from the write bench at sf, 1.08 V, -40 C
+without mismatch, on the worst data pattern (0 written into every
+column): code 0 from the MPV tool's nominal run in the CI run, codes 1 to
+3 from ngspice runs by hand of copies of that run's deck with the TRIM
+pins' drivers tied high, on 2026-12-26, array and column cells extracted,
+other blocks schematic.
 
 .. list-table::
    :header-rows: 1
@@ -626,23 +627,23 @@ array extracted, other blocks schematic.
    * - 0
      - 0
      - 0
-     - 410.2
-     - 199.7
+     - 360.5
+     - 146.4
    * - 1
      - 0
      - 1
-     - 620.1
-     - 409.5
+     - 575.2
+     - 361.4
    * - 2
      - 1
      - 0
-     - 848.2
-     - 637.5
+     - 799.0
+     - 585.2
    * - 3
      - 1
      - 1
-     - 1058.2
-     - 847.5
+     - 1013.8
+     - 799.8
 
 Codes 1 to 3 were not run through the read or pattern benches, so their
 access time is not given.
@@ -668,10 +669,12 @@ The views delivered with the macro are listed in the following table.
      - cells/\*.sch, cells/\*.sym
      - The transistor-level leaf cells, netlisted by the build into
        build/xschem/.
-   * - Magic layout script
-     - layout/gwarm_array.tcl
-     - Draws the bitcell array under the kit's logic rules and writes its
-       GDS into build/layout/.
+   * - Magic layout scripts
+     - layout/gwarm_array.tcl, layout/gwarm_colio.tcl,
+       layout/gwarm_sense.tcl, layout/tracks.tcl
+     - Draw the bitcell array, the column I/O cell and the sense amplifier
+       under the kit's logic rules on the shared column tracks, and write
+       their GDS into build/layout/ (`make layout`).
    * - SystemVerilog sequencer
      - rtl/gwarm_ctrl.sv
      - The sequencer, synthesised by Yosys (rtl/synth.tcl) to the kit's
@@ -709,8 +712,8 @@ decks (the sequencer with its loads, the read and write path with the
 array extracted, one sense column and one bitcell), and the bench compares
 the model's access time with the whole macro's transistor read of word 15.
 The offset bound is three sigma of the sense latch's threshold mismatch
-from the kit's constants, 47.3 mV at every corner, which the sense bench's
-30-sample runs now exceed slightly at tt and ff (48.1 and 49.5 mV). The following table
+from the kit's constants, 47.3 mV at every corner, against 42.4 to 43.3 mV
+from the sense bench's 30-sample runs. The following table
 gives the parameters that the model bench made at the three corners in the
 sign-off run.
 
@@ -723,51 +726,51 @@ sign-off run.
      - ss, 1.08 V, -40 C
      - ff, 1.32 V, -40 C
    * - t_clk_start (ns)
-     - 0.380
-     - 0.619
-     - 0.248
+     - 0.396
+     - 0.652
+     - 0.258
    * - t_setup (ns)
-     - 0.401
-     - 0.616
-     - 0.267
+     - 0.396
+     - 0.609
+     - 0.263
    * - t_wl_rise (ns)
-     - 0.138
-     - 0.218
-     - 0.093
+     - 0.140
+     - 0.220
+     - 0.094
    * - t_pulse, codes 0 to 3 (ns)
-     - 0.353, 0.551, 0.767, 0.966
-     - 0.516, 0.766, 1.031, 1.280
-     - 0.240, 0.372, 0.520, 0.652
+     - 0.298, 0.501, 0.714, 0.916
+     - 0.456, 0.711, 0.973, 1.226
+     - 0.203, 0.338, 0.483, 0.618
    * - t_sae (ns)
-     - 0.157
-     - 0.185
-     - 0.113
+     - 0.197
+     - 0.258
+     - 0.139
    * - t_q rise, fall (ns)
-     - 0.487, 0.506
-     - 0.742, 0.744
-     - 0.324, 0.339
+     - 0.609, 0.578
+     - 0.950, 0.906
+     - 0.396, 0.374
    * - tau_sense (ns)
-     - 0.026
-     - 0.038
-     - 0.016
+     - 0.028
+     - 0.042
+     - 0.018
    * - i_cell (uA)
      - 63.5
      - 36.3
      - 103.7
    * - c_bl, effective (fF)
-     - 25.8
-     - 22.5
-     - 26.8
+     - 53.8
+     - 48.3
+     - 54.5
    * - t_write (ns)
-     - 0.156
-     - 0.234
-     - 0.107
+     - 0.170
+     - 0.250
+     - 0.115
 
 The model's figures beside the transistors' are given in the following
 table, from the same run. Row model_access_error holds the access time
 within 10% at each of the three corners. Access time and dv in the model
 columns are model figures, and those in the transistor columns are
-extracted-array figures.
+figures of the transistors with the array and the column cells extracted.
 
 .. list-table::
    :header-rows: 1
@@ -780,23 +783,23 @@ extracted-array figures.
      - Model dv (mV)
      - Transistor dv (mV)
    * - tt
-     - 1.799
-     - 1.847
-     - 2.58%
-     - 866
-     - 953
+     - 1.901
+     - 1.936
+     - 1.80%
+     - 350
+     - 448
    * - ss
-     - 2.680
-     - 2.810
-     - 4.61%
-     - 778
-     - 769
+     - 2.928
+     - 3.004
+     - 2.54%
+     - 343
+     - 402
    * - ff
-     - 1.208
-     - 1.225
-     - 1.41%
-     - 922
-     - 1011
+     - 1.262
+     - 1.268
+     - 0.43%
+     - 380
+     - 477
 
 The sequencer and the model pass a self-checking logic bench of 4,000
 random operations against a reference memory (failures = 0) and a reset
@@ -818,16 +821,16 @@ Two planted faults check that these views see a slip. A sequencer that
 decodes RD from the WE pin instead of its register fails the logic bench
 (4,169 failures in the sign-off run). A pulse generator whose code-0
 delay stages are left out of the pulse gives a transistor read with
--12.4 mV of bit-line differential at ss, -40 C and -11.7 mV at 125 C, so
-row bitline_differential fails (sign-off run). On the earlier circuits,
-with the 0.19 um code-0 delay and without the isolation enable, the same
-fault shortened the model bench's t_pulse0 at ss from 0.437 ns to
-0.179 ns, and with that pulse the model gave a write margin of -56.2 ps in
-place of 201.8 ps and no read resolved (`signoff sim` of the model bench
-on a patched copy, and the access testbench by hand on the ss parameters
-with t_pulse0 changed). That was not run again. A column control whose
-ISOE comes from SAE's last driver gives an isolation lead of -55.6 ps at
-ff, so row isolation_lead_fast fails (sign-off run).
-With the fault the far word line never reaches half supply, so the model
-bench's path deck finds no word-line edge and the bench stops with an
-error after logging the moved pulses.
+-0.86 mV of bit-line differential at ss, -40 C and -0.70 mV at 125 C, so
+row bitline_differential fails (sign-off run). On earlier circuits, with
+the 0.19 um code-0 delay and without the isolation enable, the same fault
+shortened the model bench's t_pulse0 at ss from 0.437 ns to 0.179 ns, and
+with that pulse the model gave a write margin of -56.2 ps in place of
+201.8 ps and no read resolved (`signoff sim` of the model bench on a
+patched copy, and the access testbench by hand on the ss parameters with
+t_pulse0 changed). That was not run again. With the fault the far word
+line never reaches half supply, so the model bench's path deck finds no
+word-line edge and the bench stops with an error after logging the moved
+pulses. A column control whose ISOE comes from SAE's last driver gives an
+isolation lead of -63.2 ps at ff, so row isolation_lead_fast fails
+(sign-off run).

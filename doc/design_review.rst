@@ -351,9 +351,11 @@ the row names the CI run of the README's section 2.
      - minor
      - The crossings were run again on the worst pattern. At ff_wcs the
        0.30 um delay gives 86.6 ps without mismatch and 35.5 ps under the
-       4-sigma vector, which misses 50 ps and stands in the pending list
-       with its attempts (GWARM design failures, note 28).
-     - The crossings document, and the pending row write_crossing_ff_wcs.
+       4-sigma vector, which missed 50 ps and stood in the pending list
+       with its attempts (GWARM design failures, note 28). The shields of
+       row F3 met it (66.6 ps), and the pending row was removed.
+     - The crossings document, and the write_mpv bench of the crossing
+       configuration.
    * - E7
      - LU.b is measured on the array alone, while column 15 of the column
        strip would lie about 28 um from the column control's ties.
@@ -394,8 +396,8 @@ layouts and the other blocks from their schematics, unless the row names a
      - The isolation rows take ISOG at 80% of the supply against SAE at
        20%. The ISOE driver, the SAE chain's third stage and the column
        control's ISOG path were resized (GWARM design failures, note 35).
-       The leads are [CI:lead_ss125] ps at ss, 125 C, [CI:lead_ss40] ps at
-       ss, -40 C and [CI:lead_ff] ps at ff.
+       The leads are 79.3 ps at ss, 125 C, 75.1 ps at
+       ss, -40 C and 40.8 ps at ff.
      - Rows isolation_lead and isolation_lead_fast, and the planted fault
        isolation_late, which fails the fast row.
    * - F2
@@ -409,7 +411,9 @@ layouts and the other blocks from their schematics, unless the row names a
        capacitance, and the searched step reaches them through a 1 fF
        coupling capacitor. The search takes one probe across a
        near-metastable bracket end (note 33).
-     - Row sense_offset ([CI:offset] mV, 3 sigma of 30).
+     - Row sense_offset (43.3 mV, 3 sigma of 30). The bench costs 27.9
+       core-minutes against 16.0 before, which misses the aim of holding
+       its cost (README, section 9).
    * - F3
      - The worst write pattern kept 35.5 ps under the 4-sigma vector at
        ff, 1.32 V, -40 C with wcs wires, below 50 ps, because the driven
@@ -429,10 +433,13 @@ layouts and the other blocks from their schematics, unless the row names a
      - minor
      - The detector pull-ups, the set and reset stacks, the QIB pull-up
        and the output PMOS were resized within the amplifier's leakage
-       share (0.63 to 0.49 ns on the schematic). The read's slices are
-       tabled in the README's section 2 from a named run.
-     - Rows access_time and access_time_stretch ([CI:access] ns at ss,
-       125 C).
+       share (0.63 to 0.49 ns on the schematic), and the drawn cell was
+       redrawn to cut the wiring on SAE and the output path. The read's
+       slices are tabled in the README's section 2 from a named run.
+     - Rows access_time and access_time_stretch (3.11 ns at ss,
+       125 C). The drawn sense amplifier's wiring gave the saving back,
+       so the stretch row is missed at both temperature ends (GWARM
+       design failures, note 38).
    * - F5
      - The data latch reopens at the CLK fall inside a write, and its hold
        at the CLK rise is not timed.

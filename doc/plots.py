@@ -223,7 +223,7 @@ def draw_read(data, run, png):
         row[1].legend(fontsize=6, loc=place)
 
     fig.suptitle(f"Read of word 15 at {data['corner']}, trim code 0\n"
-                 f"{run}, {data['netlist']}", fontsize=8)
+                 f"{run}\n{data['netlist']}", fontsize=8)
     save(fig, png, run)
 
 
@@ -382,7 +382,7 @@ def draw_write(data, run, png):
     label = data["netlist"]
     if data["mpv_netlist"] != label:
         label = f"Monte Carlo {label}, MPV {data['mpv_netlist']}"
-    fig.suptitle(f"Write margin of xcell_15_15 at {data['corner']}, trim code 0\n{run}, {label}",
+    fig.suptitle(f"Write margin of xcell_15_15 at {data['corner']}, trim code 0\n{run}\n{label}",
                  fontsize=8)
     save(fig, png, run)
 

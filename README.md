@@ -63,7 +63,7 @@ turns on.
 ## 2. Results
 
 The figures below come from one run of `taskset -c 0,1 bash .ci/run` on a
-clean clone of commit [CI:commit] (2026-12-26), which took [CI:minutes]
+clean clone of commit 997406d (2026-12-26), which took 93.3
 minutes on two cores and exited 0. Its sign-off of signoff/gwarm.toml,
 signoff/gwarm_array.toml, signoff/gwarm_colio.toml and
 signoff/gwarm_sense.toml all ended SIGNOFF PASS. The array, the column
@@ -79,37 +79,37 @@ rows are the project's own.
 
 | Row                   | Figure                             | Limit             | Result                          | Corner |
 |-----------------------|------------------------------------|-------------------|---------------------------------|--------|
-| function              | pattern.bits_correct               | 512 of 512        | [CI:bits] at every corner       | tt ss ff sf fs |
-| function_typical      | pattern.bits_correct               | 512 of 512        | [CI:bits_tt]                    | tt |
-| active_power          | power.p_active_mw                  | at most 0.5 mW    | [CI:power] mW                   | tt |
-| write_margin_mpv      | write_mpv.wm_mpv4_ps               | at least 50 ps    | [CI:wm4] ps                     | sf, -40 C, 1.08 V |
-| write_margin_mpv45    | write_mpv.wm_mpv45_ps              | stretch, above 0  | [CI:wm45] ps                    | sf |
-| write_margin_mc_mean  | write.wm_ps, 50 samples            | printed           | [CI:mcmean] ps                  | sf |
-| write_margin_mc_sigma | write.wm_ps, 50 samples            | printed           | [CI:mcsigma] ps                 | sf |
-| access_time           | read.t_access_ns                   | at most 4.0 ns    | [CI:access125] ns (125 C), [CI:access40] ns (-40 C) | ss, 1.08 V |
-| access_time_stretch   | read.t_access_ns                   | stretch, 3.0 ns   | [CI:access125] ns, missed       | ss |
-| bitline_differential  | read.dv_bl_mv                      | at least 80 mV    | [CI:dv125] mV (125 C), [CI:dv40] mV (-40 C) | ss, 1.08 V |
-| isolation_lead        | read.isolation_lead_ps             | above 0 (own row) | [CI:lead_ss125] ps (125 C), [CI:lead_ss40] ps (-40 C) | ss, 1.08 V |
-| isolation_lead_fast   | read.isolation_lead_ps             | above 0 (own row) | [CI:lead_ff] ps                 | ff, 1.32 V, -40 C |
-| sense_offset          | sense.offset_mv, 3 sigma of 30     | within 80 mV      | [CI:offset3] | tt ss ff |
-| read_snm              | snm.rsnm_mv, mean - 3 sigma of 200 | at least 100 mV   | [CI:snm] mV (worst, ff)         | every corner, 1.08 V, 125 C |
-| standby_leakage       | leakage.i_leak_ua                  | at most 4.0 uA    | [CI:leak] uA                    | ff, 1.32 V, 125 C |
-| array_leakage         | array_leakage.i_leak_ua            | at most 1.95 uA   | [CI:array_leak3]                | gwarm_array alone, 125 C |
-| colio_leakage         | colio_leakage.i_leak_na            | at most 12.5 nA   | [CI:colio_leak3]                | gwarm_colio alone, 125 C |
-| sense_leakage         | sense_leakage.i_leak_na            | at most 18.5 nA   | [CI:sense_leak3]                | gwarm_sense alone, 125 C |
-| model_access_error    | model.access_error_pct             | at most 10%       | [CI:model3]                     | tt ss ff |
-| logic_bench           | logic.failures                     | 0                 | [CI:logic]                      | Icarus |
-| logic_reset           | logic.unknown_outputs              | 0                 | [CI:reset]                      | Icarus |
-| logic_slack_slow      | flow.slack_slow_ns                 | at least 0        | [CI:slack_slow] ns              | slow Liberty, 5% derate |
-| logic_slack_fast      | flow.slack_fast_ns                 | at least 0        | [CI:slack_fast] ns              | fast Liberty, 5% derate |
-| logic_route           | flow.route_violations              | 0                 | [CI:route]                      | routed sequencer |
-| array_area            | gwarm_array.area_um2               | printed           | [CI:area] um2                   | drawn |
+| function              | pattern.bits_correct               | 512 of 512        | 512 at every corner       | tt ss ff sf fs |
+| function_typical      | pattern.bits_correct               | 512 of 512        | 512                    | tt |
+| active_power          | power.p_active_mw                  | at most 0.5 mW    | 0.255 mW                   | tt |
+| write_margin_mpv      | write_mpv.wm_mpv4_ps               | at least 50 ps    | 96.1 ps                     | sf, -40 C, 1.08 V |
+| write_margin_mpv45    | write_mpv.wm_mpv45_ps              | stretch, above 0  | 88.0 ps                    | sf |
+| write_margin_mc_mean  | write.wm_ps, 50 samples            | printed           | 151.3 ps                  | sf |
+| write_margin_mc_sigma | write.wm_ps, 50 samples            | printed           | 14.5 ps                 | sf |
+| access_time           | read.t_access_ns                   | at most 4.0 ns    | 3.11 ns (125 C), 3.00 ns (-40 C) | ss, 1.08 V |
+| access_time_stretch   | read.t_access_ns                   | stretch, 3.0 ns   | 3.11 ns, missed       | ss |
+| bitline_differential  | read.dv_bl_mv                      | at least 80 mV    | 376.9 mV (125 C), 402.0 mV (-40 C) | ss, 1.08 V |
+| isolation_lead        | read.isolation_lead_ps             | above 0 (own row) | 79.3 ps (125 C), 75.1 ps (-40 C) | ss, 1.08 V |
+| isolation_lead_fast   | read.isolation_lead_ps             | above 0 (own row) | 40.8 ps                 | ff, 1.32 V, -40 C |
+| sense_offset          | sense.offset_mv, 3 sigma of 30     | within 80 mV      | 43.3 mV (ff), 43.0 mV (tt), 42.4 mV (ss) | tt ss ff |
+| read_snm              | snm.rsnm_mv, mean - 3 sigma of 200 | at least 100 mV   | 123.2 mV (worst, ff)         | every corner, 1.08 V, 125 C |
+| standby_leakage       | leakage.i_leak_ua                  | at most 4.0 uA    | 3.64 uA                    | ff, 1.32 V, 125 C |
+| array_leakage         | array_leakage.i_leak_ua            | at most 1.95 uA   | 1.85 uA (ff), 0.31 uA (tt), 0.034 uA (ss)                | gwarm_array alone, 125 C |
+| colio_leakage         | colio_leakage.i_leak_na            | at most 12.5 nA   | 6.10 nA (ff), 1.74 nA (tt), 0.42 nA (ss)                | gwarm_colio alone, 125 C |
+| sense_leakage         | sense_leakage.i_leak_na            | at most 18.5 nA   | 17.73 nA (ff), 4.26 nA (tt), 1.16 nA (ss)                | gwarm_sense alone, 125 C |
+| model_access_error    | model.access_error_pct             | at most 10%       | 1.80% (tt), 2.54% (ss), 0.43% (ff)                     | tt ss ff |
+| logic_bench           | logic.failures                     | 0                 | 0                      | Icarus |
+| logic_reset           | logic.unknown_outputs              | 0                 | 0                      | Icarus |
+| logic_slack_slow      | flow.slack_slow_ns                 | at least 0        | 0.109 ns              | slow Liberty, 5% derate |
+| logic_slack_fast      | flow.slack_fast_ns                 | at least 0        | 0.126 ns              | fast Liberty, 5% derate |
+| logic_route           | flow.route_violations              | 0                 | 0                      | routed sequencer |
+| array_area            | gwarm_array.area_um2               | printed           | 1,636 um2                   | drawn |
 
 In the same run the three drawn cells had no DRC error in the kit's
 KLayout deck and matched their netlists in LVS, the rule script found no
 LU.b or wide-metal violation on any of them, the track test found the
 column cells' Metal2 tracks on the array's, and the six planted faults
-were caught. [CI:faults] The Monte Carlo rows draw every device of the
+were caught. The bitcell fault (pull-downs of 0.30 um) fails read_snm (81.4 mV at ff), the pulse-stage fault (code-0 delay stages left out of the pulse) fails bitline_differential (-0.86 mV at ss, -40 C, and -0.70 mV at 125 C), the isolation fault (ISOE taken from SAE's last driver) fails isolation_lead_fast (-63.2 ps at ff), the sequencer fault (RD decoded from the WE pin) fails logic_bench (4,169 failures), the array layout fault (a bit-line via drawn with its mirror flag at 0) fails LVS of the array, and the column I/O layout fault (the WENB bar without its poly contact) fails LVS of the column I/O cell. The Monte Carlo rows draw every device of the
 write bench from the kit's mismatch models (threshold, mobility, width
 and length), while the MPV vector moves only the thresholds of the
 critical cell.
@@ -263,15 +263,15 @@ write_mpv and write benches in the CI run of section 2.
 
 | Figure                                   | Value    |
 |------------------------------------------|----------|
-| Shortest pulse for 50 ps at 4 sigma      | [CI:wlmin] ps |
-| Code-0 pulse                             | [CI:wl] ps |
-| Guard                                    | [CI:guard] ps |
-| Margin, nominal                          | [CI:wmnom] ps |
-| Margin under the 4-sigma vector          | [CI:wm4] ps |
-| Margin under the 4.5-sigma vector        | [CI:wm45] ps |
-| Monte Carlo mean, 50 samples             | [CI:mcmean] ps |
-| Monte Carlo sigma, 50 samples            | [CI:mcsigma] ps |
-| Monte Carlo mean less four sigma         | [CI:mc4] ps |
+| Shortest pulse for 50 ps at 4 sigma      | 314.4 ps |
+| Code-0 pulse                             | 360.5 ps |
+| Guard                                    | 46.1 ps |
+| Margin, nominal                          | 146.4 ps |
+| Margin under the 4-sigma vector          | 96.1 ps |
+| Margin under the 4.5-sigma vector        | 88.0 ps |
+| Monte Carlo mean, 50 samples             | 151.3 ps |
+| Monte Carlo sigma, 50 samples            | 14.5 ps |
+| Monte Carlo mean less four sigma         | 93.2 ps |
 
 The address set-up delay is two minimum inverters, because at ss, 1.08 V,
 125 C the predecode lines settle 0.52 ns and the far precharge gate 0.67 ns
@@ -294,12 +294,12 @@ CI run of section 2, where one is drawn.
 
 | Block                  | leakage_blocks (uA) | Locked share (uA) | Own configuration, ff (uA) |
 |------------------------|---------------------|-------------------|----------------------------|
-| gwarm_array            | 1.85                | 1.95              | [CI:array_leak]            |
+| gwarm_array            | 1.85                | 1.95              | 1.85            |
 | gwarm_rowdec           | 0.24                | 0.30              | not drawn                  |
 | gwarm_pulsegen         | 0.28                | 0.30              | not drawn                  |
 | gwarm_colctl           | 0.097               | 0.10              | not drawn                  |
-| 16 x gwarm_colio       | 0.16                | 0.20              | [CI:colio_leak]            |
-| 16 x gwarm_sense       | 0.30                | 0.296             | [CI:sense_leak]            |
+| 16 x gwarm_colio       | 0.16                | 0.20              | 0.098 (16 x 6.10 nA)            |
+| 16 x gwarm_sense       | 0.30                | 0.296             | 0.284 (16 x 17.73 nA)            |
 | gwarm_ctrl (kit cells) | 0.64                | 0.85              | not drawn                  |
 | Sum                    | 3.57                | 4.0               |                            |
 
@@ -314,7 +314,7 @@ repair and the wider write-enable NAND (GWARM design failures, notes 32
 and 35), and the sense amplifier 0.8 nA after its latch-to-Q repair
 (note 38).
 
-The leakage bench gave [CI:leak] uA for the whole macro in the CI run. The
+The leakage bench gave 3.64 uA for the whole macro in the CI run. The
 blocks are held in slightly different states when apart. Before the column
 decode was shared, the column cells gave 0.73 uA and the sense amplifiers
 0.59 uA (GWARM design failures, note 13). The plan's split was 1.6 uA for
@@ -450,54 +450,73 @@ section 2.
 
 The following table gives the run time of every bench of signoff/gwarm.toml
 in the two-core CI run of section 2 (`taskset -c 0,1 bash .ci/run` on a
-clean clone, two runs at a time), from the times of each run's files. The
-MPV command runs two simulations at a time itself, so its span also holds
-the other core. The core time is the sum of the runs' wall times.
+clean clone, nothing else running on the machine, two runs at a time), from
+the times of each run's files. The MPV command runs two simulations at a
+time itself, so its span also holds the other core. The core time is the
+sum of the runs' wall times.
 
 | Bench          | Runs | Longest run (min) | Core time (min) | Span in the run (min) |
 |----------------|------|-------------------|-----------------|-----------------------|
-| pattern        |    5 |   18.0 |    86.5 |   0.0 to  51.2 |
-| write          |   50 |    0.5 |    21.8 |  46.6 to  60.0 |
-| sense          |   90 |    0.3 |    16.0 |  61.0 to  69.3 |
-| model          |    3 |    3.5 |     9.7 |  69.1 to  75.6 |
-| write_mpv      |    1 |    8.0 |     8.0 |  38.6 to  46.6 |
-| snm            | 1000 |    0.0 |     5.0 |  72.5 to  76.7 |
-| read           |    3 |    1.4 |     3.8 |  59.7 to  79.2 |
-| power          |    1 |    3.3 |     3.3 |  35.3 to  38.6 |
-| leakage        |    1 |    1.3 |     1.3 |  76.7 to  78.1 |
-| flow           |    1 |    1.3 |     1.3 |  77.0 to  78.3 |
-| logic          |    1 |    0.3 |     0.3 |  76.7 to  77.0 |
+| pattern        |    5 |   18.7 |    90.2 |   0.0 to  53.7 |
+| sense          |   90 |    0.5 |    27.9 |  61.0 to  75.1 |
+| write          |   50 |    0.5 |    20.3 |  46.0 to  60.2 |
+| model          |    3 |    3.4 |     9.9 |  75.1 to  81.6 |
+| write_mpv      |    1 |    6.1 |     6.1 |  39.9 to  46.0 |
+| snm            | 1000 |    0.0 |     5.0 |  78.5 to  83.3 |
+| read           |    3 |    1.2 |     3.4 |  59.9 to  85.8 |
+| power          |    1 |    3.4 |     3.4 |  36.6 to  39.9 |
+| flow           |    1 |    1.3 |     1.3 |  83.6 to  85.0 |
+| leakage        |    1 |    1.3 |     1.3 |  83.3 to  84.6 |
+| logic          |    1 |    0.3 |     0.3 |  83.3 to  83.6 |
 
-The spec check took 79.3 minutes and the four planted faults of
-signoff/gwarm.toml 5.0 minutes. The build, the test suites, the rule
-script and the whole of signoff/gwarm_array.toml took the other 0.4
-minutes, 84.7 minutes in all. The benches used about 157 core-minutes
-(the sum of the table), against 206 in the CI run of commit e301d67, whose
-two-core run took 106 minutes. The run of the configuration before the
-read and write benches were shortened took 91.3 minutes on two cores
-(commit f25770d, spec 83.8 minutes, faults 6.9 minutes), with another CI
-run on six other cores of the machine for part of it. That run was in turn
-beside the run of section 2 for the first 66 minutes of the latter.
+The spec check took 85.9 minutes and the four planted faults of
+signoff/gwarm.toml 6.4 minutes. The build, the test suites, the rule
+script and the three cell configurations took the other 1.0 minute, 93.3
+minutes in all. The benches used about 169 core-minutes (the sum of the
+table), against 157 in the two-core run of commit 54d53bf (84.7 minutes),
+before the column cells were drawn.
+
+The column cells themselves cost little. The pattern bench rose from 86.5
+to 90.2 core-minutes with both extracted, and the write bench fell with
+the shorter pulse. The sense bench rose from 16.0 to 27.9 core-minutes
+because it now runs the pulse generator and the column control at every
+probe and lasts 4.5 ns in place of 3.5 ns. It loads its bit lines with two
+kit devices a side in place of 16 idle cells, and its search takes one
+probe across a near-metastable bracket end (GWARM design failures, note
+33), which brought a sample at ss from 15 runs to 7 to 10, but it still
+costs 12 core-minutes more than before, which misses the aim of holding
+it at its former cost. It is the first place to look for time in the next
+step.
+
+The pattern bench at ss with the column I/O cell extracted was also run
+with KLU (`options = "method=gear klu"` on a copy of the configuration),
+side by side with the same run on the default solver, on the eight-core
+machine with other simulations running (`signoff sim` runs of
+2026-12-26). KLU took 13.6 minutes and the default solver 16.6 minutes,
+both reading 512 of 512 bits. KLU was not taken, because on main 1e88234
+it stopped the same bench at ss with 'timestep too small', and it was not
+run at the other corners or benches. Both solvers had stopped at 245 ns at
+the CLK pin driver before the bench's largest step was cut to 0.5 ns
+(note 40).
+
+The row decoder, the pulse generator and the column control still to be
+drawn hold about 300 of the macro's 2,900 transistors. If their extraction
+costs what the column cells' did, about 4% on the pattern bench, the
+macro benches grow by some 5 to 8 core-minutes, which would take the
+two-core run to about 96 to 98 minutes against the 100 minutes allowed.
+That is an estimate from this run, not a measurement. The sense bench's
+12 extra core-minutes are where the room must come from.
 
 Each 10 ns macro cycle costs about 115 accepted timepoints and 4.5 Newton
 iterations each over the 2,900 transistors, of which about 70 timepoints
 are the access itself (ngspice on four- and eight-cycle copies of the
-pattern deck at tt), so the pattern bench (64 cycles at five corners) is
-bound by the specification's cycles and corners rather than by the deck.
-The whole-macro decks change their inputs at the falling edge of CLK, which
-saves the separate input event, the read bench leaves its first write and
-read to the reset and the array's initial state, and the sense search
+pattern deck at tt, before the column cells were drawn), so the pattern
+bench (64 cycles at five corners) is bound by the specification's cycles
+and corners rather than by the deck. The whole-macro decks change their
+inputs at the falling edge of CLK, the read bench leaves its first write
+and read to the reset and the array's initial state, and the sense search
 places its probes from the latch's differential (GWARM design failures,
-notes 29 and 30). KLU and sources without breakpoints were measured and
-were slower here.
-
-The drawn periphery adds extracted capacitance to every block of every
-macro bench. When the array was first extracted, the pattern bench took
-about 15% longer and the sense bench about a third longer, so the
-extracted periphery is expected to add about 15% to 30% to the macro
-benches, some 20 to 40 core-minutes. That is not measured. It would take
-the two-core run past the 100 minutes that the next step allows unless the
-benches lose more time elsewhere.
+notes 29 and 30).
 
 ## 10. MPV tool
 
