@@ -87,7 +87,7 @@ rows are the project's own.
 | write_margin_mc_mean  | write.wm_ps, 50 samples            | printed           | 151.3 ps                  | sf |
 | write_margin_mc_sigma | write.wm_ps, 50 samples            | printed           | 14.5 ps                 | sf |
 | access_time           | read.t_access_ns                   | at most 4.0 ns    | 3.11 ns (125 C), 3.00 ns (-40 C) | ss, 1.08 V |
-| access_time_stretch   | read.t_access_ns                   | stretch, 3.0 ns   | 3.11 ns, missed       | ss |
+| access_time_stretch   | read.t_access_ns                   | stretch, 3.0 ns   | 3.11 ns (125 C), 3.004 ns (-40 C), missed | ss |
 | bitline_differential  | read.dv_bl_mv                      | at least 80 mV    | 376.9 mV (125 C), 402.0 mV (-40 C) | ss, 1.08 V |
 | isolation_lead        | read.isolation_lead_ps             | above 0 (own row) | 79.3 ps (125 C), 75.1 ps (-40 C) | ss, 1.08 V |
 | isolation_lead_fast   | read.isolation_lead_ps             | above 0 (own row) | 40.8 ps                 | ff, 1.32 V, -40 C |
@@ -113,6 +113,15 @@ were caught. The bitcell fault (pull-downs of 0.30 um) fails read_snm (81.4 mV a
 write bench from the kit's mismatch models (threshold, mobility, width
 and length), while the MPV vector moves only the thresholds of the
 critical cell.
+
+After that run the sense amplifier's leakage bench was changed to drive
+SAE, ISOG and RST_N through standard cells and to hold its bit lines
+through kit PMOS in place of ideal resistors. `signoff run
+signoff/gwarm_sense.toml` on the changed bench ended SIGNOFF PASS with
+17.73 nA at ff, 4.26 nA at tt and 1.15 nA at ss (2026-12-26). The typical
+parameters of the real-number model (rtl/gwarm_tt.params) were copied
+from the run's model bench at tt, and the logic bench and reset test
+passed on them (`signoff sim` of the logic bench).
 
 The stretch row on access time is missed at both temperature ends. The
 following table gives the read's slices at ss, 1.08 V, 125 C, from the
