@@ -80,6 +80,9 @@ T {long, off in standby,
 and the wire} 500 994 0 0 0.25 0.25 {layer=11}
 T {write enable, WDE
 while PCH_N is high} 780 130 0 0 0.4 0.4 {}
+T {wide, so WENB falls and WEN rises
+before the word line with the 16
+column cells' wiring on both} 800 394 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 320 0 0 {name=NW1
 l=0.13u
 w=3.00u
