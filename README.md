@@ -713,17 +713,18 @@ in tests/cases/model_*.log.
 ### 11.4 Figures
 
 The following table gives the model bench's figures from the CI run of
-section 2. The parameters come from block decks with the array extracted
-from its layout and the other blocks from their schematics. The
-transistor figures are the whole macro's read on the same netlists.
+section 2. The parameters come from block decks with the array and the
+column cells extracted from their layouts and the other blocks from their
+schematics. The transistor figures are the whole macro's read on the same
+netlists.
 
 | Corner           | Model access | Transistor access | Error  | Model dv | Transistor dv | Model write margin |
 |------------------|--------------|-------------------|--------|----------|---------------|--------------------|
-| tt, 1.20 V, 27 C | 1.799 ns     | 1.847 ns          | 2.58%  | 866 mV   | 953 mV        | 195 ps             |
-| ss, 1.08 V, -40 C| 2.680 ns     | 2.810 ns          | 4.61%  | 778 mV   | 769 mV        | 284 ps             |
-| ff, 1.32 V, -40 C| 1.208 ns     | 1.225 ns          | 1.41%  | 922 mV   | 1011 mV       | 131 ps             |
+| tt, 1.20 V, 27 C | 1.901 ns     | 1.936 ns          | 1.80%  | 350 mV   | 448 mV        | 125 ps             |
+| ss, 1.08 V, -40 C| 2.928 ns     | 3.004 ns          | 2.54%  | 343 mV   | 402 mV        | 208 ps             |
+| ff, 1.32 V, -40 C| 1.262 ns     | 1.268 ns          | 0.43%  | 380 mV   | 477 mV        | 85 ps             |
 
-The model is early at every corner, by 17 ps at ff to 130 ps at ss. No
+The model is early at every corner, by 6 ps at ff to 76 ps at ss. No
 run has split that difference by block. Note that ctrl.sp takes the
 clock-to-START delay with no array on the bit lines, and path.sp drives
 START from a buffer rather than from the sequencer. The model's write margin is the word line's on-time at
@@ -749,8 +750,8 @@ and were not run again.
 
 | Figure                                   | Clean     | With the fault |
 |------------------------------------------|-----------|----------------|
-| read.dv_bl_mv, ss, 1.08 V, -40 C         | 768.6 mV  | -12.4 mV       |
-| read.dv_bl_mv, ss, 1.08 V, 125 C         | 820.9 mV  | -11.7 mV       |
+| read.dv_bl_mv, ss, 1.08 V, -40 C         | 402.0 mV  | -0.86 mV       |
+| read.dv_bl_mv, ss, 1.08 V, 125 C         | 376.9 mV  | -0.70 mV       |
 | model parameter t_pulse0_ns, ss          | 0.437 ns  | 0.179 ns       |
 | model parameter t_pulse2_ns, ss          | 0.954 ns  | 0.751 ns       |
 | model write margin, ss, t_pulse0_ns only changed | 201.8 ps | -56.2 ps, every read unknown |
