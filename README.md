@@ -122,6 +122,9 @@ signoff/gwarm_sense.toml` on the changed bench ended SIGNOFF PASS with
 parameters of the real-number model (rtl/gwarm_tt.params) were copied
 from the run's model bench at tt, and the logic bench and reset test
 passed on them (`signoff sim` of the logic bench).
+A plain run of `bash .ci/run` on eight cores, on a clean clone of
+commit 5b07930 with those changes, also exited 0 with SIGNOFF PASS for all
+four configurations, in 26.0 minutes.
 
 The stretch row on access time is missed at both temperature ends. The
 following table gives the read's slices at ss, 1.08 V, 125 C, from the
