@@ -14,6 +14,7 @@
 # nets and the supply link between the two wells climb on Metal4.
 
 source [file normalize layout/tracks.tcl]
+source [file normalize layout/column.tcl]
 
 set out [file normalize build/layout]
 file mkdir $out
@@ -39,20 +40,9 @@ set track_b 0.820
 set track_c 1.230
 
 # ------------------------------------------------------------------ drawing
-proc um {value} {
-    return [format "%.3fum" $value]
-}
-
 proc rect {layer x0 y0 x1 y1} {
     box [um $x0] [um $y0] [um $x1] [um $y1]
     paint $layer
-}
-
-# A rectangle and its mirror image about the column centre
-proc pair {layer x0 y0 x1 y1} {
-    global width
-    rect $layer $x0 $y0 $x1 $y1
-    rect $layer [expr {$width - $x1}] $y0 [expr {$width - $x0}] $y1
 }
 
 proc mark {text layer x0 y0 x1 y1} {
@@ -61,42 +51,10 @@ proc mark {text layer x0 y0 x1 y1} {
     label $text c $layer
 }
 
-# Diffusion or tap contact with its Metal1 cover
-proc cont {type x y} {
-    rect $type [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
-    rect m1    [expr {$x - 0.08}] [expr {$y - 0.13}] [expr {$x + 0.08}] [expr {$y + 0.13}]
-}
-
-proc pcont {x y} {
-    rect poly     [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect pcontact [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
-    rect m1       [expr {$x - 0.08}] [expr {$y - 0.13}] [expr {$x + 0.08}] [expr {$y + 0.13}]
-}
-
-proc lane {x y0 y1} {
-    rect m1 [expr {$x - 0.08}] $y0 [expr {$x + 0.08}] $y1
-}
-
-# The Metal2 around it comes from the track or pad that it lands on.
-proc via1 {x y} {
-    rect m1        [expr {$x - 0.105}] [expr {$y - 0.145}] [expr {$x + 0.105}] [expr {$y + 0.145}]
-    rect m2contact [expr {$x - 0.1}]   [expr {$y - 0.1}]   [expr {$x + 0.1}]   [expr {$y + 0.1}]
-}
-
 proc via3 {x y} {
     rect m3   [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
     rect m4   [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
     rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}]   [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# Drop from Metal3 to Metal1 in the channel: via1 and via2 stacked at x, a
-# Metal2 pad across the channel, and a Metal3 pad from m3x0 to m3x1.
-proc stack {x y m3x0 m3x1} {
-    global channel_left channel_right
-    via1 $x $y
-    rect m2 $channel_left [expr {$y - 0.145}] $channel_right [expr {$y + 0.145}]
-    rect m3 $m3x0 [expr {$y - 0.145}] $m3x1 [expr {$y + 0.145}]
-    rect m3contact [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 # Metal3 control line across the pitch, dropped to Metal1 at x

@@ -19,6 +19,7 @@
 # free.
 
 source [file normalize layout/tracks.tcl]
+source [file normalize layout/column.tcl]
 
 set out [file normalize build/layout]
 file mkdir $out
@@ -48,31 +49,14 @@ set track_d 1.640
 set shapes {}
 set labels {}
 
-proc um {value} {
-    return [format "%.3fum" $value]
-}
-
 set dy 0
 proc rect {layer x0 y0 x1 y1} {
     lappend ::shapes [list $layer $x0 [expr {$y0 + $::dy}] $x1 [expr {$y1 + $::dy}]]
 }
 
-# A rectangle and its mirror image about the column centre
-proc pair {layer x0 y0 x1 y1} {
-    global width
-    rect $layer $x0 $y0 $x1 $y1
-    rect $layer [expr {$width - $x1}] $y0 [expr {$width - $x0}] $y1
-}
-
 proc mark {text layer x0 y0 x1 y1} {
     rect $layer $x0 $y0 $x1 $y1
     lappend ::labels [list $text $layer $x0 [expr {$y0 + $::dy}] $x1 [expr {$y1 + $::dy}]]
-}
-
-# Diffusion contact with its Metal1 cover
-proc cont {type x y} {
-    rect $type [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
-    rect m1    [expr {$x - 0.08}] [expr {$y - 0.13}] [expr {$x + 0.08}] [expr {$y + 0.13}]
 }
 
 # A column of contacts down a source or drain of width w, from y0 to y1
@@ -87,16 +71,6 @@ proc contacts {type x y0 y1} {
     rect m1 [expr {$x - 0.08}] [expr {$first - 0.13}] [expr {$x + 0.08}] [expr {$last + 0.13}]
 }
 
-proc pcont {x y} {
-    rect poly     [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect pcontact [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
-    rect m1       [expr {$x - 0.08}] [expr {$y - 0.13}] [expr {$x + 0.08}] [expr {$y + 0.13}]
-}
-
-proc lane {x y0 y1} {
-    rect m1 [expr {$x - 0.08}] $y0 [expr {$x + 0.08}] $y1
-}
-
 proc hline {y x0 x1} {
     rect m1 $x0 [expr {$y - 0.08}] $x1 [expr {$y + 0.08}]
 }
@@ -104,21 +78,6 @@ proc hline {y x0 x1} {
 proc gate {x length y0 y1} {
     set h [expr {$length / 2}]
     rect poly [expr {$x - $h}] $y0 [expr {$x + $h}] $y1
-}
-
-proc via1 {x y} {
-    rect m1        [expr {$x - 0.105}] [expr {$y - 0.145}] [expr {$x + 0.105}] [expr {$y + 0.145}]
-    rect m2contact [expr {$x - 0.1}]   [expr {$y - 0.1}]   [expr {$x + 0.1}]   [expr {$y + 0.1}]
-}
-
-# Drop from Metal3 to Metal1 in the channel: via1 and via2 stacked at x, a
-# Metal2 pad across the channel and a Metal3 pad from m3x0 to m3x1.
-proc stack {x y m3x0 m3x1} {
-    global channel_left channel_right
-    via1 $x $y
-    rect m2 $channel_left [expr {$y - 0.145}] $channel_right [expr {$y + 0.145}]
-    rect m3 $m3x0 [expr {$y - 0.145}] $m3x1 [expr {$y + 0.145}]
-    rect m3contact [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 # Metal3 line across the pitch, dropped to Metal1 at x
