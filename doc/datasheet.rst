@@ -671,7 +671,7 @@ The views delivered with the macro are listed in the following table.
        build/xschem/.
    * - Magic layout scripts
      - layout/gwarm_array.tcl, layout/gwarm_colio.tcl,
-       layout/gwarm_sense.tcl, layout/tracks.tcl
+       layout/gwarm_sense.tcl, layout/tracks.tcl, layout/column.tcl
      - Draw the bitcell array, the column I/O cell and the sense amplifier
        under the kit's logic rules on the shared column tracks, and write
        their GDS into build/layout/ (`make layout`).

@@ -820,7 +820,7 @@ The folders follow the blocks and views, as the following table shows.
 |----------|----------|
 | cells/   | xschem leaf cells (.sch and .sym) and the script that netlists them |
 | macro/   | gwarm.spice (hand-written top level), and the array netlist, its initial state and the shared wiring, typed out by gen_array.tcl |
-| layout/  | Magic scripts of the array and the two column cells, the shared column tracks (tracks.tcl), the LU.b and wide-metal rule script, the track script that compares abutting edges, and the scripts that plot the layouts |
+| layout/  | Magic scripts of the array and the two column cells, the shared column tracks (tracks.tcl) and drawing procedures (column.tcl), the LU.b and wide-metal rule script, the track script that compares abutting edges, and the scripts that plot the layouts |
 | rtl/     | gwarm_ctrl.sv and its Yosys script and SPICE writer, the real-number model gwarm.sv and its typical parameters |
 | flow/    | OpenROAD flow configuration, constraints and hooks of the sequencer, and its run script |
 | benches/ | ngspice decks and the SNM post script, the model's access testbench (model/) and the logic bench, reset test and their script (logic/) |
