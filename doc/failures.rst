@@ -16,7 +16,7 @@ netlist. Notes 11, 18 and 19 are from the drawn layout, or from benches
 with the array extracted from it, as each says. Notes 21 and 22 are from
 the OpenROAD flow of the sequencer, and note 23 also quotes the CI run.
 Notes 24 to 30 are from benches with the array extracted from its drawn
-layout and the other blocks from their schematics. Notes 31 to 40 are
+layout and the other blocks from their schematics. Notes 31 to 41 are
 from runs of 2026-12-26 with the shielded array extracted, and from the
 column cells as each says. The figures of the finished design are those of
 the README, from the CI run.
@@ -613,3 +613,14 @@ same time, and with reltol=1e-4 in 2.2 times the time, while maxord=2
 stopped at the same point. The pattern bench now takes a largest step of
 0.5 ns, and all five corners read 512 of 512 bits with both column cells
 extracted.
+
+41. Model bench lost the sense latch in the extracted netlist
+=============================================================
+
+Once the sense amplifier was extracted, the model bench at ss stopped with
+"gwarm_sense has no latch device xnl1": it took the latch pairs' sizes for
+its offset bound by their schematic names, and the extraction renumbers
+devices. It now finds each latch device by its kind, gate and channel nets,
+adds the widths of fingers, and fails where a device is missing or its
+fingers differ in length (tests/model_bench.test). The bench then gave
+2.56% at ss on the first drawing of the sense amplifier (`signoff sim`).
