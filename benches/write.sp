@@ -1,4 +1,4 @@
-GWARM write bench, critical cell written against the other columns
+GWARM write bench, critical cell written through the macro wiring
 * ------------------------------------------------------------------------------
 * write.sp  dynamic write margin of the critical cell
 * ------------------------------------------------------------------------------
@@ -9,16 +9,18 @@ GWARM write bench, critical cell written against the other columns
 .include build/xschem/gwarm_colio.spice
 .include build/xschem/gwarm_sense.spice
 .include macro/gwarm_array.spice
+.include build/rtl/gwarm_ctrl.spice
 
-.param tclk  = 0.9n
-.param tend  = 5.4n
-.param edge  = 50p
-.csparam vref = {vdd}
-.csparam tstop = {tend}
+.param tclk   = 1n
+.param tin    = 0.2n
+.param edge   = 50p
+.csparam vref  = {vdd}
+.csparam tedge = {tclk}
+.csparam tstop = {tclk + 2.3n}
 
 * data pattern, the least margin of the four at sf, -40 C, 1.08 V
-.param data_cell = 0
-.param data_rest = 1
+.param data_cell = 1
+.param data_rest = 0
 .csparam pattern_cell = {data_cell}
 .csparam pattern_rest = {data_rest}
 
@@ -27,92 +29,88 @@ vdd  VDD   0 {vdd}
 vss  VSS   0 0
 vio  VDDIO 0 {vdd}
 
-* ------------------------------------------------------------------ stimulus
-* Control lines that the sequencer drives in the macro come here from
-* standard-cell buffers on their own supply.
-vrst  rst_in  0 pwl(0 0 0.4n 0 {0.4n+edge} {vdd})
-vclk  clk_in  0 pwl(0 0 tclk 0 {tclk+edge} {vdd})
-vst   st_in   0 pwl(0 0 {tclk+100p} 0 {tclk+100p+edge} {vdd})
-vhi   hi_in   0 {vdd}
-vlo   lo_in   0 0
-vdc   dc_in   0 {data_cell*vdd}
-vdr   dr_in   0 {data_rest*vdd}
+* ------------------------------------------------------------------ sequence
+* Reset, then every input moves from the opposite value to its write value
+* at tin, and the write of word 15 is the rising CLK edge at tclk. The
+* data-in latches are transparent until then. A whole 10 ns cycle ahead,
+* with the inputs moving 0.2 ns after its rising edge, gave the same margin
+* within 1 ps at sf, -40 C, 1.08 V.
+vclk  clk_s 0 pwl(0 0 {tclk} 0 {tclk+edge} {vdd})
+vrst  rst_s 0 pwl(0 0 {tin} 0 {tin+edge} {vdd})
+vin   in_s  0 pwl(0 0 {tin} 0 {tin+edge} {vdd})
+vtrim trim_s 0 0
+vdc   dc_s  0 pwl(0 {(1-data_cell)*vdd} {tin} {(1-data_cell)*vdd} {tin+edge} {data_cell*vdd})
+vdr   dr_s  0 pwl(0 {(1-data_rest)*vdd} {tin} {(1-data_rest)*vdd} {tin+edge} {data_rest*vdd})
 
-xbrst RST_N rst_in VDDIO VSS sg13g2_buf_2
-xbclk CLK   clk_in VDDIO VSS sg13g2_buf_8
-xbst  START st_in  VDDIO VSS sg13g2_buf_4
-xbpch PCH_N st_in  VDDIO VSS sg13g2_buf_8
-xbwde WDE   st_in  VDDIO VSS sg13g2_buf_8
-xbrd  RD    lo_in  VDDIO VSS sg13g2_buf_2
-xbt0  TRIM0 lo_in  VDDIO VSS sg13g2_buf_2
-xbt1  TRIM1 lo_in  VDDIO VSS sg13g2_buf_2
-xba0  AQ0   hi_in  VDDIO VSS sg13g2_buf_2
-xba1  AQ1   hi_in  VDDIO VSS sg13g2_buf_2
-xba2  AQ2   hi_in  VDDIO VSS sg13g2_buf_2
-xba3  AQ3   hi_in  VDDIO VSS sg13g2_buf_2
-xbdc  DCELL dc_in  VDDIO VSS sg13g2_buf_2
-xbdr  DREST dr_in  VDDIO VSS sg13g2_buf_8
+* pin drivers on their own supply
+xbclk CLK   clk_s  VDDIO VSS sg13g2_buf_8
+xbrst RST_N rst_s  VDDIO VSS sg13g2_buf_2
+xbce  CE    in_s   VDDIO VSS sg13g2_buf_2
+xbwe  WE    in_s   VDDIO VSS sg13g2_buf_2
+xba0  A0    in_s   VDDIO VSS sg13g2_buf_2
+xba1  A1    in_s   VDDIO VSS sg13g2_buf_2
+xba2  A2    in_s   VDDIO VSS sg13g2_buf_2
+xba3  A3    in_s   VDDIO VSS sg13g2_buf_2
+xbt0  TRIM0 trim_s VDDIO VSS sg13g2_buf_2
+xbt1  TRIM1 trim_s VDDIO VSS sg13g2_buf_2
+xbd0  D0  dr_s VDDIO VSS sg13g2_buf_2
+xbd1  D1  dr_s VDDIO VSS sg13g2_buf_2
+xbd2  D2  dr_s VDDIO VSS sg13g2_buf_2
+xbd3  D3  dr_s VDDIO VSS sg13g2_buf_2
+xbd4  D4  dr_s VDDIO VSS sg13g2_buf_2
+xbd5  D5  dr_s VDDIO VSS sg13g2_buf_2
+xbd6  D6  dr_s VDDIO VSS sg13g2_buf_2
+xbd7  D7  dr_s VDDIO VSS sg13g2_buf_2
+xbd8  D8  dr_s VDDIO VSS sg13g2_buf_2
+xbd9  D9  dr_s VDDIO VSS sg13g2_buf_2
+xbd10 D10 dr_s VDDIO VSS sg13g2_buf_2
+xbd11 D11 dr_s VDDIO VSS sg13g2_buf_2
+xbd12 D12 dr_s VDDIO VSS sg13g2_buf_2
+xbd13 D13 dr_s VDDIO VSS sg13g2_buf_2
+xbd14 D14 dr_s VDDIO VSS sg13g2_buf_2
+xbd15 D15 dc_s VDDIO VSS sg13g2_buf_2
 
-* ------------------------------------------------------------------ macro blocks
-xpulse START RD TRIM0 TRIM1 WLEN SAE ISOE DONE VDD VSS gwarm_pulsegen
-xrowdec AQ0 AQ1 AQ2 AQ3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10
-+ WL11 WL12 WL13 WL14 WL15 VDD VSS gwarm_rowdec
-xarray WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0
-+ BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14
-+ BLB15 VDD VSS gwarm_array
-xcolctl PCH_N WDE ISOE CLK PCL WENB WEN ISOG CKB VDD VSS gwarm_colctl
-xcolio_0  BL0  BLB0  PCL WEN WENB WDE CLK CKB DREST VDD VSS gwarm_colio
-xcolio_1  BL1  BLB1  PCL WEN WENB WDE CLK CKB DREST VDD VSS gwarm_colio
-xcolio_2  BL2  BLB2  PCL WEN WENB WDE CLK CKB DREST VDD VSS gwarm_colio
-xcolio_3  BL3  BLB3  PCL WEN WENB WDE CLK CKB DREST VDD VSS gwarm_colio
-xcolio_4  BL4  BLB4  PCL WEN WENB WDE CLK CKB DREST VDD VSS gwarm_colio
-xcolio_5  BL5  BLB5  PCL WEN WENB WDE CLK CKB DREST VDD VSS gwarm_colio
-xcolio_6  BL6  BLB6  PCL WEN WENB WDE CLK CKB DREST VDD VSS gwarm_colio
-xcolio_7  BL7  BLB7  PCL WEN WENB WDE CLK CKB DREST VDD VSS gwarm_colio
-xcolio_8  BL8  BLB8  PCL WEN WENB WDE CLK CKB DREST VDD VSS gwarm_colio
-xcolio_9  BL9  BLB9  PCL WEN WENB WDE CLK CKB DREST VDD VSS gwarm_colio
-xcolio_10 BL10 BLB10 PCL WEN WENB WDE CLK CKB DREST VDD VSS gwarm_colio
-xcolio_11 BL11 BLB11 PCL WEN WENB WDE CLK CKB DREST VDD VSS gwarm_colio
-xcolio_12 BL12 BLB12 PCL WEN WENB WDE CLK CKB DREST VDD VSS gwarm_colio
-xcolio_13 BL13 BLB13 PCL WEN WENB WDE CLK CKB DREST VDD VSS gwarm_colio
-xcolio_14 BL14 BLB14 PCL WEN WENB WDE CLK CKB DREST VDD VSS gwarm_colio
-xcolio_15 BL15 BLB15 PCL WEN WENB WDE CLK CKB DCELL VDD VSS gwarm_colio
-xsense_0  BL0  BLB0  SAE ISOG RST_N Q0  VDD VSS gwarm_sense
-xsense_1  BL1  BLB1  SAE ISOG RST_N Q1  VDD VSS gwarm_sense
-xsense_2  BL2  BLB2  SAE ISOG RST_N Q2  VDD VSS gwarm_sense
-xsense_3  BL3  BLB3  SAE ISOG RST_N Q3  VDD VSS gwarm_sense
-xsense_4  BL4  BLB4  SAE ISOG RST_N Q4  VDD VSS gwarm_sense
-xsense_5  BL5  BLB5  SAE ISOG RST_N Q5  VDD VSS gwarm_sense
-xsense_6  BL6  BLB6  SAE ISOG RST_N Q6  VDD VSS gwarm_sense
-xsense_7  BL7  BLB7  SAE ISOG RST_N Q7  VDD VSS gwarm_sense
-xsense_8  BL8  BLB8  SAE ISOG RST_N Q8  VDD VSS gwarm_sense
-xsense_9  BL9  BLB9  SAE ISOG RST_N Q9  VDD VSS gwarm_sense
-xsense_10 BL10 BLB10 SAE ISOG RST_N Q10 VDD VSS gwarm_sense
-xsense_11 BL11 BLB11 SAE ISOG RST_N Q11 VDD VSS gwarm_sense
-xsense_12 BL12 BLB12 SAE ISOG RST_N Q12 VDD VSS gwarm_sense
-xsense_13 BL13 BLB13 SAE ISOG RST_N Q13 VDD VSS gwarm_sense
-xsense_14 BL14 BLB14 SAE ISOG RST_N Q14 VDD VSS gwarm_sense
-xsense_15 BL15 BLB15 SAE ISOG RST_N Q15 VDD VSS gwarm_sense
+* ------------------------------------------------------------------ macro
+.include macro/gwarm_wiring.spice
 
-* control wire across the columns
-xcw_pch_n PCH_N VSS cparasitic C=16f
-xcw_wde   WDE   VSS cparasitic C=16f
-xcw_sae   SAE   VSS cparasitic C=16f
-xcw_clk   CLK   VSS cparasitic C=16f
-xcw_wlen  WLEN  VSS cparasitic C=16f
-xcw_pcl   PCL   VSS cparasitic C=16f
-xcw_wenb  WENB  VSS cparasitic C=16f
-xcw_wen   WEN   VSS cparasitic C=16f
-xcw_isog  ISOG  VSS cparasitic C=16f
-xcw_ckb   CKB   VSS cparasitic C=16f
-xcw_isoe  ISOE  VSS cparasitic C=8f
+* output loads, a gate input and wire
+xlq0  ql0  Q0  VDDIO VSS sg13g2_inv_1
+xcq0  Q0  VSS cparasitic C=10f
+xlq1  ql1  Q1  VDDIO VSS sg13g2_inv_1
+xcq1  Q1  VSS cparasitic C=10f
+xlq2  ql2  Q2  VDDIO VSS sg13g2_inv_1
+xcq2  Q2  VSS cparasitic C=10f
+xlq3  ql3  Q3  VDDIO VSS sg13g2_inv_1
+xcq3  Q3  VSS cparasitic C=10f
+xlq4  ql4  Q4  VDDIO VSS sg13g2_inv_1
+xcq4  Q4  VSS cparasitic C=10f
+xlq5  ql5  Q5  VDDIO VSS sg13g2_inv_1
+xcq5  Q5  VSS cparasitic C=10f
+xlq6  ql6  Q6  VDDIO VSS sg13g2_inv_1
+xcq6  Q6  VSS cparasitic C=10f
+xlq7  ql7  Q7  VDDIO VSS sg13g2_inv_1
+xcq7  Q7  VSS cparasitic C=10f
+xlq8  ql8  Q8  VDDIO VSS sg13g2_inv_1
+xcq8  Q8  VSS cparasitic C=10f
+xlq9  ql9  Q9  VDDIO VSS sg13g2_inv_1
+xcq9  Q9  VSS cparasitic C=10f
+xlq10 ql10 Q10 VDDIO VSS sg13g2_inv_1
+xcq10 Q10 VSS cparasitic C=10f
+xlq11 ql11 Q11 VDDIO VSS sg13g2_inv_1
+xcq11 Q11 VSS cparasitic C=10f
+xlq12 ql12 Q12 VDDIO VSS sg13g2_inv_1
+xcq12 Q12 VSS cparasitic C=10f
+xlq13 ql13 Q13 VDDIO VSS sg13g2_inv_1
+xcq13 Q13 VSS cparasitic C=10f
+xlq14 ql14 Q14 VDDIO VSS sg13g2_inv_1
+xcq14 Q14 VSS cparasitic C=10f
+xlq15 ql15 Q15 VDDIO VSS sg13g2_inv_1
+xcq15 Q15 VSS cparasitic C=10f
 
 * every cell of row 15 starts opposite to the data written into it
 .include macro/gwarm_array_ic_write.spice
 
-.option method=gear
-.save v(WL15) v(xarray.xcell_15_15.q) v(xarray.xcell_15_15.qb)
+.save v(WL15) v(BL15) v(BLB15) v(xarray.xcell_15_15.q) v(xarray.xcell_15_15.qb)
 
 * ------------------------------------------------------------------ measures
 .control
@@ -123,31 +121,55 @@ end
 echo "pattern_data_cell = $&pattern_cell"
 echo "pattern_data_rest = $&pattern_rest"
 
-tran 20p $&tstop 0 20p uic
+* A 10 ps largest step moves the nominal margin at sf by 1.3 ps against
+* a 2.5 ps step, and 20 ps by 4.6 ps.
+tran 10p $&tstop 0 10p uic
 let vhalf = 0.5*vref
 let vrise = 0.7*vref
 let twlr = -1
 let twlf = -1
 let tflip = -1
-meas tran twlr when v(WL15)=vhalf rise=1
-meas tran twlf when v(WL15)=vhalf fall=1
+meas tran twlr when v(WL15)=vhalf rise=1 from=$&tedge
+meas tran twlf when v(WL15)=vhalf fall=1 from=$&tedge
 
 * the node that rises is q for a 1 and qb for a 0
 if pattern_cell eq 1
-  meas tran tflip when v(xarray.xcell_15_15.q)=vrise rise=1
+  meas tran tflip when v(xarray.xcell_15_15.q)=vrise rise=1 from=$&tedge
 else
-  meas tran tflip when v(xarray.xcell_15_15.qb)=vrise rise=1
+  meas tran tflip when v(xarray.xcell_15_15.qb)=vrise rise=1 from=$&tedge
 end
-if twlf < 0
-  echo "error: the word line never fell"
+if (twlr < 0) | (twlf < 0)
+  echo "error: the word line did not rise and fall after the write edge"
   quit 1
 end
+
+* bit line low ahead of the word line
+* The word line is taken at 30% of the supply, about where the access
+* devices start to conduct, and the bit line that the data pulls down at 20%.
+let vopen = 0.3*vref
+let vlow = 0.2*vref
+let twlo = -1
+let tbll = -1
+meas tran twlo when v(WL15)=vopen rise=1 from=$&tedge
+if pattern_cell eq 1
+  meas tran tbll when v(BLB15)=vlow fall=1 from=$&tedge
+else
+  meas tran tbll when v(BL15)=vlow fall=1 from=$&tedge
+end
+if (twlo < 0) | (tbll < 0)
+  echo "error: the word line never opened or the bit line never fell"
+  quit 1
+end
+let lead = (twlo - tbll)*1e12
+echo "bl_lead_ps = $&lead"
 if tflip < 0
   let wm = (twlf - tstop)*1e12
   echo "flipped = 0"
+  echo "unwritten = 1"
 else
   let wm = (twlf - tflip)*1e12
   echo "flipped = 1"
+  echo "unwritten = 0"
 end
 let pulse = (twlf - twlr)*1e12
 echo "wm_ps = $&wm"

@@ -100,6 +100,7 @@ proc main {arguments} {
     set cell [mpv::critical_cell $netlist $constants]
     set devices [dict get $cell devices]
     set extracted [expr {[dict get $cell mode] eq "extracted"}]
+    set netlist_cells [dict keys [mpv::subcircuits $netlist]]
     set folders [list $start [file dirname [lindex $arguments 0]]]
     mpv::note "critical cell from the [dict get $cell mode] netlist"
     foreach device $devices {
@@ -114,7 +115,7 @@ proc main {arguments} {
     set variants [dict create]
     foreach pattern [mpv::candidate_patterns] {
         set label [format "nominal_cell%s_rest%s" [dict get $pattern data_cell] [dict get $pattern data_rest]]
-        set deck [mpv::prepare_deck [mpv::set_pattern $deck_text $pattern] $extracted $folders]
+        set deck [mpv::prepare_deck [mpv::set_pattern $deck_text $pattern] $netlist_cells $extracted $folders]
         dict set variants $label [dict create deck $deck pattern $pattern]
         lappend specs [list $label $folder/$label {} "nominal ($label)" [dict get $variants $label]]
     }

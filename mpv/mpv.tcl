@@ -309,10 +309,12 @@ proc mpv::critical_cell {netlist constants {row 15} {column 15}} {
 # Deck composition
 # ------------------------------------------------------------------------------
 
-# Drops the deck's model and cell includes, since the header and the netlist
-# supply them, and inlines any other include (initial conditions, wiring) so
-# that its probes can be renamed too. Checks for one control section.
-proc mpv::prepare_deck {text extracted {folders .}} {
+# Drops the deck's model includes and the includes of cells that the netlist
+# supplies. An include of other subcircuits (the synthesised sequencer) is
+# kept with its path made absolute, and one with no subcircuit (initial
+# conditions, wiring) is inlined so that its probes can be renamed too.
+# Checks for one control section.
+proc mpv::prepare_deck {text netlist_cells extracted {folders .}} {
     set lines [split [string trimright $text] \n]
     set title [lindex $lines 0]
     set body {}
@@ -329,8 +331,17 @@ proc mpv::prepare_deck {text extracted {folders .}} {
                 }
             }
             set included [read_text $path "included"]
-            if {![regexp -nocase -line {^\s*\.(subckt|model|lib)\s} $included]} {
+            set cells [dict keys [subcircuits $included]]
+            set missing {}
+            foreach cell $cells {
+                if {$cell ni $netlist_cells} {
+                    lappend missing $cell
+                }
+            }
+            if {[llength $cells] == 0} {
                 lappend body "* $line" [string trimright $included]
+            } elseif {[llength $missing] > 0} {
+                lappend body ".include [file normalize $path]"
             }
             continue
         }

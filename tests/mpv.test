@@ -364,8 +364,8 @@ test mpv-netlist-no-array {a netlist without gwarm_array fails} -body {
 
 test mpv-deck-rename {probes are renamed into the extracted array only} -body {
     set text [slurp $cases/mpv_write_deck.sp]
-    set flat [dict get [mpv::prepare_deck $text 1 [list $cases]] body]
-    set kept [dict get [mpv::prepare_deck $text 0 [list $cases]] body]
+    set flat [dict get [mpv::prepare_deck $text {gwarm_array gwarm_bitcell} 1 [list $cases]] body]
+    set kept [dict get [mpv::prepare_deck $text {gwarm_array gwarm_bitcell} 0 [list $cases]] body]
     list [regexp {xarray\.xcell_15_15\.q} $flat] [regexp {v\(xarray\.xcell_15_15_qb\)} $flat] \
         [regexp {\.ic v\(xarray\.xcell_15_15_q\)} $flat] [regexp {v\(xarray\.xcell_15_15\.qb\)} $kept] \
         [regexp -nocase -line {^\s*\.(include|lib|subckt)} $flat]
@@ -374,12 +374,19 @@ test mpv-deck-rename {probes are renamed into the extracted array only} -body {
 test mpv-deck-compose {header, netlist, then the deck with the alters after .control} -body {
     spill [file join $scratch deck cells.spice] ".subckt cell a\n.ends cell\n"
     spill [file join $scratch deck start.spice] ".ic v(a)=1\n"
-    set deck [mpv::prepare_deck "title line\n.lib models.lib mos_sf\n.include cells.spice\n.include start.spice\nv1 a 0 1\n.control\ntran 1p 1n\n.endc\n.end\n" 0 [list $scratch/deck]]
+    set deck [mpv::prepare_deck "title line\n.lib models.lib mos_sf\n.include cells.spice\n.include start.spice\nv1 a 0 1\n.control\ntran 1p 1n\n.endc\n.end\n" {cell} 0 [list $scratch/deck]]
     mpv::compose ".lib kit.lib mos_sf\n.temp -40\n.end\n" ".subckt cell a\n.ends cell\n" $deck {{alter @n.x1[delvto]=1}}
 } -result "title line\n.lib kit.lib mos_sf\n.temp -40\n.subckt cell a\n.ends cell\n* .include start.spice\n.ic v(a)=1\nv1 a 0 1\n.control\nalter @n.x1\[delvto\]=1\ntran 1p 1n\n.endc\n.end\n"
 
+test mpv-deck-sequencer {an include of cells that the netlist lacks is kept, with an absolute path} -body {
+    spill [file join $scratch seq ctrl.spice] ".subckt ctrl a\n.ends ctrl\n"
+    spill [file join $scratch seq cells.spice] ".subckt cell a\n.ends cell\n"
+    set deck [mpv::prepare_deck "title\n.include cells.spice\n.include ctrl.spice\n.control\n.endc\n" {cell} 0 [list $scratch/seq]]
+    dict get $deck body
+} -result ".include [file normalize [file join $scratch seq ctrl.spice]]\n.control\n.endc"
+
 test mpv-deck-include {a missing include of the deck fails} -body {
-    mpv::prepare_deck "title\n.include none.spice\n.control\n.endc\n" 0 [list $scratch]
+    mpv::prepare_deck "title\n.include none.spice\n.control\n.endc\n" {} 0 [list $scratch]
 } -returnCodes error -match glob -result {included file none.spice is missing*}
 
 test mpv-deck-paths {relative includes of the header become absolute} -body {
@@ -387,7 +394,7 @@ test mpv-deck-paths {relative includes of the header become absolute} -body {
 } -result ".lib /project/models/corner.lib mos_sf\n.include /abs/cells.spice\n.INCLUDE \"/project/cells/a.spice\"\n.temp 27"
 
 test mpv-deck-control {a deck without its control section fails} -body {
-    mpv::prepare_deck "title\nv1 a 0 1\n.end\n" 0
+    mpv::prepare_deck "title\nv1 a 0 1\n.end\n" {} 0
 } -returnCodes error -match glob -result {*0 .control lines*}
 
 # ------------------------------------------------------------------------------
@@ -525,7 +532,7 @@ proc one_run {folder shifts} {
     set netlist [slurp [dict get $inputs SIGNOFF_NETLIST]]
     set cell [mpv::critical_cell $netlist [mpv::mismatch_constants [mpv::kit_mismatch_library]]]
     set text [mpv::set_pattern [slurp $cases/mpv_write_deck.sp] {data_cell 0 data_rest 0}]
-    set deck [mpv::prepare_deck $text 0 [list $cases]]
+    set deck [mpv::prepare_deck $text {gwarm_array gwarm_bitcell} 0 [list $cases]]
     set alters [mpv::alter_lines [dict get $cell devices] $shifts]
     set text [mpv::compose [slurp [dict get $inputs SIGNOFF_HEADER]] $netlist $deck $alters]
     set log [dict get [mpv::simulate [list [list $folder/run $text]]] $folder/run]
