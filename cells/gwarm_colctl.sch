@@ -80,12 +80,13 @@ T {long, off in standby,
 and the wire} 500 994 0 0 0.25 0.25 {layer=11}
 T {write enable, WDE
 while PCH_N is high} 780 130 0 0 0.4 0.4 {}
-T {wide, so WENB falls and WEN rises
-before the word line with the 16
-column cells' wiring on both} 800 394 0 0 0.25 0.25 {layer=11}
+T {wide, so the bit line is low before
+the word line rises, with the 16
+column cells' wiring on WENB and WEN.
+Both off in standby, a stack leaks little} 800 394 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 320 0 0 {name=NW1
 l=0.13u
-w=3.00u
+w=6.00u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -99,7 +100,7 @@ N 880 320 970 320 {lab=VSS}
 C {devices/lab_pin.sym} 970 320 0 1 {name=l_NW1_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 520 0 0 {name=NW2
 l=0.13u
-w=3.00u
+w=6.00u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -253,7 +254,7 @@ C {devices/lab_pin.sym} 1570 1120 0 1 {name=l_NI3_B sig_type=std_logic lab=VSS}
 T {reopens the isolation after
 the read, small so ISOO is light} 1400 1194 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 320 0 0 {name=PI3
-l=0.20u
+l=0.25u
 w=9.00u
 ng=1
 m=1
@@ -266,7 +267,8 @@ N 1780 350 1780 380 {lab=ISOG}
 C {devices/lab_pin.sym} 1780 380 0 1 {name=l_PI3_D sig_type=std_logic lab=ISOG}
 N 1780 320 1870 320 {lab=VDD}
 C {devices/lab_pin.sym} 1870 320 0 1 {name=l_PI3_B sig_type=std_logic lab=VDD}
-T {long, off in standby,
+T {0.25 um, off in standby, leaks the
+share back that the wide NAND takes,
 32 isolation gates and the wire} 1700 394 0 0 0.25 0.25 {layer=11}
 T {clock buffer for the
 data-in latches} 1980 130 0 0 0.4 0.4 {}

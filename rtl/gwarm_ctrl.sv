@@ -24,6 +24,7 @@ module gwarm_ctrl (
 
     logic cycle_q;
     logic write_q;
+    logic write_cycle_q;
     logic cycle_clear_n;
 
     // Cycle flip-flop
@@ -36,6 +37,17 @@ module gwarm_ctrl (
             cycle_q <= 1'b0;
         else if (CE)
             cycle_q <= 1'b1;
+    end
+
+    // Write-driver enable flip-flop
+    // WDE leaves a register of its own, at the clock edge like PCH_N and
+    // ahead of the buffered START, so no gate of the synthesised netlist sits
+    // between CLK and the write drivers.
+    always_ff @(posedge CLK or negedge cycle_clear_n) begin
+        if (!cycle_clear_n)
+            write_cycle_q <= 1'b0;
+        else if (CE)
+            write_cycle_q <= WE;
     end
 
     // Write-enable and address registers
@@ -59,6 +71,6 @@ module gwarm_ctrl (
     assign START = cycle_q;
     assign PCH_N = cycle_q;
     assign RD    = ~write_q;
-    assign WDE   = cycle_q & write_q;
+    assign WDE   = write_cycle_q;
 
 endmodule

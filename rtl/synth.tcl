@@ -33,15 +33,15 @@ hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 opt_clean -purge
 
 # ---------------------------------------------------------------- sizing
-# PCH_N and WDE each drive the 16 columns (about 60 fF), so their drivers are
-# the _2 cells. START is the buffered copy of PCH_N because a subcircuit cannot
-# join two of its ports directly.
+# PCH_N and WDE each drive the 16 columns (about 60 fF), so their flip-flops
+# are the _2 cells. START is the buffered copy of PCH_N because a subcircuit
+# cannot join two of its ports directly.
 set pch_driver "w:PCH_N %ci1:+\[Q\] t:sg13g2_dfrbp_1 %i"
-set wde_driver "w:WDE %ci1:+\[X\] t:sg13g2_and2_1 %i"
+set wde_driver "w:WDE %ci1:+\[Q\] t:sg13g2_dfrbp_1 %i"
 select -assert-count 1 {*}$pch_driver
 select -assert-count 1 {*}$wde_driver
 chtype -set sg13g2_dfrbp_2 {*}$pch_driver
-chtype -set sg13g2_and2_2  {*}$wde_driver
+chtype -set sg13g2_dfrbp_2 {*}$wde_driver
 insbuf -buf sg13g2_buf_4 A X
 yosys rename -enumerate
 opt_clean -purge

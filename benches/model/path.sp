@@ -9,11 +9,11 @@ GWARM model bench, read path blocks at trim code 0
 .include build/xschem/gwarm_colio.spice
 .include build/xschem/gwarm_sense.spice
 .include macro/gwarm_array.spice
+.include build/rtl/gwarm_ctrl.spice
 
 .param tcyc  = 5n
 .param tfirst = 1.5n
-.param tlead = 0.4n
-.param thigh = 3n
+.param tin   = 0.2n
 .param edge  = 50p
 .csparam vref   = {vdd}
 .csparam period = {tcyc}
@@ -28,36 +28,30 @@ vio  VDDIO 0 {vdd}
 * ------------------------------------------------------------------ stimulus
 * Word 15 at trim code 0. Cycle 0 writes 1, cycle 1 reads it, cycle 2 writes
 * 0 and cycle 3 reads it, so Q rises in cycle 1 and falls in cycle 3. The
-* sequencer's outputs come from standard-cell buffers, START and PCH_N a
-* fixed time after CLK, so that each block's delay is taken from its own
-* input edge.
+* sequencer drives START, PCH_N, WDE, RD and AQ as in the macro, and each
+* block's delay is taken from its own input edge. WE moves tin after each
+* rising CLK edge.
 vrst  rst_s 0 pwl(0 0 {tfirst-0.5n} 0 {tfirst-0.5n+edge} {vdd})
 vclk  clk_s 0 pulse(0 {vdd} {tfirst} {edge} {edge} {tcyc/2-edge} {tcyc})
-vst   st_s  0 pulse(0 {vdd} {tfirst+tlead} {edge} {edge} {thigh} {tcyc})
-vwde  wde_s 0 pwl(0 0 {tfirst+tlead} 0 {tfirst+tlead+edge} {vdd}
-+                 {tfirst+tlead+thigh} {vdd} {tfirst+tlead+thigh+edge} 0
-+                 {tfirst+2*tcyc+tlead} 0 {tfirst+2*tcyc+tlead+edge} {vdd}
-+                 {tfirst+2*tcyc+tlead+thigh} {vdd} {tfirst+2*tcyc+tlead+thigh+edge} 0)
-vrd   rd_s  0 pulse(0 {vdd} {tfirst+tcyc} {edge} {edge} {tcyc-edge} {2*tcyc})
+vwe   we_s  0 pulse({vdd} 0 {tfirst+tin} {edge} {edge} {tcyc-edge} {2*tcyc})
 vdat  dat_s 0 pwl(0 {vdd} {tfirst+2*tcyc-1n} {vdd} {tfirst+2*tcyc-1n+edge} 0)
 vhi   hi_s  0 {vdd}
 vlo   lo_s  0 0
 
 xbrst RST_N rst_s VDDIO VSS sg13g2_buf_2
 xbclk CLK   clk_s VDDIO VSS sg13g2_buf_8
-xbst  START st_s  VDDIO VSS sg13g2_buf_4
-xbpch PCH_N st_s  VDDIO VSS sg13g2_buf_8
-xbwde WDE   wde_s VDDIO VSS sg13g2_buf_8
-xbrd  RD    rd_s  VDDIO VSS sg13g2_buf_2
+xbce  CE    hi_s  VDDIO VSS sg13g2_buf_2
+xbwe  WE    we_s  VDDIO VSS sg13g2_buf_2
+xba0  A0    hi_s  VDDIO VSS sg13g2_buf_2
+xba1  A1    hi_s  VDDIO VSS sg13g2_buf_2
+xba2  A2    hi_s  VDDIO VSS sg13g2_buf_2
+xba3  A3    hi_s  VDDIO VSS sg13g2_buf_2
 xbt0  TRIM0 lo_s  VDDIO VSS sg13g2_buf_2
 xbt1  TRIM1 lo_s  VDDIO VSS sg13g2_buf_2
-xba0  AQ0   hi_s  VDDIO VSS sg13g2_buf_2
-xba1  AQ1   hi_s  VDDIO VSS sg13g2_buf_2
-xba2  AQ2   hi_s  VDDIO VSS sg13g2_buf_2
-xba3  AQ3   hi_s  VDDIO VSS sg13g2_buf_2
 xbd   DIN   dat_s VDDIO VSS sg13g2_buf_8
 
 * ------------------------------------------------------------------ blocks
+xctrl CLK RST_N CE WE A0 A1 A2 A3 DONE START RD PCH_N WDE AQ0 AQ1 AQ2 AQ3 VDD VSS gwarm_ctrl
 xpulse START RD TRIM0 TRIM1 WLEN SAE ISOE DONE VDD VSS gwarm_pulsegen
 xrowdec AQ0 AQ1 AQ2 AQ3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10
 + WL11 WL12 WL13 WL14 WL15 VDD VSS gwarm_rowdec
