@@ -121,9 +121,9 @@ end
 echo "pattern_data_cell = $&pattern_cell"
 echo "pattern_data_rest = $&pattern_rest"
 
-* A 10 ps largest step moves the nominal margin at sf by 1.3 ps against
-* a 2.5 ps step, and 20 ps by 4.6 ps.
-tran 10p $&tstop 0 10p uic
+* A 12.5 ps largest step reads the nominal margin at sf 2.0 ps above a
+* 2.5 ps step, where 10 ps reads 1.3 ps and 20 ps 4.6 ps above it.
+tran 10p $&tstop 0 12.5p uic
 let vhalf = 0.5*vref
 let vrise = 0.7*vref
 let twlr = -1
