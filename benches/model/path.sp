@@ -12,7 +12,7 @@ GWARM model bench, read path blocks at trim code 0
 .include build/rtl/gwarm_ctrl.spice
 
 .param tcyc  = 5n
-.param tfirst = 1.5n
+.param tfirst = 3n
 .param tin   = 0.2n
 .param edge  = 50p
 .csparam vref   = {vdd}
@@ -30,8 +30,10 @@ vio  VDDIO 0 {vdd}
 * 0 and cycle 3 reads it, so Q rises in cycle 1 and falls in cycle 3. The
 * sequencer drives START, PCH_N, WDE, RD and AQ as in the macro, and each
 * block's delay is taken from its own input edge. WE moves tin after each
-* rising CLK edge.
-vrst  rst_s 0 pwl(0 0 {tfirst-0.5n} 0 {tfirst-0.5n+edge} {vdd})
+* rising CLK edge. The first edge comes 3 ns in, as in the read bench,
+* because at ss an edge 1.5 ns in, with reset released 0.5 ns before it,
+* started no write.
+vrst  rst_s 0 pwl(0 0 {tfirst-1n} 0 {tfirst-1n+edge} {vdd})
 vclk  clk_s 0 pulse(0 {vdd} {tfirst} {edge} {edge} {tcyc/2-edge} {tcyc})
 vwe   we_s  0 pulse({vdd} 0 {tfirst+tin} {edge} {edge} {tcyc-edge} {2*tcyc})
 vdat  dat_s 0 pwl(0 {vdd} {tfirst+2*tcyc-1n} {vdd} {tfirst+2*tcyc-1n+edge} 0)
