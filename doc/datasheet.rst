@@ -12,10 +12,14 @@ IHP SG13G2. It uses sg13_lv devices only, runs from one supply of 1.08 to
 of a 100 MHz clock.
 
 Unless a table says otherwise, every figure in this datasheet is from the
-sign-off run of commit 997406d in CI on two cores on 2026-12-26
+sign-off run of commit c80c893 in CI on eight cores on 2026-12-26
 (`signoff run` of signoff/gwarm.toml, signoff/gwarm_array.toml,
-signoff/gwarm_colio.toml and signoff/gwarm_sense.toml, all SIGNOFF PASS).
-In that run the bitcell array, the column I/O cells and the sense
+signoff/gwarm_colio.toml and signoff/gwarm_sense.toml). The three cell
+configurations ended SIGNOFF PASS. In signoff/gwarm.toml every row and
+every planted fault passed except the model bench, which stopped at ss on
+a fault of its own deck, so the figures of section 8 are from `signoff
+sim` runs of the model bench on the mended deck (README, section 2). In
+that run the bitcell array, the column I/O cells and the sense
 amplifiers are simulated as extracted from their drawn layouts
 (capacitance only) in every bench of the macro, and every other block
 from its schematic. The sequencer is simulated as the kit's standard
@@ -109,8 +113,9 @@ The blocks are given in the following table.
      - PMOS isolation, cross-coupled latch with an NMOS tail on SAE, a
        set-reset output latch cleared by RST_N, and the output driver.
    * - gwarm_ctrl
-     - Sequencer with six flip-flops (cycle, WE and A), synthesised to the
-       kit's standard cells with no port buffers.
+     - Sequencer with seven flip-flops (cycle, write-driver enable, WE
+       and A), synthesised to the kit's standard cells with no port
+       buffers. PCH_N and WDE each leave a flip-flop directly.
 
 GWARM has no feedback amplifier and no self-biased block, so no stability
 or start-up figure applies.
@@ -166,12 +171,12 @@ Standby is CLK and CE held low.
 
 A read cycle at ss, 1.08 V and 125 C is drawn below, one character to
 0.1 ns. The edges are placed at half supply as the read bench gives them
-for the read of 0 of word 15, from the deck of the CI run's read bench
-rerun by hand in ngspice with START, PCH_N, WLEN, ISOE, DONE and the
-sense latch of column 15 saved as well (2026-12-26, final cells, array
-and column cells extracted, other blocks schematic). Q changes at the X. A
-write cycle has the same word-line pulse, with WDE high instead of SAE and
-ISOG high from WDE.
+for the read of 0 of word 15, from a copy of the read bench's deck with
+START, PCH_N, WLEN, ISOE, DONE and the sense latch of column 15 saved as
+well, run by `signoff sim` on 2026-12-26 on the cells of the sign-off run
+(array and column cells extracted, other blocks schematic). Q changes at
+the X. A write cycle has the same word-line pulse, with WDE high from the
+clock edge instead of SAE, and ISOG high from WDE.
 
 ::
 
@@ -179,12 +184,12 @@ ISOG high from WDE.
                   |         |         |         |         |         |         |
     CLK         __/-------------------------------------------------\__________
     WL15        _________________/----\________________________________________
-    ISOG, read  _____________________/--------------------------------\________
-    SAE, read   _______________________/---------------------\_________________
+    ISOG, read  _____________________/----------------------------------\______
+    SAE, read   _______________________/----------------------\________________
     Q, read 0   =================================X=============================
 
-ISOE rises 1.71 ns after CLK, ISOG 1.86 ns and SAE 2.09 ns, so the
-isolation closes 0.23 ns before SAE crosses half supply and 0.17 ns
+ISOE rises 1.71 ns after CLK, ISOG 1.88 ns and SAE 2.10 ns, so the
+isolation closes 0.21 ns before SAE crosses half supply and 0.15 ns
 before the far word line has fallen (2.03 ns). The latch therefore holds
 the differential of that moment, somewhat less than the one that the
 bitline_differential row takes at SAE on the array side. The steps of a
@@ -205,12 +210,12 @@ column gives the time after CLK at which each step ended in that run.
        and WE, raises START, releases precharge and, on a write, raises
        WDE.
      - 0.75 ns
-     - 0.63 ns (START)
+     - 0.65 ns (START)
    * - 2
      - The write driver pulls one bit line low. WLEN rises once the
        predecoded address and the far precharge gate have settled.
      - 0.35 ns
-     - 1.30 ns (WLEN)
+     - 1.31 ns (WLEN)
    * - 3
      - WL15 rises.
      - 0.40 ns
@@ -219,7 +224,7 @@ column gives the time after CLK at which each step ended in that run.
      - The bit lines develop a differential, or the cell writes. WLEN
        falls after the pulse delay, and ISOG closes the isolation.
      - 0.80 to 1.20 ns
-     - 2.09 ns (SAE)
+     - 2.10 ns (SAE)
    * - 5
      - On a read, SAE rises with the fall of WLEN, the latch resolves and
        the output latch drives Q.
@@ -229,13 +234,13 @@ column gives the time after CLK at which each step ended in that run.
      - DONE clears START, and precharge restores the bit lines before the
        next edge.
      - 3 ns available
-     - 2.24 ns (DONE)
+     - 2.25 ns (DONE)
 
-Steps 1 and 2 together take 1.30 ns against their 1.10 ns. Step 4 takes
-0.56 ns against its budget of 0.80 to 1.20 ns, because the word-line pulse
-was cut to what the write needs (section 6). Step 5 takes 0.97 ns against
+Steps 1 and 2 together take 1.31 ns against their 1.10 ns. Step 4 takes
+0.57 ns against its budget of 0.80 to 1.20 ns, because the word-line pulse
+was cut to what the write needs (section 6). Step 5 takes 0.96 ns against
 its budget of 0.50 ns: the latch resolves 0.33 ns after SAE (its low side
-at 10% of the supply) and Q follows 0.64 ns later, so Q follows CLK by
+at 10% of the supply) and Q follows 0.63 ns later, so Q follows CLK by
 3.06 ns for the read of 0 and 3.11 ns for the read of 1, against the 3.2 ns
 that the budgets add up to and the 3.0 ns of the stretch row.
 
@@ -307,8 +312,9 @@ says so.
 =============================
 
 The main figures are given in the following table, with the specification's
-limit and the corner of each. Every row of the table is met in that run
-except the stretch row on access time, which gates nothing. The rows on
+limit and the corner of each, from the eight-core CI run of commit c80c893
+(README, section 2). Every row of the table is met in that run except the
+stretch row on access time, which gates nothing. The rows on
 the real-number model and on the sequencer's logic bench and flow belong
 to section 8. The Netlist column uses these keys: X is the array, the
 column I/O cells and the sense amplifiers extracted from their drawn
@@ -336,48 +342,58 @@ is the bitcell's schematic, and L is a drawn cell alone.
      - X
    * - Access time, CLK to Q
      - ss, 1.08 V, -40 C
-     - 3.00 ns
+     - 3.04 ns
      - 4.0 ns or less (stretch 3.0 ns, missed)
      - X
    * - Bit-line differential at SAE
      - ss, 1.08 V, 125 C
-     - 376.9 mV
+     - 375.0 mV
      - 80 mV or more
      - X
    * - Bit-line differential at SAE
      - ss, 1.08 V, -40 C
-     - 402.0 mV
+     - 398.2 mV
      - 80 mV or more
      - X
    * - Isolation lead, ISOG at 80% before SAE at 20%
      - ss, 1.08 V, 125 C and -40 C
-     - 79.3 ps and 75.1 ps
+     - 49.2 ps and 52.8 ps
      - above 0 (own row)
      - X
    * - Isolation lead, ISOG at 80% before SAE at 20%
      - ff, 1.32 V, -40 C
-     - 40.8 ps
+     - 25.9 ps
      - above 0 (own row)
      - X
    * - Write margin, 4-sigma MPV vector
      - sf, 1.08 V, -40 C
-     - 96.1 ps
+     - 117.3 ps
      - 50 ps or more
      - X
    * - Write margin, 4.5-sigma MPV vector
      - sf, 1.08 V, -40 C
-     - 88.0 ps
+     - 108.6 ps
      - above 0 (stretch)
      - X
    * - Write margin, Monte Carlo mean, 50 samples
      - sf, 1.08 V, -40 C
-     - 151.3 ps
+     - 169.2 ps
      - printed
      - X
    * - Write margin, Monte Carlo sigma, 50 samples
      - sf, 1.08 V, -40 C
-     - 14.5 ps
+     - 16.5 ps
      - printed
+     - X
+   * - Monte Carlo samples not written, of 50
+     - sf, 1.08 V, -40 C
+     - 0
+     - printed (own row)
+     - X
+   * - Bit line low ahead of the word line, least corner
+     - ff, 1.32 V, -40 C
+     - 29.2 ps
+     - above 0 (own row)
      - X
    * - Read SNM, mean less 3 sigma of 200 samples, worst corner
      - ff, 1.08 V, 125 C
@@ -386,17 +402,17 @@ is the bitcell's schematic, and L is a drawn cell alone.
      - B
    * - Sense offset, 3 sigma of 30 samples, worst corner
      - ff
-     - 43.3 mV
+     - 43.4 mV
      - within 80 mV
      - X
    * - Standby current
      - ff, 1.32 V, 125 C
-     - 3.64 uA
+     - 3.74 uA
      - 4.0 uA or less
      - X
    * - Active power, alternating reads and writes at 100 MHz
      - tt
-     - 0.255 mW
+     - 0.260 mW
      - 0.5 mW or less
      - X
    * - Array area, drawn outline
@@ -407,17 +423,23 @@ is the bitcell's schematic, and L is a drawn cell alone.
 
 The write margin is the time from the rising cell node reaching 70% of VDD
 to the word line falling to 50% of VDD, on the cell farthest from the row
-decoder and the column circuits (xcell_15_15). The MPV vector moves only
-the six thresholds of that cell. The Monte Carlo draws every device of the
-write bench from the kit's mismatch models (threshold, mobility, width and
-length), so its spread includes the pulse generator, the row driver and the
-write driver. The write is taken on the worst data pattern, which the MPV
-tool chooses from the nominal margins of the four patterns (0 written into every column
-in that run). A grounded shield on every column edge keeps the pattern of
-the other columns from moving the margin by more than a few picoseconds.
-Without mismatch the margin is 146.4 ps (nominal run of the MPV tool
-in the sign-off run). The Monte Carlo margins and the MPV margins are
-compared below.
+decoder and the column circuits (xcell_15_15). The write bench drives the
+macro through its own wiring: every pin comes through a kit buffer, the
+synthesised sequencer raises START, PCH_N and WDE from CLK, and each Q
+carries an inverter and 10 fF. The MPV vector moves only the six
+thresholds of that cell. The Monte Carlo draws every device of the write
+bench from the kit's mismatch models (threshold, mobility, width and
+length), so its spread includes the sequencer, the pulse generator, the
+row driver and the write driver, and all 50 samples were written. The
+write is taken on the worst data pattern, which the MPV tool chooses from
+the nominal margins of the four patterns (1 written into the critical cell
+and 0 into the other columns in that run). A grounded shield on every
+column edge keeps the pattern of the other columns from moving the margin
+by more than a few picoseconds. Without mismatch the margin is 167.7 ps
+(nominal run of the MPV tool in the sign-off run). The write driver pulls
+the bit line below 20% of the supply before the far word line reaches 30%
+at every corner, by 29.2 ps at ff and by 76.8 ps at sf. The Monte Carlo
+margins and the MPV margins are compared below.
 
 .. figure:: write_margin.png
    :width: 600px
@@ -425,7 +447,7 @@ compared below.
    Dynamic write margin at sf, 1.08 V, -40 C. The histogram holds the 50
    Monte Carlo margins, and the lines mark the MPV margins at k = 4 and
    4.5, the nominal margin and the 50 ps limit. Sign-off run of commit
-   997406d, array and column cells extracted (capacitance only), other
+   c80c893, array and column cells extracted (capacitance only), other
    blocks schematic. Made by doc/plots.py.
 
 The access time is the later of the read of 1 and the read of 0 of word 15,
@@ -439,7 +461,7 @@ the two reads is given. The waveforms are shown below.
    :width: 600px
 
    Read of 1 and read of 0 of word 15 at ss, 1.08 V, 125 C, trim code 0,
-   from CLK. Read bench in the sign-off run of commit 997406d. Array
+   from CLK. Read bench in the sign-off run of commit c80c893. Array
    and column cells extracted (capacitance only), other blocks schematic.
    Made by doc/plots.py.
 
@@ -479,7 +501,7 @@ run printed.
    Read SNM. Left, butterfly curves of eight samples and of the sample
    with the least margin at ff, 1.08 V, 125 C, the worst corner. Right,
    the 200 samples of each corner with their mean and mean less three
-   sigma. Sign-off run of commit 997406d, bitcell schematic. Made by
+   sigma. Sign-off run of commit c80c893, bitcell schematic. Made by
    doc/plots.py.
 
 The sense amplifier's input offset was searched on 30 fixed-seed mismatch
@@ -497,19 +519,19 @@ following table gives the mean less and plus three sigma.
    * - Corner
      - Offset, mean less and plus 3 sigma (mV)
    * - tt
-     - -43.0 to 40.3
+     - -43.1 to 40.3
    * - ss
-     - -42.4 to 40.2
+     - -42.5 to 40.3
    * - ff
-     - -43.3 to 40.3
+     - -43.4 to 40.3
 
 The standby current of each block at ff, 1.32 V and 125 C is given in the
 following table. It is from the leakage_blocks bench (`make
-leakage-blocks`), run by hand on 2026-12-26 with the final cells, the
-array and the column cells extracted and the other blocks from their
-schematics, each block on a supply of its own. The array's figure includes
+leakage-blocks`, a `signoff sim` run of 2026-12-26 on the cells of the
+sign-off run), with the array and the column cells extracted and the
+other blocks from their schematics, each block on a supply of its own. The array's figure includes
 the pass-gate leakage that the precharge supplies in the macro. The blocks
-sum to 3.57 uA, against 3.64 uA for the whole macro in the sign-off
+sum to 3.66 uA, against 3.74 uA for the whole macro in the sign-off
 run, because they are held in slightly different states when apart.
 
 .. list-table::
@@ -523,7 +545,7 @@ run, because they are held in slightly different states when apart.
    * - gwarm_rowdec
      - 0.24
    * - gwarm_pulsegen
-     - 0.28
+     - 0.27
    * - gwarm_colctl
      - 0.097
    * - 16 x gwarm_colio
@@ -531,9 +553,9 @@ run, because they are held in slightly different states when apart.
    * - 16 x gwarm_sense
      - 0.30
    * - gwarm_ctrl (kit cells)
-     - 0.64
+     - 0.74
    * - Sum
-     - 3.57
+     - 3.66
 
 Each drawn cell alone is held to its share of the 4.0 uA at 125 C in its
 own configuration, on its extracted netlist, as the following table gives
@@ -591,7 +613,7 @@ Each block's shortest bench was also run once without mismatch at the
 crossings of the ranges (slow and cold, fast and hot at low supply, and the
 passives against the transistors), and every nominal figure met its row's
 limit there (GWARM corner crossings, section 2). Under the 4-sigma MPV
-vector the write at ff, 1.32 V, -40 C with wcs wires keeps 66.6 ps on its
+vector the write at ff, 1.32 V, -40 C with wcs wires keeps 78.9 ps on its
 worst data pattern, above the 50 ps that the specification asks at sf.
 
 The cells are extracted with capacitance only. The word lines are
@@ -604,15 +626,18 @@ the word line to the far cell is not simulated in any figure above.
 The word-line pulse is trimmed by TRIM[1:0]. TRIM0 adds one delay stage
 and TRIM1 two, so each code adds one stage of 0.4 um length to the code-0
 pulse. Code 0 is the signed-off setting. At sf, 1.08 V and -40 C the MPV
-tool gives 314.4 ps as the shortest pulse that keeps 50 ps of margin under
+tool gives 292.7 ps as the shortest pulse that keeps 50 ps of margin under
 the 4-sigma vector on the worst data pattern, and the code-0 pulse of
-360.5 ps leaves a guard of 46.1 ps, which the rule of the README's section
-5 asks. The pulse and the nominal write margin of each code are given in
-the following table. They are from the write bench at sf, 1.08 V, -40 C
-without mismatch, on the worst data pattern (0 written into every
-column): code 0 from the MPV tool's nominal run in the CI run, codes 1 to
-3 from ngspice runs by hand of copies of that run's deck with the TRIM
-pins' drivers tied high, on 2026-12-26, array and column cells extracted,
+360.0 ps leaves a guard of 67.3 ps, more than the 40 ps that the rule of
+the README's section 5 asks. The pulse and the nominal write margin of
+each code are given in the following table. They are from the write bench
+at sf, 1.08 V, -40 C without mismatch, on the worst data pattern (1
+written into the critical cell and 0 into the other columns), with every
+pin driven through a kit buffer and the macro's synthesised sequencer
+raising START, PCH_N and WDE. Code 0 is from the MPV tool's nominal run in
+the sign-off run, and codes 1 to 3 are from `signoff sim` runs of copies
+of the write bench with the TRIM pins' drivers tied high and the run
+lengthened by 1.3 ns (2026-12-26), array and column cells extracted,
 other blocks schematic.
 
 .. list-table::
@@ -627,23 +652,23 @@ other blocks schematic.
    * - 0
      - 0
      - 0
-     - 360.5
-     - 146.4
+     - 360.0
+     - 167.7
    * - 1
      - 0
      - 1
-     - 575.2
-     - 361.4
+     - 574.1
+     - 382.2
    * - 2
      - 1
      - 0
-     - 799.0
-     - 585.2
+     - 797.0
+     - 605.1
    * - 3
      - 1
      - 1
-     - 1013.8
-     - 799.8
+     - 1010.4
+     - 818.5
 
 Codes 1 to 3 were not run through the read or pattern benches, so their
 access time is not given.
@@ -714,8 +739,9 @@ the model's access time with the whole macro's transistor read of word 15.
 The offset bound is three sigma of the sense latch's threshold mismatch
 from the kit's constants, 47.3 mV at every corner, against 42.4 to 43.3 mV
 from the sense bench's 30-sample runs. The following table
-gives the parameters that the model bench made at the three corners in the
-sign-off run.
+gives the parameters that the model bench made at the three corners in
+`signoff sim` runs on the mended path deck (2026-12-26), the netlists of
+the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -726,29 +752,29 @@ sign-off run.
      - ss, 1.08 V, -40 C
      - ff, 1.32 V, -40 C
    * - t_clk_start (ns)
-     - 0.396
-     - 0.652
-     - 0.258
+     - 0.402
+     - 0.663
+     - 0.264
    * - t_setup (ns)
-     - 0.396
-     - 0.609
-     - 0.263
+     - 0.395
+     - 0.610
+     - 0.268
    * - t_wl_rise (ns)
      - 0.140
      - 0.220
      - 0.094
    * - t_pulse, codes 0 to 3 (ns)
-     - 0.298, 0.501, 0.714, 0.916
-     - 0.456, 0.711, 0.973, 1.226
-     - 0.203, 0.338, 0.483, 0.618
+     - 0.298, 0.501, 0.713, 0.915
+     - 0.456, 0.712, 0.972, 1.226
+     - 0.203, 0.339, 0.483, 0.619
    * - t_sae (ns)
-     - 0.197
-     - 0.258
+     - 0.198
+     - 0.260
      - 0.139
    * - t_q rise, fall (ns)
-     - 0.609, 0.578
-     - 0.950, 0.906
-     - 0.396, 0.374
+     - 0.607, 0.576
+     - 0.948, 0.905
+     - 0.394, 0.372
    * - tau_sense (ns)
      - 0.028
      - 0.042
@@ -758,16 +784,16 @@ sign-off run.
      - 36.3
      - 103.7
    * - c_bl, effective (fF)
-     - 53.8
-     - 48.3
-     - 54.5
+     - 54.4
+     - 48.7
+     - 55.4
    * - t_write (ns)
-     - 0.170
-     - 0.250
-     - 0.115
+     - 0.154
+     - 0.231
+     - 0.104
 
 The model's figures beside the transistors' are given in the following
-table, from the same run. Row model_access_error holds the access time
+table, from the same runs. Row model_access_error holds the access time
 within 10% at each of the three corners. Access time and dv in the model
 columns are model figures, and those in the transistor columns are
 figures of the transistors with the array and the column cells extracted.
@@ -783,23 +809,23 @@ figures of the transistors with the array and the column cells extracted.
      - Model dv (mV)
      - Transistor dv (mV)
    * - tt
-     - 1.901
-     - 1.936
-     - 1.80%
-     - 350
-     - 448
+     - 1.905
+     - 1.938
+     - 1.68%
+     - 346
+     - 429
    * - ss
-     - 2.928
-     - 3.004
-     - 2.54%
-     - 343
-     - 402
+     - 2.940
+     - 3.043
+     - 3.38%
+     - 340
+     - 398
    * - ff
-     - 1.262
-     - 1.268
-     - 0.43%
-     - 380
-     - 477
+     - 1.271
+     - 1.273
+     - 0.19%
+     - 375
+     - 484
 
 The sequencer and the model pass a self-checking logic bench of 4,000
 random operations against a reference memory (failures = 0) and a reset
@@ -808,20 +834,20 @@ Q (unknown_outputs = 0), both in Icarus on the typical parameters.
 
 The sequencer alone goes through the kit's stock OpenROAD flow with the
 slow and fast libraries, a 100 MHz clock, a 5% derate and no port
-buffers. The routed sequencer has a worst slack of 0.109 ns at the slow
-corner and 0.126 ns at the fast one (both hold, at the removal of RST_N)
-and no detailed-route violation. Note
-that it takes 1.06 ns from CLK to PCH_N and START at the slow corner with
-its clock tree (the flow's slow-corner report in the sign-off run), where the benches of section 5 simulate the Yosys netlist
-of rtl/synth.tcl without one. No run has put the routed sequencer's delay
-into the access times of section 5, which still have 1.06 ns in hand
-against the 4.0 ns limit.
+buffers. The routed sequencer has a worst slack of 0.099 ns at the slow
+corner (hold, at the removal of RST_N) and 0.123 ns at the fast one
+(hold), and no detailed-route violation. Note that it takes 0.90 ns from
+CLK to PCH_N and START at the slow corner with its clock tree (the flow's
+slow-corner report in the sign-off run), where the benches of section 5
+simulate the Yosys netlist of rtl/synth.tcl without one. No run has put
+the routed sequencer's delay into the access times of section 5, which
+have 0.89 ns in hand against the 4.0 ns limit.
 
 Two planted faults check that these views see a slip. A sequencer that
 decodes RD from the WE pin instead of its register fails the logic bench
 (4,169 failures in the sign-off run). A pulse generator whose code-0
 delay stages are left out of the pulse gives a transistor read with
--0.86 mV of bit-line differential at ss, -40 C and -0.70 mV at 125 C, so
+-0.87 mV of bit-line differential at ss, -40 C and -0.72 mV at 125 C, so
 row bitline_differential fails (sign-off run). On earlier circuits, with
 the 0.19 um code-0 delay and without the isolation enable, the same fault
 shortened the model bench's t_pulse0 at ss from 0.437 ns to 0.179 ns, and
@@ -832,5 +858,5 @@ t_pulse0 changed). That was not run again. With the fault the far word
 line never reaches half supply, so the model bench's path deck finds no
 word-line edge and the bench stops with an error after logging the moved
 pulses. A column control whose ISOE comes from SAE's last driver gives an
-isolation lead of -63.2 ps at ff, so row isolation_lead_fast fails
+isolation lead of -78.4 ps at ff, so row isolation_lead_fast fails
 (sign-off run).

@@ -396,8 +396,8 @@ layouts and the other blocks from their schematics, unless the row names a
      - The isolation rows take ISOG at 80% of the supply against SAE at
        20%. The ISOE driver, the SAE chain's third stage and the column
        control's ISOG path were resized (GWARM design failures, note 35).
-       The leads are 79.3 ps at ss, 125 C, 75.1 ps at
-       ss, -40 C and 40.8 ps at ff.
+       With the 0.25 um ISOG driver of note 42 the leads are 49.2 ps at
+       ss, 125 C, 52.8 ps at ss, -40 C and 25.9 ps at ff.
      - Rows isolation_lead and isolation_lead_fast, and the planted fault
        isolation_late, which fails the fast row.
    * - F2
@@ -411,7 +411,7 @@ layouts and the other blocks from their schematics, unless the row names a
        capacitance, and the searched step reaches them through a 1 fF
        coupling capacitor. The search takes one probe across a
        near-metastable bracket end (note 33).
-     - Row sense_offset (43.3 mV, 3 sigma of 30). The bench costs 27.9
+     - Row sense_offset (43.4 mV, 3 sigma of 30). The bench costs 27.9
        core-minutes against 16.0 before, which misses the aim of holding
        its cost (README, section 9).
    * - F3
@@ -423,8 +423,9 @@ layouts and the other blocks from their schematics, unless the row names a
        of both column cells, on a column pitch of 1.99 um. BLB14 to BLB15
        coupling fell from 5.69 to 0.17 fF, and the spread of the four
        patterns' nominal margins at that crossing from 36 ps to
-       4.6 ps with the 0.22 um delay. The crossing keeps 66.6 ps under the vector
-       (write_mpv bench of the crossing configuration, 2026-12-26).
+       4.6 ps with the 0.22 um delay. On the macro as wired the crossing
+       keeps 78.9 ps under the vector (write_mpv bench of the crossing
+       configuration, 2026-12-26).
      - `make crossings`, the write_mpv bench of the crossing configuration
        (GWARM corner crossings, section 2), and row write_margin_mpv.
    * - F4
@@ -473,8 +474,8 @@ layouts and the other blocks from their schematics, unless the row names a
      - serious
      - The code-0 delay is the larger of the sf rule and what keeps the
        crossing at 50 ps under the vector, found with the shields drawn
-       and the column cells extracted: 0.22 um, with a guard of 46.1 ps
-       at sf (GWARM design failures, note 37). `make crossings` found
+       and the column cells extracted: 0.22 um (GWARM design failures,
+       note 37). On the macro as wired its guard at sf is 67.3 ps. `make crossings` found
        every block working at every crossing with it.
      - Row write_margin_mpv, the write_mpv bench of the crossing
        configuration, and `make crossings`.
@@ -494,3 +495,26 @@ layouts and the other blocks from their schematics, unless the row names a
      - Answered by the step that assembles the macro, which measures the
        routed netlist before it enters the benches.
      - Pending row gwarm_macro.
+
+6. Review of the write path
+===========================
+
+The write bench was made to drive the macro through its own wiring and
+sequencer, and it found the fault in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - WDE came through an AND gate loaded by 16 footers, so BL15 fell
+       117 ps after WL15 rose at sf and the 4-sigma write failed.
+     - serious
+     - WDE from its own flip-flop, and a 6 um write-enable NAND (GWARM
+       design failures, note 42).
+     - Rows write_bitline_lead and write_margin_mpv.

@@ -624,3 +624,48 @@ devices. It now finds each latch device by its kind, gate and channel nets,
 adds the widths of fingers, and fails where a device is missing or its
 fingers differ in length (tests/model_bench.test). The bench then gave
 2.56% at ss on the first drawing of the sense amplifier (`signoff sim`).
+
+42. Write driver late against the word line in the macro as wired
+=================================================================
+
+With the write bench driving the macro through its own wiring and the
+synthesised sequencer, the critical cell at sf, 1.08 V, -40 C kept only
+3.1 ps of margin without mismatch, and it was not written under the
+4-sigma vector. BL15 fell through half supply 117 ps after WL15 had
+risen. The sequencer formed WDE in an AND gate after its cycle register,
+and that gate carried the footers of the 16 column I/O cells, so WDE rose
+118 ps after START with a slow edge. The write-enable NAND of the column
+control then took 180 ps more. The write bench had driven START, PCH_N and
+WDE from separate buffers on one source, where WDE rose with START, so it
+read 146.4 ps.
+
+Three changes were tried, each with a `signoff sim` run of the write
+bench at sf. Moving the column I/O footers from WDE to WEN gave -2.2 ps,
+because WEN then rose later, and was not kept. WDE from a flip-flop of its
+own (sg13g2_dfrbp_2), set at the clock edge like PCH_N and ahead of the
+buffered START, gave 148.7 ps with BL15 73 ps ahead of WL15. The
+write-enable NAND's NMOS widened from 3 to 6 um then gave 166.0 ps, with
+BL15 163 ps ahead at half supply. Both are kept. The wider NAND's stack
+took the column control from 97.0 to 105.6 nA in standby at ff, 1.32 V,
+125 C, over its 0.10 uA share, so the ISOG driver's PMOS was lengthened
+from 0.20 to 0.25 um (97.4 nA). That cost isolation lead: 41.0 to 25.9 ps
+at ff, -40 C, and 52.8 and 49.2 ps remain at ss at the two temperature
+ends (read bench, `signoff sim` runs). The write bench, and with
+it the MPV tool and the Monte Carlo, now drive the macro through
+gwarm_wiring.spice, and row write_bitline_lead holds the bit line low
+before the word line opens at every corner.
+
+43. Model path deck started no write at ss
+==========================================
+
+Once the model's path deck ran the sequencer netlist, its first CLK edge
+at 1.5 ns, with reset released 0.5 ns before it, started no write at ss,
+1.08 V, -40 C. The word line first rose in cycle 1, the cell kept its
+initial 0, the read of 1 found no Q edge, and the model bench stopped in
+the eight-core CI run of commit c80c893. With START from a buffer the
+deck had not depended on the macro settling from rest. The first edge now
+comes 3 ns in, with reset released 1 ns before it, as in the read bench,
+and the model bench gave 3.38% at ss (`signoff sim` run). The write bench
+has the same hazard: its write edge at 0.8 ns moved the bit-line lead at
+ss by 31 ps, so it comes at 1 ns, which agreed with 1.5 ns and 3 ns within
+2 ps of lead and 0.4 ps of margin at ss.

@@ -62,46 +62,55 @@ turns on.
 
 ## 2. Results
 
-The figures below come from one run of `taskset -c 0,1 bash .ci/run` on a
-clean clone of commit 997406d (2026-12-26), which took 93.3
-minutes on two cores and exited 0. Its sign-off of signoff/gwarm.toml,
+The figures below come from one run of `bash .ci/run` on eight cores on a
+clean clone of commit c80c893 (2026-12-26). Its sign-off of
 signoff/gwarm_array.toml, signoff/gwarm_colio.toml and
-signoff/gwarm_sense.toml all ended SIGNOFF PASS. The array, the column
-I/O cells and the sense amplifiers are simulated as extracted from their
-drawn layouts (capacitance only) in every bench of the macro, and every
-other block from its schematic. signoff labels such a figure "on the
-schematic", because not every cell is extracted. The read SNM is from the
-bitcell's schematic, as the specification asks. The model, logic and flow
-rows are figures of the real-number model, of Icarus and of the OpenROAD
-flow. All margins and the sense differential are at trim code 0, and the
-write rows are on the worst data pattern (section 5). The two isolation
-rows are the project's own.
+signoff/gwarm_sense.toml ended SIGNOFF PASS. The sign-off of
+signoff/gwarm.toml passed every other row and all four planted faults, but
+the model bench stopped at ss, because its path deck started no write
+there (GWARM design failures, note 43). The model rows are therefore from
+`signoff sim` runs of the model bench at tt, ss and ff on the mended path
+deck (2026-12-26). The array, the column I/O cells and the sense
+amplifiers are simulated as extracted from their drawn layouts
+(capacitance only) in every bench of the macro, and every other block
+from its schematic. signoff labels such a figure "on the schematic",
+because not every cell is extracted. The write bench, and with it the MPV
+tool and the Monte Carlo, drives the macro through its own wiring, with
+the synthesised sequencer raising START, PCH_N and WDE. The read SNM is
+from the bitcell's schematic, as the specification asks. The model, logic
+and flow rows are figures of the real-number model, of Icarus and of the
+OpenROAD flow. All margins and the sense differential are at trim code 0,
+and the write rows are on the worst data pattern (section 5). The two
+isolation rows, the bit-line lead of the write and the count of unwritten
+Monte Carlo samples are the project's own rows.
 
 | Row                   | Figure                             | Limit             | Result                          | Corner |
 |-----------------------|------------------------------------|-------------------|---------------------------------|--------|
 | function              | pattern.bits_correct               | 512 of 512        | 512 at every corner       | tt ss ff sf fs |
 | function_typical      | pattern.bits_correct               | 512 of 512        | 512                    | tt |
-| active_power          | power.p_active_mw                  | at most 0.5 mW    | 0.255 mW                   | tt |
-| write_margin_mpv      | write_mpv.wm_mpv4_ps               | at least 50 ps    | 96.1 ps                     | sf, -40 C, 1.08 V |
-| write_margin_mpv45    | write_mpv.wm_mpv45_ps              | stretch, above 0  | 88.0 ps                    | sf |
-| write_margin_mc_mean  | write.wm_ps, 50 samples            | printed           | 151.3 ps                  | sf |
-| write_margin_mc_sigma | write.wm_ps, 50 samples            | printed           | 14.5 ps                 | sf |
-| access_time           | read.t_access_ns                   | at most 4.0 ns    | 3.11 ns (125 C), 3.00 ns (-40 C) | ss, 1.08 V |
-| access_time_stretch   | read.t_access_ns                   | stretch, 3.0 ns   | 3.11 ns (125 C), 3.004 ns (-40 C), missed | ss |
-| bitline_differential  | read.dv_bl_mv                      | at least 80 mV    | 376.9 mV (125 C), 402.0 mV (-40 C) | ss, 1.08 V |
-| isolation_lead        | read.isolation_lead_ps             | above 0 (own row) | 79.3 ps (125 C), 75.1 ps (-40 C) | ss, 1.08 V |
-| isolation_lead_fast   | read.isolation_lead_ps             | above 0 (own row) | 40.8 ps                 | ff, 1.32 V, -40 C |
-| sense_offset          | sense.offset_mv, 3 sigma of 30     | within 80 mV      | 43.3 mV (ff), 43.0 mV (tt), 42.4 mV (ss) | tt ss ff |
+| active_power          | power.p_active_mw                  | at most 0.5 mW    | 0.260 mW                   | tt |
+| write_margin_mpv      | write_mpv.wm_mpv4_ps               | at least 50 ps    | 117.3 ps                    | sf, -40 C, 1.08 V |
+| write_margin_mpv45    | write_mpv.wm_mpv45_ps              | stretch, above 0  | 108.6 ps                   | sf |
+| write_margin_mc_mean  | write.wm_ps, 50 samples            | printed           | 169.2 ps                  | sf |
+| write_margin_mc_sigma | write.wm_ps, 50 samples            | printed           | 16.5 ps                 | sf |
+| write_mc_unwritten    | write.unwritten, 50 samples        | printed (own row) | 0 of 50                 | sf |
+| write_bitline_lead    | write.bl_lead_ps                   | above 0 (own row) | 29.2 ps (ff), 42.6 ps (fs), 43.8 ps (tt), 76.8 ps (sf), 101.8 ps (ss) | every corner |
+| access_time           | read.t_access_ns                   | at most 4.0 ns    | 3.11 ns (125 C), 3.04 ns (-40 C) | ss, 1.08 V |
+| access_time_stretch   | read.t_access_ns                   | stretch, 3.0 ns   | 3.11 ns (125 C), 3.04 ns (-40 C), missed | ss |
+| bitline_differential  | read.dv_bl_mv                      | at least 80 mV    | 375.0 mV (125 C), 398.2 mV (-40 C) | ss, 1.08 V |
+| isolation_lead        | read.isolation_lead_ps             | above 0 (own row) | 49.2 ps (125 C), 52.8 ps (-40 C) | ss, 1.08 V |
+| isolation_lead_fast   | read.isolation_lead_ps             | above 0 (own row) | 25.9 ps                 | ff, 1.32 V, -40 C |
+| sense_offset          | sense.offset_mv, 3 sigma of 30     | within 80 mV      | 43.4 mV (ff), 43.1 mV (tt), 42.5 mV (ss) | tt ss ff |
 | read_snm              | snm.rsnm_mv, mean - 3 sigma of 200 | at least 100 mV   | 123.2 mV (worst, ff)         | every corner, 1.08 V, 125 C |
-| standby_leakage       | leakage.i_leak_ua                  | at most 4.0 uA    | 3.64 uA                    | ff, 1.32 V, 125 C |
+| standby_leakage       | leakage.i_leak_ua                  | at most 4.0 uA    | 3.74 uA                    | ff, 1.32 V, 125 C |
 | array_leakage         | array_leakage.i_leak_ua            | at most 1.95 uA   | 1.85 uA (ff), 0.31 uA (tt), 0.034 uA (ss)                | gwarm_array alone, 125 C |
 | colio_leakage         | colio_leakage.i_leak_na            | at most 12.5 nA   | 6.10 nA (ff), 1.74 nA (tt), 0.42 nA (ss)                | gwarm_colio alone, 125 C |
-| sense_leakage         | sense_leakage.i_leak_na            | at most 18.5 nA   | 17.73 nA (ff), 4.26 nA (tt), 1.16 nA (ss)                | gwarm_sense alone, 125 C |
+| sense_leakage         | sense_leakage.i_leak_na            | at most 18.5 nA   | 17.73 nA (ff), 4.26 nA (tt), 1.15 nA (ss)                | gwarm_sense alone, 125 C |
 | model_access_error    | model.access_error_pct             | at most 10%       | 1.80% (tt), 2.54% (ss), 0.43% (ff)                     | tt ss ff |
 | logic_bench           | logic.failures                     | 0                 | 0                      | Icarus |
 | logic_reset           | logic.unknown_outputs              | 0                 | 0                      | Icarus |
-| logic_slack_slow      | flow.slack_slow_ns                 | at least 0        | 0.109 ns              | slow Liberty, 5% derate |
-| logic_slack_fast      | flow.slack_fast_ns                 | at least 0        | 0.126 ns              | fast Liberty, 5% derate |
+| logic_slack_slow      | flow.slack_slow_ns                 | at least 0        | 0.099 ns              | slow Liberty, 5% derate |
+| logic_slack_fast      | flow.slack_fast_ns                 | at least 0        | 0.123 ns              | fast Liberty, 5% derate |
 | logic_route           | flow.route_violations              | 0                 | 0                      | routed sequencer |
 | array_area            | gwarm_array.area_um2               | printed           | 1,636 um2                   | drawn |
 
@@ -109,39 +118,32 @@ In the same run the three drawn cells had no DRC error in the kit's
 KLayout deck and matched their netlists in LVS, the rule script found no
 LU.b or wide-metal violation on any of them, the track test found the
 column cells' Metal2 tracks on the array's, and the six planted faults
-were caught. The bitcell fault (pull-downs of 0.30 um) fails read_snm (81.4 mV at ff), the pulse-stage fault (code-0 delay stages left out of the pulse) fails bitline_differential (-0.86 mV at ss, -40 C, and -0.70 mV at 125 C), the isolation fault (ISOE taken from SAE's last driver) fails isolation_lead_fast (-63.2 ps at ff), the sequencer fault (RD decoded from the WE pin) fails logic_bench (4,169 failures), the array layout fault (a bit-line via drawn with its mirror flag at 0) fails LVS of the array, and the column I/O layout fault (the WENB bar without its poly contact) fails LVS of the column I/O cell. The Monte Carlo rows draw every device of the
+were caught. The bitcell fault (pull-downs of 0.30 um) fails read_snm (81.4 mV at ff), the pulse-stage fault (code-0 delay stages left out of the pulse) fails bitline_differential (-0.87 mV at ss, -40 C, and -0.72 mV at 125 C), the isolation fault (ISOE taken from SAE's last driver) fails isolation_lead_fast (-78.4 ps at ff), the sequencer fault (RD decoded from the WE pin) fails logic_bench (4,169 failures), the array layout fault (a bit-line via drawn with its mirror flag at 0) fails LVS of the array, and the column I/O layout fault (the WENB bar without its poly contact) fails LVS of the column I/O cell. The Monte Carlo rows draw every device of the
 write bench from the kit's mismatch models (threshold, mobility, width
 and length), while the MPV vector moves only the thresholds of the
 critical cell.
 
-After that run the sense amplifier's leakage bench was changed to drive
-SAE, ISOG and RST_N through standard cells and to hold its bit lines
-through kit PMOS in place of ideal resistors. `signoff run
-signoff/gwarm_sense.toml` on the changed bench ended SIGNOFF PASS with
-17.73 nA at ff, 4.26 nA at tt and 1.15 nA at ss (2026-12-26). The typical
-parameters of the real-number model (rtl/gwarm_tt.params) were copied
-from the run's model bench at tt, and the logic bench and reset test
-passed on them (`signoff sim` of the logic bench).
-A plain run of `bash .ci/run` on eight cores, on a clean clone of
-commit 5b07930 with those changes, also exited 0 with SIGNOFF PASS for all
-four configurations, in 26.0 minutes.
+The typical parameters of the real-number model (rtl/gwarm_tt.params)
+were copied from the model bench's `signoff sim` run at tt on the mended
+path deck, and the logic bench and reset test passed on them (`signoff sim`
+of the logic bench).
 
 The stretch row on access time is missed at both temperature ends. The
-following table gives the read's slices at ss, 1.08 V, 125 C, from the
-read bench's deck of a `signoff sim` run on the final cells, rerun by hand
-in ngspice with WLEN and the sense latch of column 15 saved, each slice
+following table gives the read's slices at ss, 1.08 V, 125 C, from a copy
+of the read bench's deck with WLEN and the sense latch of column 15 saved,
+run by `signoff sim` on 2026-12-26 on the cells of the CI run, each slice
 from one crossing to the next: CLK, WLEN and WL15 at half supply, SAE at
 half supply, the latch's falling side at 10% of the supply, and Q at half
 supply.
 
 | Slice                  | Read of 1 (ns) | Read of 0 (ns) |
 |------------------------|----------------|----------------|
-| CLK to WLEN            | 1.303          | 1.304          |
-| WLEN to WL15           | 0.224          | 0.224          |
-| WL15 to SAE            | 0.563          | 0.562          |
-| SAE to latch resolved  | 0.328          | 0.327          |
-| Latch to Q             | 0.689          | 0.639          |
-| CLK to Q               | 3.107          | 3.057          |
+| CLK to WLEN            | 1.305          | 1.306          |
+| WLEN to WL15           | 0.223          | 0.222          |
+| WL15 to SAE            | 0.567          | 0.567          |
+| SAE to latch resolved  | 0.328          | 0.331          |
+| Latch to Q             | 0.682          | 0.631          |
+| CLK to Q               | 3.106          | 3.057          |
 
 The latch-to-Q repair took that slice from 0.63 to 0.49 ns with the sense
 amplifier on its schematic. The drawn sense amplifier's wiring gives it
@@ -241,49 +243,60 @@ coupled 5.7 fF, so a driven BLB14 pulled the floating BLB15 of the
 critical cell down, and the four patterns spread over 36 ps at the fast
 crossing (GWARM design failures, note 28). With a grounded shield on every
 column edge (section 7.1) the coupling is 0.17 fF. The following table
-gives the nominal margins of the four patterns with the final 0.22 um delay
-and both column cells extracted (write_mpv bench, `signoff sim` runs of
-2026-12-26 at sf and in the crossing configuration at ff_wcs). The
-critical cell's value is written into column 15, and the other value into
-columns 0 to 14.
+gives the nominal margins of the four patterns on the macro as wired, from
+the MPV tool's nominal runs: at sf in the CI run of section 2, and at
+ff_wcs in a `signoff sim` run of the write_mpv bench of the crossing
+configuration (2026-12-26). The critical cell's value is written into
+column 15, and the other value into columns 0 to 14.
 
 | Critical cell writes | Other columns write | sf, -40 C, 1.08 V | ff_wcs, -40 C, 1.32 V |
 |----------------------|---------------------|-------------------|-----------------------|
-| 0                    | 0                   | 146.4 ps          | 78.9 ps               |
-| 0                    | 1                   | 148.4 ps          | 79.5 ps               |
-| 1                    | 0                   | 147.2 ps          | 79.5 ps               |
-| 1                    | 1                   | 155.3 ps          | 83.5 ps               |
+| 0                    | 0                   | 170.5 ps          | 93.1 ps               |
+| 0                    | 1                   | 167.9 ps          | 92.1 ps               |
+| 1                    | 0                   | 167.7 ps          | 92.0 ps               |
+| 1                    | 1                   | 171.8 ps          | 94.2 ps               |
 
-The neighbour's data now moves the margin by 1 to 8 ps, where it moved it
-by up to 36 ps at ff_wcs without the shields, and the worst case is the
-write of 0 in every column. The MPV tool runs all four patterns at nominal
-and builds the vector on the least.
+The neighbour's data moves the margin by up to 4.1 ps, and the worst case
+is the write of 1 into the critical cell against 0 in the other columns at
+both corners. The MPV tool runs all four patterns at nominal and builds the
+vector on the least.
 
-The code-0 delay is two inverters of 0.22 um length. The rule was applied
-three times as the column cells were drawn (GWARM design failures, note
-37). With the shields and the column I/O cell extracted it gave 0.24 um.
-The first drawing of the sense amplifier added 11.2 fF of wiring to each
-bit line and took the shortest pulse at sf from 312.0 to 358.6 ps, so it
-gave 0.28 um. The redrawn sense amplifier ends its bit lines at the
-isolation pair (0.7 fF of wiring), the shortest pulse fell to 314.4 ps,
-and the rule gives 0.22 um, a pulse of 360.5 ps and a guard of 46.1 ps. At
-0.21 um the guard would be about 40 ps. The fast crossing keeps 66.6 ps
-under its own vector at 0.22 um, so the sf rule sets the delay, and `make
-crossings` found every block working at every crossing with it (section
-8). The following table gives the figures at sf, -40 C, 1.08 V from the
+The write driver's bit line must be low before the far word line opens.
+WDE leaves a flip-flop of its own at the clock edge, as PCH_N does, ahead
+of START, which is buffered from PCH_N, and the column control's
+write-enable NAND has 6 um NMOS, so the write path runs ahead of the
+address set-up delay and the word-line path at every corner. Row
+write_bitline_lead takes the word line at 30% of the supply, about where
+the access devices start to conduct, against the falling bit line at 20%.
+It holds 29.2 ps at ff, the least of the five corners, in the CI run, and
+28.0 ps at ff_wcs, the least of the crossings (section 8). GWARM design
+failures, note 42, gives the fault that this answers.
+
+The code-0 delay is two inverters of 0.22 um length. It was set by the
+rule above when the write bench still drove START, PCH_N and WDE from
+buffers (GWARM design failures, notes 37 and 42). On the macro as wired
+the MPV tool's shortest pulse is 292.7 ps and the code-0 pulse 360.0 ps, a
+guard of 67.3 ps. The Monte Carlo asks for less than the 40 ps floor (its
+mean less four sigma, 103.2 ps, lies 14.1 ps below the margin under the
+vector, and 10% of four sigma is 6.6 ps), so the rule would now allow a
+shorter delay. The delay was kept. The fast crossing keeps 78.9 ps under
+its own 4-sigma vector (write_mpv bench of the crossing configuration), and
+`make crossings` found every block working at every crossing (section 8).
+The following table gives the figures at sf, -40 C, 1.08 V from the
 write_mpv and write benches in the CI run of section 2.
 
 | Figure                                   | Value    |
 |------------------------------------------|----------|
-| Shortest pulse for 50 ps at 4 sigma      | 314.4 ps |
-| Code-0 pulse                             | 360.5 ps |
-| Guard                                    | 46.1 ps |
-| Margin, nominal                          | 146.4 ps |
-| Margin under the 4-sigma vector          | 96.1 ps |
-| Margin under the 4.5-sigma vector        | 88.0 ps |
-| Monte Carlo mean, 50 samples             | 151.3 ps |
-| Monte Carlo sigma, 50 samples            | 14.5 ps |
-| Monte Carlo mean less four sigma         | 93.2 ps |
+| Shortest pulse for 50 ps at 4 sigma      | 292.7 ps |
+| Code-0 pulse                             | 360.0 ps |
+| Guard                                    | 67.3 ps |
+| Margin, nominal                          | 167.7 ps |
+| Margin under the 4-sigma vector          | 117.3 ps |
+| Margin under the 4.5-sigma vector        | 108.6 ps |
+| Monte Carlo mean, 50 samples             | 169.2 ps |
+| Monte Carlo sigma, 50 samples            | 16.5 ps |
+| Monte Carlo mean less four sigma         | 103.2 ps |
+| Monte Carlo samples not written          | 0 of 50 |
 
 The address set-up delay is two minimum inverters, because at ss, 1.08 V,
 125 C the predecode lines settle 0.52 ns and the far precharge gate 0.67 ns
@@ -294,9 +307,10 @@ two and three 0.4 um delay stages to the pulse.
 ## 6. Standby leakage by block
 
 The following table gives each block's standby current at ff, 1.32 V and
-125 C, from the leakage_blocks bench (`make leakage-blocks`), run by hand on
-2026-12-26 with the final cells, the array and both column cells
-extracted and the other blocks from their schematics, beside the block's
+125 C, from the leakage_blocks bench (`make leakage-blocks`, a `signoff sim`
+run of 2026-12-26 on the cells of the CI run of section 2), with the array
+and both column cells extracted and the other blocks from their
+schematics, beside the block's
 share of the 4.0 uA limit that the locked limits give. Each block has a
 supply of its own, and the array's figure includes the pass-gate leakage
 that the precharge supplies in the macro. The current is averaged from 150
@@ -308,12 +322,12 @@ CI run of section 2, where one is drawn.
 |------------------------|---------------------|-------------------|----------------------------|
 | gwarm_array            | 1.85                | 1.95              | 1.85            |
 | gwarm_rowdec           | 0.24                | 0.30              | not drawn                  |
-| gwarm_pulsegen         | 0.28                | 0.30              | not drawn                  |
+| gwarm_pulsegen         | 0.27                | 0.30              | not drawn                  |
 | gwarm_colctl           | 0.097               | 0.10              | not drawn                  |
 | 16 x gwarm_colio       | 0.16                | 0.20              | 0.098 (16 x 6.10 nA)            |
 | 16 x gwarm_sense       | 0.30                | 0.296             | 0.284 (16 x 17.73 nA)            |
-| gwarm_ctrl (kit cells) | 0.64                | 0.85              | not drawn                  |
-| Sum                    | 3.57                | 4.0               |                            |
+| gwarm_ctrl (kit cells) | 0.74                | 0.85              | not drawn                  |
+| Sum                    | 3.66                | 4.0               |                            |
 
 The drawn cells' shares are judged in their own configurations, one cell
 alone with its own supply: array_leakage, colio_leakage (12.5 nA a cell)
@@ -321,12 +335,13 @@ and sense_leakage (18.5 nA a cell). In the leakage_blocks bench one column
 cell and one sense amplifier share a bit-line pair that only the precharge
 holds, so each carries some of the other's bit-line leakage, and 16 sense
 amplifiers come to 18.5 nA each there. The others are judged when their
-blocks are drawn. The column control has 3 nA left after the isolation
-repair and the wider write-enable NAND (GWARM design failures, notes 32
-and 35), and the sense amplifier 0.8 nA after its latch-to-Q repair
-(note 38).
+blocks are drawn. The column control has 2.5 nA left, because the 6 um
+write-enable NAND of GWARM design failures, note 42, is paid for by a
+0.25 um ISOG driver. The sequencer's seventh flip-flop, which launches
+WDE, brought it from 0.64 to 0.74 uA. The sense amplifier has 0.8 nA left
+after its latch-to-Q repair (note 38).
 
-The leakage bench gave 3.64 uA for the whole macro in the CI run. The
+The leakage bench gave 3.74 uA for the whole macro in the CI run. The
 blocks are held in slightly different states when apart. Before the column
 decode was shared, the column cells gave 0.73 uA and the sense amplifiers
 0.59 uA (GWARM design failures, note 13). The plan's split was 1.6 uA for
@@ -450,13 +465,14 @@ layouts in tests/cases/.
 Each block's shortest bench was run once, without mismatch, at the
 crossings of the ranges: slow and cold, fast and hot at low supply, and the
 wires and capacitors at their worst against fast transistors and at their
-best against slow ones (`make crossings`, 2026-12-26, final cells, array and
-column cells extracted, 0.22 um code-0 delay). All 16 runs worked and no
-nominal figure missed its row's limit. The least write margin was 79.5 ps
-nominal at ff, 1.32 V, -40 C with wcs wires, and 66.6 ps there under the
-4-sigma MPV vector on the worst pattern, against 35.5 ps before the
-shields. The cases and every figure are in GWARM corner crossings,
-section 2.
+best against slow ones (`make crossings` on the cells of the CI run of
+section 2, 2026-12-26, array and column cells extracted, 0.22 um code-0
+delay). All 16 runs worked and no nominal figure missed its row's limit.
+The least write margin was 92.0 ps nominal at ff, 1.32 V, -40 C with wcs
+wires, and 78.9 ps there under the 4-sigma MPV vector on the worst
+pattern. The bit line fell 28.0 ps ahead of the word line there, the least
+of the crossings. The cases and every figure are in GWARM corner
+crossings, section 2.
 
 ## 9. Run time
 
@@ -561,7 +577,10 @@ A write that does not flip at k = 4 or 4.5 is printed as a negative margin
 (the word-line fall less the end of the run). The tool stops with an error
 for an ngspice error, a missing or garbled input, or a write that does not
 flip at nominal or at one sigma. On the extracted array it finds the cell's
-six devices by their nets and renames the probes itself. Its tests are in
+six devices by their nets and renames the probes itself. It drops the
+deck's includes of cells that the sign-off netlist supplies and keeps the
+include of the synthesised sequencer, which that netlist does not hold, so
+the write is driven by the macro's own sequencer. Its tests are in
 tests/mpv.test, and `tclsh mpv/gwarm_mpv.tcl --vector FILE K` prints the
 vector of a sensitivity file.
 
@@ -690,7 +709,7 @@ following table gives the decks and what each one sets.
 | Deck            | Circuit | Parameters |
 |-----------------|---------|------------|
 | ctrl.sp         | Sequencer with its pin buffers, loaded by the pulse generator, row decoder, column control and 16 column cells, four reads at trim codes 0 to 3 | t_clk_start_ns, t_done_start_ns, t_pulse0_ns to t_pulse3_ns |
-| path.sp         | Pulse generator, row decoder, array, column control, 16 column cells and 16 sense amplifiers, START, PCH_N and WDE from standard-cell buffers, word 15 written with 1, read, written with 0 and read | t_setup_ns, t_wl_rise_ns, t_wl_fall_ns, t_sae_ns, t_done_ns, dv_ref_mv, t_q_rise_ns, t_q_fall_ns, c_bl_ff, t_write_ns, t_precharge_ns |
+| path.sp         | Sequencer, pulse generator, row decoder, array, column control, 16 column cells and 16 sense amplifiers, pins from standard-cell buffers, word 15 written with 1, read, written with 0 and read | t_setup_ns, t_wl_rise_ns, t_wl_fall_ns, t_sae_ns, t_done_ns, dv_ref_mv, t_q_rise_ns, t_q_fall_ns, c_bl_ff, t_write_ns, t_precharge_ns |
 | sense_delay.sp  | One column of the sense bench, SAE to Q with BLB stepped 100 mV and 200 mV down | tau_sense_ns |
 | cell.sp         | One bitcell holding 0, both bit lines and the word line at the supply | i_cell_ua |
 | benches/read.sp | The whole macro, the transistor read of section 2 | the transistor access time |
@@ -715,22 +734,23 @@ in tests/cases/model_*.log.
 
 ### 11.4 Figures
 
-The following table gives the model bench's figures from the CI run of
-section 2. The parameters come from block decks with the array and the
-column cells extracted from their layouts and the other blocks from their
-schematics. The transistor figures are the whole macro's read on the same
-netlists.
+The following table gives the model bench's figures from `signoff sim`
+runs at tt, ss and ff on the mended path deck (2026-12-26), on the
+netlists of the CI run of section 2. The parameters come from block decks
+with the array and the column cells extracted from their layouts and the
+other blocks from their schematics. The transistor figures are the whole
+macro's read on the same netlists.
 
 | Corner           | Model access | Transistor access | Error  | Model dv | Transistor dv | Model write margin |
 |------------------|--------------|-------------------|--------|----------|---------------|--------------------|
-| tt, 1.20 V, 27 C | 1.901 ns     | 1.936 ns          | 1.80%  | 350 mV   | 448 mV        | 125 ps             |
-| ss, 1.08 V, -40 C| 2.928 ns     | 3.004 ns          | 2.54%  | 343 mV   | 402 mV        | 208 ps             |
-| ff, 1.32 V, -40 C| 1.262 ns     | 1.268 ns          | 0.43%  | 380 mV   | 477 mV        | 85 ps             |
+| tt, 1.20 V, 27 C | 1.905 ns     | 1.938 ns          | 1.68%  | 346 mV   | 429 mV        | 142 ps             |
+| ss, 1.08 V, -40 C| 2.940 ns     | 3.043 ns          | 3.38%  | 340 mV   | 398 mV        | 226 ps             |
+| ff, 1.32 V, -40 C| 1.271 ns     | 1.273 ns          | 0.19%  | 375 mV   | 484 mV        | 96 ps             |
 
-The model is early at every corner, by 6 ps at ff to 76 ps at ss. No
+The model is early at every corner, by 2 ps at ff to 103 ps at ss. No
 run has split that difference by block. Note that ctrl.sp takes the
-clock-to-START delay with no array on the bit lines, and path.sp drives
-START from a buffer rather than from the sequencer. The model's write margin is the word line's on-time at
+clock-to-START delay with no array on the bit lines. The model's write
+margin is the word line's on-time at
 the far cell less the nominal write time, so it carries no mismatch and no
 4-sigma vector, and is not the MPV figure of section 5. path.sp writes the
 same data into every column, so the write time behind it is that of the
@@ -790,24 +810,25 @@ that bear on the figures are given in the following table.
 The output delay gives the sequencer what the 4.0 ns access limit leaves
 after cycle steps 2 to 5 at their slow-corner budgets (2.45 ns). Note that
 the routed sequencer does not meet the 0.75 ns budget of cycle step 1 at
-the slow corner. Its clock-to-output delay is 1.06 ns to PCH_N and START and
-0.95 ns to WDE, of which about 0.27 ns is the clock tree that the flow
-builds for the six registers (the flow's slow-corner report, and WDE timed
-by hand in OpenROAD on the same final database).
+the slow corner. Its clock-to-output delay is 0.90 ns to PCH_N and START,
+of which about 0.27 ns is the clock tree that the flow builds for the seven
+registers (the flow's slow-corner report of a `signoff sim` run of the flow
+bench, 2026-12-26). WDE leaves a flip-flop of the same kind on the same
+clock branch and was not timed apart.
 
 The figures below come from the CI run of section 2, where the stock flow
-ran for 1.4 minutes on one thread. `signoff sim` and `make flow` runs of
-commit 4bbfac7 gave the same figures.
+ran for 44 s on one thread. A `signoff sim` run of the flow bench on the
+same RTL gave the same figures.
 
 | Row              | Figure                | Limit     | Result |
 |------------------|-----------------------|-----------|--------|
-| logic_slack_slow | flow.slack_slow_ns    | at least 0 | 0.109 ns (hold, removal of RST_N), setup 0.238 ns |
-| logic_slack_fast | flow.slack_fast_ns    | at least 0 | 0.126 ns (hold, removal of RST_N), setup 0.863 ns |
+| logic_slack_slow | flow.slack_slow_ns    | at least 0 | 0.099 ns (hold, removal of RST_N), setup 0.395 ns |
+| logic_slack_fast | flow.slack_fast_ns    | at least 0 | 0.123 ns (hold), setup 0.841 ns |
 | logic_route      | flow.route_violations | at most 0 | 0       |
 
-The worst setup path at both corners runs from the cycle register to PCH_N.
-The flow added six delay cells for hold on CE, WE and A0 to A3, and
-repair buffers that drive WDE (buf_8) and PCH_N with START (buf_1). The
+The worst setup path at the slow corner runs from the cycle register to
+PCH_N. The flow added six delay cells for hold on CE, WE and A0 to A3 and
+a clock tree of three buffers, and no repair buffer on an output. The
 routed netlist (21 instances) therefore differs from the one that the
 macro's benches simulate, which rtl/synth.tcl maps without a clock tree.
 The report readers of the script are tested in tests/flow.test.
