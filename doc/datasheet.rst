@@ -12,14 +12,12 @@ IHP SG13G2. It uses sg13_lv devices only, runs from one supply of 1.08 to
 of a 100 MHz clock.
 
 Unless a table says otherwise, every figure in this datasheet is from the
-sign-off run of commit c80c893 in CI on eight cores on 2026-12-26
+sign-off run of commit c64d889 in CI on two cores on 2026-12-26
 (`signoff run` of signoff/gwarm.toml, signoff/gwarm_array.toml,
-signoff/gwarm_colio.toml and signoff/gwarm_sense.toml). The three cell
-configurations ended SIGNOFF PASS. In signoff/gwarm.toml every row and
-every planted fault passed except the model bench, which stopped at ss on
-a fault of its own deck, so the figures of section 8 are from `signoff
-sim` runs of the model bench on the mended deck (README, section 2). In
-that run the bitcell array, the column I/O cells and the sense
+signoff/gwarm_colio.toml and signoff/gwarm_sense.toml, all SIGNOFF PASS).
+The plots are drawn from the eight-core CI run of commit c80c893, which
+gave the same figures but stopped at the model bench (README, section 2).
+In that run the bitcell array, the column I/O cells and the sense
 amplifiers are simulated as extracted from their drawn layouts
 (capacitance only) in every bench of the macro, and every other block
 from its schematic. The sequencer is simulated as the kit's standard
@@ -312,9 +310,8 @@ says so.
 =============================
 
 The main figures are given in the following table, with the specification's
-limit and the corner of each, from the eight-core CI run of commit c80c893
-(README, section 2). Every row of the table is met in that run except the
-stretch row on access time, which gates nothing. The rows on
+limit and the corner of each. Every row of the table is met in that run
+except the stretch row on access time, which gates nothing. The rows on
 the real-number model and on the sequencer's logic bench and flow belong
 to section 8. The Netlist column uses these keys: X is the array, the
 column I/O cells and the sense amplifiers extracted from their drawn
@@ -740,7 +737,6 @@ The offset bound is three sigma of the sense latch's threshold mismatch
 from the kit's constants, 47.3 mV at every corner, against 42.4 to 43.3 mV
 from the sense bench's 30-sample runs. The following table
 gives the parameters that the model bench made at the three corners in
-`signoff sim` runs on the mended path deck (2026-12-26), the netlists of
 the sign-off run.
 
 .. list-table::
@@ -793,7 +789,7 @@ the sign-off run.
      - 0.104
 
 The model's figures beside the transistors' are given in the following
-table, from the same runs. Row model_access_error holds the access time
+table, from the same run. Row model_access_error holds the access time
 within 10% at each of the three corners. Access time and dv in the model
 columns are model figures, and those in the transistor columns are
 figures of the transistors with the array and the column cells extracted.

@@ -411,7 +411,7 @@ layouts and the other blocks from their schematics, unless the row names a
        capacitance, and the searched step reaches them through a 1 fF
        coupling capacitor. The search takes one probe across a
        near-metastable bracket end (note 33).
-     - Row sense_offset (43.4 mV, 3 sigma of 30). The bench costs 27.9
+     - Row sense_offset (43.4 mV, 3 sigma of 30). The bench costs 23.7
        core-minutes against 16.0 before, which misses the aim of holding
        its cost (README, section 9).
    * - F3
@@ -500,7 +500,8 @@ layouts and the other blocks from their schematics, unless the row names a
 ===========================
 
 The write bench was made to drive the macro through its own wiring and
-sequencer, and it found the fault in the following table.
+sequencer, and it found the fault in the following table, in `signoff
+sim` runs on the circuit before the fix.
 
 .. list-table::
    :header-rows: 1

@@ -62,27 +62,26 @@ turns on.
 
 ## 2. Results
 
-The figures below come from one run of `bash .ci/run` on eight cores on a
-clean clone of commit c80c893 (2026-12-26). Its sign-off of
+The figures below come from one run of `taskset -c 0,1 bash .ci/run` on a
+clean clone of commit c64d889 (2026-12-26), which took 90.9 minutes on
+two cores and exited 0. Its sign-off of signoff/gwarm.toml,
 signoff/gwarm_array.toml, signoff/gwarm_colio.toml and
-signoff/gwarm_sense.toml ended SIGNOFF PASS. The sign-off of
-signoff/gwarm.toml passed every other row and all four planted faults, but
-the model bench stopped at ss, because its path deck started no write
-there (GWARM design failures, note 43). The model rows are therefore from
-`signoff sim` runs of the model bench at tt, ss and ff on the mended path
-deck (2026-12-26). The array, the column I/O cells and the sense
-amplifiers are simulated as extracted from their drawn layouts
-(capacitance only) in every bench of the macro, and every other block
-from its schematic. signoff labels such a figure "on the schematic",
-because not every cell is extracted. The write bench, and with it the MPV
-tool and the Monte Carlo, drives the macro through its own wiring, with
-the synthesised sequencer raising START, PCH_N and WDE. The read SNM is
-from the bitcell's schematic, as the specification asks. The model, logic
-and flow rows are figures of the real-number model, of Icarus and of the
-OpenROAD flow. All margins and the sense differential are at trim code 0,
-and the write rows are on the worst data pattern (section 5). The two
-isolation rows, the bit-line lead of the write and the count of unwritten
-Monte Carlo samples are the project's own rows.
+signoff/gwarm_sense.toml all ended SIGNOFF PASS. A run of `bash .ci/run`
+on eight cores on commit c80c893, before the model's path deck was mended
+(GWARM design failures, note 43), gave the same figure for every other
+row, and the datasheet's plots are drawn from it. The array, the column
+I/O cells and the sense amplifiers are simulated as extracted from their
+drawn layouts (capacitance only) in every bench of the macro, and every
+other block from its schematic. signoff labels such a figure "on the
+schematic", because not every cell is extracted. The write bench, and
+with it the MPV tool and the Monte Carlo, drives the macro through its
+own wiring, with the synthesised sequencer raising START, PCH_N and WDE.
+The read SNM is from the bitcell's schematic, as the specification asks.
+The model, logic and flow rows are figures of the real-number model, of
+Icarus and of the OpenROAD flow. All margins and the sense differential
+are at trim code 0, and the write rows are on the worst data pattern
+(section 5). The two isolation rows, the bit-line lead of the write and
+the count of unwritten Monte Carlo samples are the project's own rows.
 
 | Row                   | Figure                             | Limit             | Result                          | Corner |
 |-----------------------|------------------------------------|-------------------|---------------------------------|--------|
@@ -106,7 +105,7 @@ Monte Carlo samples are the project's own rows.
 | array_leakage         | array_leakage.i_leak_ua            | at most 1.95 uA   | 1.85 uA (ff), 0.31 uA (tt), 0.034 uA (ss)                | gwarm_array alone, 125 C |
 | colio_leakage         | colio_leakage.i_leak_na            | at most 12.5 nA   | 6.10 nA (ff), 1.74 nA (tt), 0.42 nA (ss)                | gwarm_colio alone, 125 C |
 | sense_leakage         | sense_leakage.i_leak_na            | at most 18.5 nA   | 17.73 nA (ff), 4.26 nA (tt), 1.15 nA (ss)                | gwarm_sense alone, 125 C |
-| model_access_error    | model.access_error_pct             | at most 10%       | 1.80% (tt), 2.54% (ss), 0.43% (ff)                     | tt ss ff |
+| model_access_error    | model.access_error_pct             | at most 10%       | 1.68% (tt), 3.38% (ss), 0.19% (ff)                     | tt ss ff |
 | logic_bench           | logic.failures                     | 0                 | 0                      | Icarus |
 | logic_reset           | logic.unknown_outputs              | 0                 | 0                      | Icarus |
 | logic_slack_slow      | flow.slack_slow_ns                 | at least 0        | 0.099 ns              | slow Liberty, 5% derate |
@@ -125,8 +124,8 @@ critical cell.
 
 The typical parameters of the real-number model (rtl/gwarm_tt.params)
 were copied from the model bench's `signoff sim` run at tt on the mended
-path deck, and the logic bench and reset test passed on them (`signoff sim`
-of the logic bench).
+path deck, which gave the same parameters as the run above, and the logic
+bench and reset test passed on them.
 
 The stretch row on access time is missed at both temperature ends. The
 following table gives the read's slices at ss, 1.08 V, 125 C, from a copy
@@ -485,35 +484,41 @@ sum of the runs' wall times.
 
 | Bench          | Runs | Longest run (min) | Core time (min) | Span in the run (min) |
 |----------------|------|-------------------|-----------------|-----------------------|
-| pattern        |    5 |   18.7 |    90.2 |   0.0 to  53.7 |
-| sense          |   90 |    0.5 |    27.9 |  61.0 to  75.1 |
-| write          |   50 |    0.5 |    20.3 |  46.0 to  60.2 |
-| model          |    3 |    3.4 |     9.9 |  75.1 to  81.6 |
-| write_mpv      |    1 |    6.1 |     6.1 |  39.9 to  46.0 |
-| snm            | 1000 |    0.0 |     5.0 |  78.5 to  83.3 |
-| read           |    3 |    1.2 |     3.4 |  59.9 to  85.8 |
-| power          |    1 |    3.4 |     3.4 |  36.6 to  39.9 |
-| flow           |    1 |    1.3 |     1.3 |  83.6 to  85.0 |
-| leakage        |    1 |    1.3 |     1.3 |  83.3 to  84.6 |
-| logic          |    1 |    0.3 |     0.3 |  83.3 to  83.6 |
+| pattern        |    5 |   17.4 |    81.6 |   0.0 to  48.2 |
+| write          |   55 |    0.6 |    26.7 |  46.1 to  84.6 |
+| sense          |   90 |    0.4 |    23.7 |  60.3 to  72.2 |
+| model          |    3 |    4.2 |    12.2 |  72.2 to  80.2 |
+| write_mpv      |    1 |    9.7 |     9.7 |  36.4 to  46.1 |
+| snm            | 1000 |    0.0 |     5.3 |  76.3 to  81.1 |
+| read           |    3 |    1.5 |     3.6 |  59.2 to  83.6 |
+| power          |    1 |    3.0 |     3.0 |  33.4 to  36.4 |
+| leakage        |    1 |    1.5 |     1.5 |  81.1 to  82.6 |
+| flow           |    1 |    0.7 |     0.7 |  81.4 to  82.1 |
+| logic          |    1 |    0.3 |     0.3 |  81.1 to  81.4 |
 
-The spec check took 85.9 minutes and the four planted faults of
-signoff/gwarm.toml 6.4 minutes. The build, the test suites, the rule
-script and the three cell configurations took the other 1.0 minute, 93.3
-minutes in all. The benches used about 169 core-minutes (the sum of the
-table), against 157 in the two-core run of commit 54d53bf (84.7 minutes),
-before the column cells were drawn.
+The spec check took 84.7 minutes and the four planted faults of
+signoff/gwarm.toml 5.4 minutes. The build, the test suites, the rule
+script and the three cell configurations took the other 0.8 minute, 90.9
+minutes in all. The benches used about 168 core-minutes (the sum of the
+table), against 169 in the two-core run of commit 997406d (93.3 minutes).
 
-The column cells themselves cost little. The pattern bench rose from 86.5
-to 90.2 core-minutes with both extracted, and the write bench fell with
-the shorter pulse. The sense bench rose from 16.0 to 27.9 core-minutes
-because it now runs the pulse generator and the column control at every
-probe and lasts 4.5 ns in place of 3.5 ns. It loads its bit lines with two
-kit devices a side in place of 16 idle cells, and its search takes one
-probe across a near-metastable bracket end (GWARM design failures, note
-33), which brought a sample at ss from 15 runs to 7 to 10, but it still
-costs 12 core-minutes more than before, which misses the aim of holding
-it at its former cost. It is the first place to look for time in the next
+The write bench now drives the macro through its own wiring and
+sequencer at a 12.5 ps largest step, and runs at the five corners for
+row write_bitline_lead beside its 50 Monte Carlo samples at sf, so it rose
+from 20.3 to 26.7 core-minutes, and the MPV command from 6.1 to 9.7
+minutes. A 10 ps step would have cost about a fifth more (the write bench
+alone on two cores, `signoff sim` run of 2026-12-26). The pattern bench,
+whose deck did not change, took 81.6 core-minutes against 90.2 in the run
+of 997406d, so the times of one bench move by some 10% between two runs
+on the same machine.
+
+The sense bench costs 23.7 core-minutes here, against 16.0 before the
+column cells were drawn, because it runs the pulse generator and the
+column control at every probe and lasts 4.5 ns in place of 3.5 ns. It
+loads its bit lines with two kit devices a side in place of 16 idle
+cells, and its search takes one probe across a near-metastable bracket
+end (GWARM design failures, note 33), which brought a sample at ss from
+15 runs to 7 to 10. It is the first place to look for time in the next
 step.
 
 The pattern bench at ss with the column I/O cell extracted was also run
@@ -531,9 +536,10 @@ The row decoder, the pulse generator and the column control still to be
 drawn hold about 300 of the macro's 2,900 transistors. If their extraction
 costs what the column cells' did, about 4% on the pattern bench, the
 macro benches grow by some 5 to 8 core-minutes, which would take the
-two-core run to about 96 to 98 minutes against the 100 minutes allowed.
-That is an estimate from this run, not a measurement. The sense bench's
-12 extra core-minutes are where the room must come from.
+two-core run from 90.9 to about 94 to 95 minutes against the 100 minutes
+allowed. That is an estimate from this run, not a measurement, and the
+run-to-run spread above is of the same size. The sense bench is where
+room must come from.
 
 Each 10 ns macro cycle costs about 115 accepted timepoints and 4.5 Newton
 iterations each over the 2,900 transistors, of which about 70 timepoints
@@ -734,9 +740,9 @@ in tests/cases/model_*.log.
 
 ### 11.4 Figures
 
-The following table gives the model bench's figures from `signoff sim`
-runs at tt, ss and ff on the mended path deck (2026-12-26), on the
-netlists of the CI run of section 2. The parameters come from block decks
+The following table gives the model bench's figures from the CI run of
+section 2, where `signoff sim` runs at tt, ss and ff gave the same. The
+parameters come from block decks
 with the array and the column cells extracted from their layouts and the
 other blocks from their schematics. The transistor figures are the whole
 macro's read on the same netlists.
