@@ -351,7 +351,7 @@ proc mpv::prepare_deck {text netlist_cells extracted {folders .}} {
         lappend body $line
     }
     if {$controls != 1} {
-        fail "the write deck has $controls .control lines, one is needed"
+        fail "the deck has $controls .control lines, one is needed"
     }
     set body [join $body \n]
     if {$extracted} {

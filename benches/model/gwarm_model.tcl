@@ -42,56 +42,19 @@ proc log_parameters {parameters} {
 # Deck composition
 # ------------------------------------------------------------------------------
 
-proc own_cells {cells netlist_cells} {
-    foreach cell $cells {
-        if {$cell ni $netlist_cells} {
-            return 1
-        }
-    }
-    return 0
-}
-
-# The header and netlist supply the models and the signed-off cells, so an
-# include of those cells is dropped. An include of other subcircuits (the
-# synthesised sequencer) is kept with its path made absolute, and one with
-# no subcircuit (wiring, initial conditions) is inlined so that its probes
-# can be renamed for the extracted array.
+# The MPV tool's deck composition: the header and netlist supply the models
+# and the signed-off cells, the synthesised sequencer stays an include, and
+# wiring and initial conditions are inlined so that their probes can be
+# renamed for the extracted array.
 proc prepare_deck {path netlist_cells extracted root} {
-    set lines [split [string trimright [mpv::read_text $path "deck"]] \n]
-    set body {}
-    set controls 0
-    foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^\s*\.lib(\s|$)} $line]} {
-            continue
+    set text [mpv::read_text $path "deck"]
+    if {[catch {mpv::prepare_deck $text $netlist_cells $extracted [list $root]} deck options]} {
+        if {[dict get $options -errorcode] eq "MPV"} {
+            model::fail "$path: $deck"
         }
-        if {[regexp -nocase {^\s*\.inc(?:lude)?\s+["']?([^\s"']+)} $line -> included]} {
-            if {[file pathtype $included] eq "relative"} {
-                set included [file join $root $included]
-            }
-            set text [mpv::read_text $included "included"]
-            set cells [dict keys [mpv::subcircuits $text]]
-            if {[llength $cells] == 0} {
-                lappend body "* $line" [string trimright $text]
-            } elseif {[own_cells $cells $netlist_cells]} {
-                lappend body ".include $included"
-            } else {
-                lappend body "* $line (from the netlist)"
-            }
-            continue
-        }
-        if {[regexp -nocase {^\s*\.control\s*$} $line]} {
-            incr controls
-        }
-        lappend body $line
+        return -options $options $deck
     }
-    if {$controls != 1} {
-        model::fail "$path has $controls .control lines, one is needed"
-    }
-    set body [join $body \n]
-    if {$extracted} {
-        set body [mpv::rename_probes $body]
-    }
-    return [dict create title [lindex $lines 0] body $body]
+    return $deck
 }
 
 # ------------------------------------------------------------------------------
