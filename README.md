@@ -337,7 +337,9 @@ amplifiers come to 18.5 nA each there. The others are judged when their
 blocks are drawn. The column control has 2.5 nA left, because the 6 um
 write-enable NAND of GWARM design failures, note 42, is paid for by a
 0.25 um ISOG driver. The sequencer's seventh flip-flop, which launches
-WDE, brought it from 0.64 to 0.74 uA. The sense amplifier has 0.8 nA left
+WDE, and the multiplexer at its input, in place of the AND gate that
+formed WDE before, brought it from 0.64 to 0.74 uA. The sense amplifier
+has 0.8 nA left
 after its latch-to-Q repair (note 38).
 
 The leakage bench gave 3.74 uA for the whole macro in the CI run. The
